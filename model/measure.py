@@ -1,0 +1,131 @@
+import os
+import sys
+
+import numpy as np
+
+OFFSET_CAPACITANCE = 1.5e-12
+FULL_SCALE = 1e-12
+G1 = 0.25
+
+
+class MeasurementError(Exception):
+    pass
+
+
+def read_wave(path):
+    try:
+        with open(path) as handle:
+            names = handle.readline().split()
+            rows = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise MeasurementError(f"cannot read {path}: {error}") from error
+    if not names or names[0] != "time":
+        raise MeasurementError(f"{path} has no header of vector names")
+    try:
+        table = np.array(rows, dtype=float)
+    except ValueError as error:
+        raise MeasurementError(f"{path} has a line that is not numbers") from error
+    if table.ndim != 2 or table.shape[1] != len(names) or len(table) < 2:
+        raise MeasurementError(f"{path} does not have {len(names)} columns on every line")
+    if np.any(np.diff(table[:, 0]) <= 0):
+        raise MeasurementError(f"{path} has time that does not increase")
+    return {name: table[:, column] for column, name in enumerate(names)}
+
+
+def read_facts(path):
+    facts = {}
+    try:
+        with open(path) as handle:
+            for line in handle:
+                if not line.strip():
+                    continue
+                name, value = line.split()
+                facts[name] = float(value)
+    except OSError as error:
+        raise MeasurementError(f"cannot read {path}: {error}") from error
+    except ValueError as error:
+        raise MeasurementError(f"{path} has a line that is not a name and a number") from error
+    return facts
+
+
+def crossings(time, values, level, rising):
+    above = values > level
+    if rising:
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    fraction = (level - values[index]) / (values[index + 1] - values[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def corrected_mean(bits, x1_start, x1_end, g1=G1):
+    bits = np.asarray(bits)
+    if len(bits) == 0:
+        raise MeasurementError("no counted cycles")
+    levels = 2.0 * bits - 1.0
+    return levels.mean() + (x1_end - x1_start) / (g1 * len(bits))
+
+
+def expected_mean(cx):
+    return (cx - OFFSET_CAPACITANCE) / FULL_SCALE
+
+
+def counted_window(wave, vdd, vref, cycles):
+    """Bits and X1 of the cycles counted from the release of reset.
+
+    Cycle n starts at clock edge n with p1 (int1 holds, the comparator latches) and integrates in p2.
+    X1 is read late in p1 and each bit late in p2, where both are settled.
+    """
+    time = wave["time"]
+    edges = crossings(time, wave["v(clk)"], vdd / 2, rising=True)
+    release = crossings(time, wave["v(rst_i)"], vdd / 2, rising=False)
+    if len(release) == 0:
+        raise MeasurementError("reset is never released")
+    if len(edges) < 2:
+        raise MeasurementError("the clock has fewer than two rising edges")
+    period = np.median(np.diff(edges))
+
+    # the edge that released reset comes a few ns before reset falls
+    first = np.searchsorted(edges, release[0] + 0.1 * period) - 1
+    if first < 0 or first + cycles >= len(edges):
+        raise MeasurementError(f"the run does not hold {cycles} counted cycles after reset")
+    starts = edges[first:first + cycles + 1]
+
+    x1 = (wave["v(xdut.xmod.x1p)"] - wave["v(xdut.xmod.x1n)"]) / vref
+    x1_samples = np.interp(starts + 0.45 * period, time, x1)
+    bits = np.interp(starts[:-1] + 0.9 * period, time, wave["v(bit)"]) > vdd / 2
+    return bits, x1_samples[0], x1_samples[-1]
+
+
+def mean128(folder, cycles=128):
+    facts = read_facts(os.path.join(folder, "mean128.facts"))
+    for name in ("cx", "vref", "vdd"):
+        if name not in facts:
+            raise MeasurementError(f"mean128.facts lacks {name}")
+    wave = read_wave(os.path.join(folder, "mean128.wave"))
+    bits, x1_start, x1_end = counted_window(wave, facts["vdd"], facts["vref"], cycles)
+    mean = corrected_mean(bits, x1_start, x1_end)
+    target = expected_mean(facts["cx"])
+    return {
+        "mean_raw": (2.0 * bits - 1.0).mean(),
+        "x1_change": x1_end - x1_start,
+        "mean_corrected": mean,
+        "mean_target": target,
+        "err_pct_fs": 100.0 * abs(mean - target),
+    }
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        figures = mean128(folder)
+    except MeasurementError as error:
+        print(f"mean128: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,75 @@
+.subckt int1 vdd vss vref en p1 p1b p1e p1eb p2 p2b p2e p2eb sense drv b rst ib vcmi vocm outp outn
+
+* amplifier and its common-mode loop
+xamp vdd vss en ib suma sumb outp outn cm oa1
+xcm vdd vss p1 p2 outp outn vocm ib cm cmfb1
+
+* integrating capacitors, 8 units a half, top plates on the summing nodes
+xcinta1 suma outn sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 mult=1
+xcinta2 suma outn sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 mult=1
+xcinta3 suma outn sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 mult=1
+xcinta4 suma outn sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 mult=1
+xcinta5 suma outn sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 mult=1
+xcinta6 suma outn sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 mult=1
+xcinta7 suma outn sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 mult=1
+xcinta8 suma outn sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 mult=1
+xcintb1 sumb outp sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 mult=1
+xcintb2 sumb outp sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 mult=1
+xcintb3 sumb outp sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 mult=1
+xcintb4 sumb outp sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 mult=1
+xcintb5 sumb outp sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 mult=1
+xcintb6 sumb outp sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 mult=1
+xcintb7 sumb outp sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 mult=1
+xcintb8 sumb outp sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 mult=1
+
+* sense node switches, half A and its mirror on half B
+* W=4 gives about 1 kOhm at vcmi at slow
+xresa sense p1e vcmi vss sky130_fd_pr__nfet_01v8 l=0.15 w=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+xjoina sense p2e suma vss sky130_fd_pr__nfet_01v8 l=0.15 w=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+xresb mirror p1e vcmi vss sky130_fd_pr__nfet_01v8 l=0.15 w=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+xjoinb mirror p2e sumb vss sky130_fd_pr__nfet_01v8 l=0.15 w=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+
+* plate drivers: drive plate high in p2, offset plate high in p1, reference plate at vref b in p1
+xdrive vref vss p2b drv refdrv
+xoffset vref vss p2 offplate refdrv
+xselect b p2 vss vss vdd vdd refsel sky130_fd_sc_hd__xnor2_1
+xreference vref vss refsel refplate refdrv
+
+* offset and reference capacitors on half A
+xcoff1 sense offplate sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 mult=1
+xcoff2 sense offplate sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 mult=1
+xcoff3 sense offplate sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 mult=1
+xcref1 sense refplate sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 mult=1
+xcref2 sense refplate sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 mult=1
+
+* half B holds its matching capacitors still
+xcrefb1 mirror vss sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 mult=1
+xcrefb2 mirror vss sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 mult=1
+xcbal1 mirror vss sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 mult=1
+xcbal2 mirror vss sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 mult=1
+xcbal3 mirror vss sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 mult=1
+
+* replica of pad and mean sensor, outside the matched array
+xreplica1 mirror vss sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 mult=1
+xreplica2 mirror vss sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 mult=1
+xreplica3 mirror vss sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 mult=1
+xreplica4 mirror vss sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 mult=1
+xreplica5 mirror vss sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 mult=1
+xreplica6 mirror vss sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 mult=1
+xreplica7 mirror vss sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 mult=1
+
+* reset holds the summing nodes at vcmi and the outputs at vocm
+xclampa suma rst vcmi vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xclampb sumb rst vcmi vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* lvt because vocm leaves a standard device no overdrive at slow
+xclampp outp rst vocm vss sky130_fd_pr__nfet_01v8_lvt l=0.15 w=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+xclampn outn rst vocm vss sky130_fd_pr__nfet_01v8_lvt l=0.15 w=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+
+* estimated wire loads, dropped once the integrator is drawn
+cwsa suma vss 20f
+cwsb sumb vss 20f
+cwop outp vss 30f
+cwon outn vss 30f
+cwse sense vss 30f
+cwmi mirror vss 30f
+.ends int1

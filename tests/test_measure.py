@@ -1,0 +1,124 @@
+import numpy as np
+import pytest
+
+from model import measure
+
+VDD = 1.8
+VREF = 0.9
+PERIOD = 1e-6
+STEP = 20e-9
+
+
+def first_order_bits(level, cycles, gain=1.0):
+    state, bits = 0.0, []
+    for _ in range(cycles):
+        bit = state > 0
+        state += gain * (level - (1 if bit else -1))
+        bits.append(bit)
+    return np.array(bits), state
+
+
+def synthetic_wave(bits, x1_start, x1_end, release_cycle=5, idle_cycles=3):
+    """A run whose reset falls at one clock edge, then holds the given bits, each through its p2."""
+    total = release_cycle + len(bits) + idle_cycles
+    time = np.arange(0, total * PERIOD, STEP)
+    phase = np.mod(time, PERIOD)
+    clock = np.where(phase < PERIOD / 2, VDD, 0.0)
+    reset = np.where(time < (release_cycle * PERIOD + 3e-9), VDD, 0.0)
+    cycle = np.floor(time / PERIOD).astype(int) - release_cycle
+    inside = (cycle >= 0) & (cycle < len(bits))
+    bit = np.zeros_like(time)
+    bit[inside] = np.where(bits[cycle[inside]], VDD, 0.0)
+    x1 = np.where(cycle < len(bits), x1_start, x1_end)
+    outp = 0.9 + VREF * x1 / 2
+    outn = 0.9 - VREF * x1 / 2
+    return {"time": time, "v(clk)": clock, "v(rst_i)": reset, "v(bit)": bit,
+            "v(xdut.xmod.x1p)": outp, "v(xdut.xmod.x1n)": outn}
+
+
+def write_wave(path, wave):
+    names = list(wave)
+    table = np.column_stack([wave[name] for name in names])
+    with open(path, "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        np.savetxt(handle, table)
+
+
+def test_corrected_mean_adds_integrator_change():
+    bits = np.array([1, 0, 1, 1])
+    assert measure.corrected_mean(bits, 0.0, 0.0) == pytest.approx(0.5)
+    assert measure.corrected_mean(bits, 0.1, 0.3) == pytest.approx(0.5 + 0.2 / (0.25 * 4))
+    assert measure.corrected_mean(bits, 0.3, 0.1) == pytest.approx(0.5 - 0.2 / (0.25 * 4))
+
+
+def test_corrected_mean_is_exact_for_a_lossless_integrator():
+    level = 0.3137
+    bits, state = first_order_bits(level, 128)
+    # a first-order loop with unit gain is int1 with g1 = 1
+    assert measure.corrected_mean(bits, 0.0, state, g1=1.0) == pytest.approx(level, abs=1e-12)
+
+
+def test_expected_mean_spans_half_of_full_scale():
+    assert measure.expected_mean(1.0e-12) == pytest.approx(-0.5)
+    assert measure.expected_mean(2.0e-12) == pytest.approx(0.5)
+
+
+def test_crossings_tell_rising_from_falling():
+    time = np.arange(10.0)
+    values = np.array([0, 0, 2, 2, 0, 0, 2, 2, 2, 0], dtype=float)
+    assert list(measure.crossings(time, values, 1.0, rising=True)) == pytest.approx([1.5, 5.5])
+    assert list(measure.crossings(time, values, 1.0, rising=False)) == pytest.approx([3.5, 8.5])
+
+
+def test_window_reads_bits_and_state(tmp_path):
+    bits = np.array([True, False, False, True, True, True, False, True])
+    wave = synthetic_wave(bits, 0.02, -0.13)
+    write_wave(tmp_path / "mean128.wave", wave)
+    read = measure.read_wave(tmp_path / "mean128.wave")
+    counted, start, end = measure.counted_window(read, VDD, VREF, len(bits))
+    assert list(counted) == list(bits)
+    assert start == pytest.approx(0.02)
+    assert end == pytest.approx(-0.13)
+
+
+def test_window_refuses_a_short_run():
+    wave = synthetic_wave(np.ones(8, dtype=bool), 0.0, 0.0)
+    with pytest.raises(measure.MeasurementError):
+        measure.counted_window(wave, VDD, VREF, 128)
+
+
+def test_mean128_from_files(tmp_path):
+    bits, state = first_order_bits(-0.3, 128, gain=0.25)
+    write_wave(tmp_path / "mean128.wave", synthetic_wave(bits, 0.0, state))
+    (tmp_path / "mean128.facts").write_text("cx 1.2E-12\nvref 0.9\nvdd 1.8\n")
+    figures = measure.mean128(tmp_path)
+    assert figures["mean_corrected"] == pytest.approx(-0.3, abs=1e-9)
+    assert figures["err_pct_fs"] == pytest.approx(0.0, abs=1e-6)
+
+    (tmp_path / "mean128.facts").write_text("cx 1.7E-12\nvref 0.9\nvdd 1.8\n")
+    assert measure.mean128(tmp_path)["err_pct_fs"] == pytest.approx(50.0)
+
+
+@pytest.mark.parametrize("text", ["", "time v(clk)\n0 0\n1e-9 x\n", "volts v(clk)\n0 0\n1 1\n",
+                                  "time v(clk)\n0 0 0\n1e-9 1\n", "time v(clk)\n1e-9 0\n0 1\n"])
+def test_garbled_wave_fails(tmp_path, text):
+    (tmp_path / "bad.wave").write_text(text)
+    with pytest.raises(measure.MeasurementError):
+        measure.read_wave(tmp_path / "bad.wave")
+
+
+def test_missing_inputs_fail(tmp_path):
+    with pytest.raises(measure.MeasurementError):
+        measure.mean128(tmp_path)
+    (tmp_path / "mean128.facts").write_text("cx 1.2E-12\nvref 0.9\n")
+    with pytest.raises(measure.MeasurementError):
+        measure.mean128(tmp_path)
+    (tmp_path / "mean128.facts").write_text("cx 1.2E-12 pF\n")
+    with pytest.raises(measure.MeasurementError):
+        measure.mean128(tmp_path)
+
+
+def test_post_script_exits_nonzero_without_a_run(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main() != 0
+    assert "err_pct_fs" not in capsys.readouterr().out
