@@ -27,6 +27,7 @@ build/xschem/%.spice: xschem/%.sch xschem/xschemrc
 
 check: all
 	$(PYTHON) -m pytest -q tests
+	$(MAKE) signoff
 
 signoff: all
 	for config in signoff/*.toml; do \

@@ -115,12 +115,75 @@ def mean128(folder, cycles=128):
     }
 
 
-def main():
+# a diode-connected bias node moves about Vov/100 for 2% of its current
+BIAS_TOLERANCE = 1e-3
+RESET_TOLERANCE = 0.01
+SUMMING_TOLERANCE = 5e-3
+
+
+def last_violation(time, error, tolerance, start, stop):
+    """The last time in [start, stop] at which |error| exceeds tolerance, or start if none."""
+    inside = (time >= start) & (time <= stop)
+    late = np.nonzero(inside & (np.abs(error) > tolerance))[0]
+    if len(late) == 0:
+        return start
+    return time[min(late[-1] + 1, len(time) - 1)]
+
+
+def startup(folder):
+    facts = read_facts(os.path.join(folder, "startup.facts"))
+    for name in ("vref", "vdd"):
+        if name not in facts:
+            raise MeasurementError(f"startup.facts lacks {name}")
+    vdd, vref = facts["vdd"], facts["vref"]
+    wave = read_wave(os.path.join(folder, "startup.wave"))
+    time = wave["time"]
+
+    enable = crossings(time, wave["v(en)"], vdd / 2, rising=True)
+    release = crossings(time, wave["v(rst_i)"], vdd / 2, rising=False)
+    if len(enable) == 0 or len(release) == 0:
+        raise MeasurementError("enable never rises or reset is never released")
+    enable, release = enable[0], release[0]
+    if time[-1] - release < 2e-6:
+        raise MeasurementError("the run ends too soon after reset to give final bias values")
+
+    # final bias levels from the last microsecond of the run
+    tail = time >= time[-1] - 1e-6
+    bias_times = []
+    for node in ("v(xdut.ib1)", "v(xdut.ib2)"):
+        final = wave[node][tail].mean()
+        bias_times.append(last_violation(time, wave[node] - final, BIAS_TOLERANCE, enable, time[-1]))
+
+    x1 = (wave["v(xdut.xmod.x1p)"] - wave["v(xdut.xmod.x1n)"]) / vref
+    x2 = (wave["v(xdut.xmod.x2p)"] - wave["v(xdut.xmod.x2n)"]) / vref
+    vcmi = wave["v(xdut.vcmi)"]
+    reset_times = [
+        last_violation(time, x1, RESET_TOLERANCE, enable, release),
+        last_violation(time, x2, RESET_TOLERANCE, enable, release),
+        last_violation(time, wave["v(xdut.xmod.xint1.suma)"] - vcmi, SUMMING_TOLERANCE, enable, release),
+        last_violation(time, wave["v(xdut.xmod.xint1.sumb)"] - vcmi, SUMMING_TOLERANCE, enable, release),
+    ]
+    settled = max(bias_times + reset_times)
+    return {
+        "t_bias_us": 1e6 * (max(bias_times) - enable),
+        "t_reset_us": 1e6 * (max(reset_times) - enable),
+        "t_settle_us": 1e6 * (settled - enable),
+    }
+
+
+BENCHES = {"mean128": mean128, "startup": startup}
+
+
+def main(arguments=None):
+    arguments = sys.argv[1:] if arguments is None else arguments
+    if len(arguments) != 1 or arguments[0] not in BENCHES:
+        print(f"usage: python3 -m model.measure {{{','.join(BENCHES)}}}", file=sys.stderr)
+        return 2
     folder = os.environ.get("SIGNOFF_DIR", ".")
     try:
-        figures = mean128(folder)
+        figures = BENCHES[arguments[0]](folder)
     except MeasurementError as error:
-        print(f"mean128: {error}", file=sys.stderr)
+        print(f"{arguments[0]}: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

@@ -120,5 +120,50 @@ def test_missing_inputs_fail(tmp_path):
 
 def test_post_script_exits_nonzero_without_a_run(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert measure.main() != 0
+    assert measure.main(["mean128"]) != 0
+    assert measure.main(["startup"]) != 0
+    assert measure.main([]) != 0
     assert "err_pct_fs" not in capsys.readouterr().out
+
+
+def test_last_violation_finds_the_latest_excursion():
+    time = np.arange(10.0)
+    error = np.array([5, 5, 0, 0, 3, 0, 0, 0, 0, 0], dtype=float)
+    assert measure.last_violation(time, error, 1.0, 0.0, 9.0) == 5.0
+    assert measure.last_violation(time, -error, 1.0, 0.0, 9.0) == 5.0
+    assert measure.last_violation(time, error, 4.0, 0.0, 9.0) == 2.0
+    assert measure.last_violation(time, np.zeros(10), 1.0, 3.0, 9.0) == 3.0
+
+
+def startup_wave(bias_step_at, reset_done_at):
+    time = np.arange(0, 12e-6, 10e-9)
+    wave = {"time": time}
+    wave["v(en)"] = np.where(time > 1e-6, VDD, 0.0)
+    wave["v(rst_i)"] = np.where((time > 1.1e-6) & (time < 5.1e-6), VDD, 0.0)
+    wave["v(xdut.ib1)"] = np.where(time < bias_step_at[0], 0.5, 0.6)
+    wave["v(xdut.ib2)"] = np.where(time < bias_step_at[1], 0.4, 0.7)
+    wave["v(xdut.vcmi)"] = np.full_like(time, 0.25)
+    wave["v(xdut.xmod.xint1.suma)"] = np.full_like(time, 0.25)
+    wave["v(xdut.xmod.xint1.sumb)"] = np.full_like(time, 0.25)
+    wave["v(xdut.xmod.x1p)"] = np.where(time < reset_done_at, 1.0, 0.9)
+    wave["v(xdut.xmod.x1n)"] = np.full_like(time, 0.9)
+    wave["v(xdut.xmod.x2p)"] = np.full_like(time, 0.9)
+    wave["v(xdut.xmod.x2n)"] = np.full_like(time, 0.9)
+    return wave
+
+
+@pytest.mark.parametrize("first, second", [(2e-6, 3e-6), (3e-6, 2e-6)])
+def test_startup_takes_the_later_bias_node(tmp_path, first, second):
+    write_wave(tmp_path / "startup.wave", startup_wave((first, second), 1.5e-6))
+    (tmp_path / "startup.facts").write_text("vref 0.9\nvdd 1.8\n")
+    figures = measure.startup(tmp_path)
+    assert figures["t_bias_us"] == pytest.approx(2.0, abs=0.02)
+    assert figures["t_settle_us"] == pytest.approx(2.0, abs=0.02)
+
+
+def test_startup_counts_an_integrator_that_resets_late(tmp_path):
+    write_wave(tmp_path / "startup.wave", startup_wave((1.2e-6, 1.2e-6), 4.0e-6))
+    (tmp_path / "startup.facts").write_text("vref 0.9\nvdd 1.8\n")
+    figures = measure.startup(tmp_path)
+    assert figures["t_reset_us"] == pytest.approx(3.0, abs=0.02)
+    assert figures["t_settle_us"] == pytest.approx(3.0, abs=0.02)

@@ -1,0 +1,19 @@
+startup: every node at 0 V, supply and enable rise together
+.param cx=1.5p
+.param tsupply=1.35u
+.param ten=1.45u
+.param ven={vdd}
+.include $ROOT/benches/harness.sp
+
+.tran 10n {ten+12u} uic
+.control
+save v(en) v(rst_i) v(xdut.ib1) v(xdut.ib2) v(xdut.xmod.x1p) v(xdut.xmod.x1n) v(xdut.xmod.x2p) v(xdut.xmod.x2n) v(xdut.xmod.xint1.suma) v(xdut.xmod.xint1.sumb) v(xdut.vcmi)
+run
+linearize v(en) v(rst_i) v(xdut.ib1) v(xdut.ib2) v(xdut.xmod.x1p) v(xdut.xmod.x1n) v(xdut.xmod.x2p) v(xdut.xmod.x2n) v(xdut.xmod.xint1.suma) v(xdut.xmod.xint1.sumb) v(xdut.vcmi)
+set wr_singlescale
+set wr_vecnames
+wrdata startup.wave v(en) v(rst_i) v(xdut.ib1) v(xdut.ib2) v(xdut.xmod.x1p) v(xdut.xmod.x1n) v(xdut.xmod.x2p) v(xdut.xmod.x2n) v(xdut.xmod.xint1.suma) v(xdut.xmod.xint1.sumb) v(xdut.vcmi)
+echo "vref $&vref_value" > startup.facts
+echo "vdd $&vdd_value" >> startup.facts
+.endc
+.end
