@@ -31,7 +31,7 @@ def run_points(folder, header, netlist):
         run_folder = os.path.join(folder, f"cx_{name}")
         os.makedirs(run_folder, exist_ok=True)
         with open(os.path.join(run_folder, ".spiceinit"), "w") as handle:
-            handle.write("set num_threads=1\n")
+            handle.write("set ngbehavior=hsa\nset num_threads=1\n")
         with open(os.path.join(run_folder, "run.sp"), "w") as handle:
             handle.write(deck_text(name, header, netlist))
         log = open(os.path.join(run_folder, "run.log"), "w")
