@@ -141,16 +141,16 @@ meas ac ugf1 when loopdb1=0 cross=last
 meas ac ugf2 when loopdb2=0 cross=last
 let pm1 = -999
 let pm2 = -999
-if ugf1 > 0
+if ugf1 gt 0
   meas ac lag1 find phase1 at=$&ugf1
   let pm1 = 180 + lag1
 end
-if ugf2 > 0
+if ugf2 gt 0
   meas ac lag2 find phase2 at=$&ugf2
   let pm2 = 180 + lag2
 end
 let pm = pm1
-if pm2 < pm1
+if pm2 lt pm1
   let pm = pm2
 end
 let ugf1_mhz = ugf1 / 1e6
