@@ -15,5 +15,6 @@ set wr_vecnames
 wrdata startup.wave v(en) v(rst_i) v(xdut.ib1) v(xdut.ib2) v(xdut.xmod.x1p) v(xdut.xmod.x1n) v(xdut.xmod.x2p) v(xdut.xmod.x2n) v(xdut.xmod.xint1.suma) v(xdut.xmod.xint1.sumb) v(xdut.vcmi)
 echo "vref $&vref_value" > startup.facts
 echo "vdd $&vdd_value" >> startup.facts
+echo "tclk $&tclk_value" >> startup.facts
 .endc
 .end

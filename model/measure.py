@@ -130,9 +130,20 @@ def last_violation(time, error, tolerance, start, stop):
     return time[min(late[-1] + 1, len(time) - 1)]
 
 
+def cycle_average(time, values, period):
+    """Mean over the clock period ending at each sample, so that switching kicks average out."""
+    integral = np.concatenate(([0.0], np.cumsum(np.diff(time) * (values[1:] + values[:-1]) / 2)))
+    earlier = np.interp(time - period, time, integral, left=0.0)
+    span = np.minimum(period, time - time[0])
+    span[span == 0] = 1.0
+    average = (integral - earlier) / span
+    average[0] = values[0]
+    return average
+
+
 def startup(folder):
     facts = read_facts(os.path.join(folder, "startup.facts"))
-    for name in ("vref", "vdd"):
+    for name in ("vref", "vdd", "tclk"):
         if name not in facts:
             raise MeasurementError(f"startup.facts lacks {name}")
     vdd, vref = facts["vdd"], facts["vref"]
@@ -147,12 +158,11 @@ def startup(folder):
     if time[-1] - release < 2e-6:
         raise MeasurementError("the run ends too soon after reset to give final bias values")
 
-    # final bias levels from the last microsecond of the run
-    tail = time >= time[-1] - 1e-6
+    # bias levels as clock-cycle means, final from the end of the run
     bias_times = []
     for node in ("v(xdut.ib1)", "v(xdut.ib2)"):
-        final = wave[node][tail].mean()
-        bias_times.append(last_violation(time, wave[node] - final, BIAS_TOLERANCE, enable, time[-1]))
+        level = cycle_average(time, wave[node], facts["tclk"])
+        bias_times.append(last_violation(time, level - level[-1], BIAS_TOLERANCE, enable, time[-1]))
 
     x1 = (wave["v(xdut.xmod.x1p)"] - wave["v(xdut.xmod.x1n)"]) / vref
     x2 = (wave["v(xdut.xmod.x2p)"] - wave["v(xdut.xmod.x2n)"]) / vref

@@ -15,9 +15,9 @@ module cdc_logic (
     localparam int DECIMATION = 86;
     localparam int LAST = WAKE + TAPS;
 
-    // 32768 / 86^3 as a fraction of 2^24
-    localparam longint SCALE = 864325;
-    localparam int SHIFT = 24;
+    // 32768 / 86^3 as a fraction of 2^33, the fewest bits that round every code exactly
+    localparam longint SCALE = 442531753;
+    localparam int SHIFT = 33;
 
     logic [8:0] cycle;
     logic signed [23:0] stage1, stage2, stage3;
@@ -70,10 +70,10 @@ module cdc_logic (
 
     // comb of the last output sample, scaled to 16 bits with saturation
     wire signed [23:0] filtered = stage3 - 3 * tap1 + 3 * tap2;
-    wire signed [47:0] scaled = (48'(filtered) * SCALE + (48'sd1 <<< (SHIFT - 1))) >>> SHIFT;
+    wire signed [63:0] scaled = (64'(filtered) * SCALE + (64'sd1 <<< (SHIFT - 1))) >>> SHIFT;
 
-    wire too_high = scaled > 48'sd32767;
-    wire too_low = scaled < -48'sd32768;
+    wire too_high = scaled > 64'sd32767;
+    wire too_low = scaled < -64'sd32768;
     assign code = too_high ? 16'h7fff : too_low ? 16'h8000 : scaled[15:0];
 
 endmodule

@@ -58,12 +58,15 @@ xreplica5 mirror vss sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 mult=1
 xreplica6 mirror vss sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 mult=1
 xreplica7 mirror vss sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 mult=1
 
-* reset holds the summing nodes at vcmi and the outputs at vocm
+* reset holds the summing nodes at vcmi and shorts the outputs together, so Cint holds
+* vocm - vcmi at X1 = 0 while cmfb1 keeps the output common mode; clamping each output to
+* vocm instead would pour OA1's common-mode current into the bias block's vocm
 xclampa suma rst vcmi vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xclampb sumb rst vcmi vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* lvt because vocm leaves a standard device no overdrive at slow
-xclampp outp rst vocm vss sky130_fd_pr__nfet_01v8_lvt l=0.15 w=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
-xclampn outn rst vocm vss sky130_fd_pr__nfet_01v8_lvt l=0.15 w=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+xinvert rst vss vss vdd vdd rstbar sky130_fd_sc_hd__inv_1
+* wide lvt pair, because OA1 drives up to its 17.5 uA output current into the short
+xshortn outp rst outn vss sky130_fd_pr__nfet_01v8_lvt l=0.15 w=20 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+xshortp outp rstbar outn vdd sky130_fd_pr__pfet_01v8_lvt l=0.35 w=20 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 
 * estimated wire loads, dropped once the integrator is drawn
 cwsa suma vss 20f

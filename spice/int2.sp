@@ -39,11 +39,12 @@ xdropa daca downa vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.2
 xdropb dacb downb vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmid daca p1 dacb vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* reset holds the summing nodes at vcmi and the outputs at vocm
+* reset holds the summing nodes at vcmi and shorts the outputs together, as in int1
 xclampa suma rst vcmi vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xclampb sumb rst vcmi vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xclampp outp rst vocm vss sky130_fd_pr__nfet_01v8_lvt l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xclampn outn rst vocm vss sky130_fd_pr__nfet_01v8_lvt l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xinvertreset rst vss vss vdd vdd rstbar sky130_fd_sc_hd__inv_1
+xshortn outp rst outn vss sky130_fd_pr__nfet_01v8_lvt l=0.15 w=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+xshortp outp rstbar outn vdd sky130_fd_pr__pfet_01v8_lvt l=0.35 w=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 
 * estimated wire loads
 cwsa suma vss 15f

@@ -140,7 +140,9 @@ def startup_wave(bias_step_at, reset_done_at):
     wave = {"time": time}
     wave["v(en)"] = np.where(time > 1e-6, VDD, 0.0)
     wave["v(rst_i)"] = np.where((time > 1.1e-6) & (time < 5.1e-6), VDD, 0.0)
-    wave["v(xdut.ib1)"] = np.where(time < bias_step_at[0], 0.5, 0.6)
+    # switching kicks of 3 mV that average out over each clock period
+    kick = 3e-3 * np.sign(np.sin(2 * np.pi * time / 1e-6))
+    wave["v(xdut.ib1)"] = np.where(time < bias_step_at[0], 0.5, 0.6) + kick
     wave["v(xdut.ib2)"] = np.where(time < bias_step_at[1], 0.4, 0.7)
     wave["v(xdut.vcmi)"] = np.full_like(time, 0.25)
     wave["v(xdut.xmod.xint1.suma)"] = np.full_like(time, 0.25)
@@ -155,15 +157,28 @@ def startup_wave(bias_step_at, reset_done_at):
 @pytest.mark.parametrize("first, second", [(2e-6, 3e-6), (3e-6, 2e-6)])
 def test_startup_takes_the_later_bias_node(tmp_path, first, second):
     write_wave(tmp_path / "startup.wave", startup_wave((first, second), 1.5e-6))
-    (tmp_path / "startup.facts").write_text("vref 0.9\nvdd 1.8\n")
+    (tmp_path / "startup.facts").write_text("vref 0.9\nvdd 1.8\ntclk 1e-6\n")
     figures = measure.startup(tmp_path)
-    assert figures["t_bias_us"] == pytest.approx(2.0, abs=0.02)
-    assert figures["t_settle_us"] == pytest.approx(2.0, abs=0.02)
+    # the later step plus the one-period average that follows it
+    assert figures["t_bias_us"] == pytest.approx(3.0, abs=0.05)
+    assert figures["t_settle_us"] == pytest.approx(3.0, abs=0.05)
 
 
 def test_startup_counts_an_integrator_that_resets_late(tmp_path):
     write_wave(tmp_path / "startup.wave", startup_wave((1.2e-6, 1.2e-6), 4.0e-6))
-    (tmp_path / "startup.facts").write_text("vref 0.9\nvdd 1.8\n")
+    (tmp_path / "startup.facts").write_text("vref 0.9\nvdd 1.8\ntclk 1e-6\n")
     figures = measure.startup(tmp_path)
     assert figures["t_reset_us"] == pytest.approx(3.0, abs=0.02)
     assert figures["t_settle_us"] == pytest.approx(3.0, abs=0.02)
+
+
+def test_cycle_average_of_a_square_wave():
+    time = np.arange(0, 5e-6, 1e-9)
+    values = 0.7 + 0.01 * np.sign(np.sin(2 * np.pi * time / 1e-6))
+    average = measure.cycle_average(time, values, 1e-6)
+    late = time > 1.5e-6
+    assert np.max(np.abs(average[late] - 0.7)) < 5e-5
+    step = np.where(time < 2e-6, 0.5, 0.6)
+    average = measure.cycle_average(time, step, 1e-6)
+    assert average[np.searchsorted(time, 2.5e-6)] == pytest.approx(0.55, abs=1e-3)
+    assert average[np.searchsorted(time, 3.2e-6)] == pytest.approx(0.6, abs=1e-6)

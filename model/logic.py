@@ -1,0 +1,182 @@
+import random
+from fractions import Fraction
+
+WAKE = 5
+TAPS = 256
+DECIMATION = 86
+GAIN = DECIMATION ** 3
+FIRST_BIT = WAKE + 1
+READY = WAKE + TAPS
+CODE_MAX = 32767
+CODE_MIN = -32768
+
+EN_A_RISE = 1
+RST_I_RISE = 1
+RST_I_FALL = WAKE
+EN_A_FALL = READY
+DRDY_RISE = READY
+
+
+def sinc3_taps(decimation=DECIMATION):
+    """Impulse response of three cascaded boxcars, 3 (D - 1) + 1 taps."""
+    taps = [1]
+    for _ in range(3):
+        longer = [0] * (len(taps) + decimation - 1)
+        for start, weight in enumerate(taps):
+            for offset in range(decimation):
+                longer[start + offset] += weight
+        taps = longer
+    return taps
+
+
+TAP_WEIGHTS = sinc3_taps()
+
+
+def sinc3(bits):
+    """Filter output of the 256 bits, each bit as +1 or -1, first bit oldest."""
+    if len(bits) != TAPS:
+        raise ValueError(f"sinc3 takes {TAPS} bits, not {len(bits)}")
+    # the oldest bit meets the last tap
+    return sum(weight * (1 if bit else -1)
+               for weight, bit in zip(reversed(TAP_WEIGHTS), bits))
+
+
+def round_half_away(value):
+    """Nearest integer, halves away from zero (a half never occurs for D = 86)."""
+    whole, rest = divmod(abs(value), 1)
+    whole += 1 if rest >= Fraction(1, 2) else 0
+    return int(whole) if value >= 0 else -int(whole)
+
+
+def scale(filtered):
+    """Filter output to the 16-bit code, rounded and saturated."""
+    code = round_half_away(Fraction(filtered * 32768, GAIN))
+    return max(CODE_MIN, min(CODE_MAX, code))
+
+
+def code(bits):
+    """The code the logic reports for 256 counted bits."""
+    return scale(sinc3(bits))
+
+
+def expected(en, bits):
+    """Outputs after each clock edge for per-edge en and bitstream levels.
+
+    Edge n of a conversion is the n-th rising edge at which en is high. Returns
+    one (en_a, rst_i, drdy, code) tuple for each edge. code is None where the
+    logic gives no valid code (drdy low), and every output is None before the
+    first edge with en low, which is the reset.
+    """
+    rows = []
+    cycle = None
+    counted = []
+    result = None
+    for level, bit in zip(en, bits):
+        if not level:
+            cycle = 0
+            counted = []
+            result = None
+            rows.append((0, 0, 0, None))
+            continue
+        if cycle is None:
+            rows.append((None, None, None, None))
+            continue
+        edge = cycle + 1
+        if cycle < READY:
+            cycle += 1
+        if FIRST_BIT <= edge <= READY:
+            counted.append(bit)
+            if edge == READY:
+                result = code(counted)
+        en_a = 1 if EN_A_RISE <= cycle < EN_A_FALL else 0
+        rst_i = 1 if RST_I_RISE <= cycle < RST_I_FALL else 0
+        drdy = 1 if cycle >= DRDY_RISE else 0
+        rows.append((en_a, rst_i, drdy, result if drdy else None))
+    return rows
+
+
+def sigma_delta(level, count, state=0.0):
+    """First-order sigma-delta bits whose mean (as +1 and -1) is level."""
+    bits = []
+    for _ in range(count):
+        bit = 1 if state >= 0 else 0
+        bits.append(bit)
+        state += level - (1 if bit else -1)
+    return bits
+
+
+def cases(seed=20240):
+    """Named bit sequences of 256 counted bits each."""
+    generator = random.Random(seed)
+    named = {
+        "ones": [1] * TAPS,
+        "zeros": [0] * TAPS,
+        "alternating": [1, 0] * (TAPS // 2),
+        "step": [1] * (TAPS // 2) + [0] * (TAPS // 2),
+    }
+    for level in (0.5, -0.25, 0.9, -0.75, 0.123):
+        named[f"sigma_delta_{level:+.3f}"] = sigma_delta(level, TAPS)
+    for index in range(4):
+        named[f"random_{index}"] = [generator.randint(0, 1) for _ in range(TAPS)]
+    # levels across the range, where the rounding of the scaled code shows
+    for index in range(24):
+        level = generator.uniform(-1, 1)
+        named[f"level_{index}"] = sigma_delta(level, TAPS, generator.uniform(-1, 1))
+    # mostly ones, so that the code lands close to positive full scale
+    named["dense"] = [1 if generator.random() < 0.995 else 0 for _ in range(TAPS)]
+    return named
+
+
+def conversion(bits, hold=6, gap=1, stray=0):
+    """Per-edge en and bit levels for one conversion after a reset of gap edges.
+
+    The bits of edges 1 to 5 are stray, and those after edge 261 its opposite.
+    """
+    en = [0] * gap
+    stream = [stray] * gap
+    en += [1] * (READY + hold)
+    stream += [stray] * WAKE + list(bits) + [1 - stray] * hold
+    return en, stream
+
+
+def aborted(bits, stop):
+    """en high for stop edges, one edge low, then a full conversion of bits."""
+    en = [0] + [1] * stop
+    stream = [0] + (list(bits) * 2)[:stop]
+    more_en, more_stream = conversion(bits)
+    return en + more_en, stream + more_stream
+
+
+def vectors(seed=20240):
+    """Per-edge en, bit and expected outputs over every case, with their names."""
+    en, stream, names = [], [], []
+    for position, (name, bits) in enumerate(cases(seed).items()):
+        more_en, more_stream = conversion(bits, gap=1 + position % 2, stray=position % 2)
+        en += more_en
+        stream += more_stream
+        names += [name] * len(more_en)
+    random_bits = cases(seed)["random_0"]
+    for stop in (3, 100, READY - 1):
+        more_en, more_stream = aborted(random_bits, stop)
+        en += more_en
+        stream += more_stream
+        names += [f"aborted_{stop}"] * len(more_en)
+    en.append(0)
+    stream.append(0)
+    names.append("end")
+    return en, stream, expected(en, stream), names
+
+
+def write_vectors(path, seed=20240):
+    """One line per edge: en, bit, en_a, rst_i, drdy, code valid, code as 4 hex digits."""
+    en, stream, rows, _ = vectors(seed)
+    with open(path, "w") as handle:
+        for level, bit, (en_a, rst_i, drdy, result) in zip(en, stream, rows):
+            known = en_a is not None
+            valid = result is not None
+            word = (result & 0xFFFF) if valid else 0
+            fields = [level, bit,
+                      en_a if known else 0, rst_i if known else 0, drdy if known else 0,
+                      int(known), int(valid)]
+            handle.write(" ".join(str(field) for field in fields) + f" {word:04x}\n")
+    return len(en)

@@ -1,0 +1,49 @@
+`timescale 1ns/1ps
+
+module reset_bench;
+
+    logic clk = 0;
+    logic en = 0;
+    logic bitstream = 1'bx;
+    logic en_a, rst_i, drdy;
+    logic [15:0] code;
+
+    cdc_logic dut (.*);
+
+    always #500 clk = ~clk;
+
+    int edges, unknowns, seed;
+
+    task automatic check_edge;
+        @(posedge clk);
+        #1;
+        edges++;
+        if ($isunknown({en_a, rst_i, drdy, code})) begin
+            unknowns++;
+            if (unknowns <= 20)
+                $display("edge %0d: unknown output en_a %b rst_i %b drdy %b code %h",
+                         edges, en_a, rst_i, drdy, code);
+        end
+    endtask
+
+    // registers start unknown and bitstream too, so one edge with en low must clear all
+    initial begin
+        edges = 0;
+        unknowns = 0;
+        seed = 7;
+        check_edge();
+        @(negedge clk);
+        en = 1;
+        repeat (270) begin
+            bitstream = $random(seed) & 1;
+            check_edge();
+            @(negedge clk);
+        end
+        en = 0;
+        repeat (2) check_edge();
+        $display("edges = %0d", edges);
+        $display("unknowns = %0d", unknowns);
+        $finish;
+    end
+
+endmodule
