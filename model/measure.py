@@ -170,9 +170,11 @@ def startup(folder):
     reset_times = [
         last_violation(time, x1, RESET_TOLERANCE, enable, release),
         last_violation(time, x2, RESET_TOLERANCE, enable, release),
-        last_violation(time, wave["v(xdut.xmod.xint1.suma)"] - vcmi, SUMMING_TOLERANCE, enable, release),
-        last_violation(time, wave["v(xdut.xmod.xint1.sumb)"] - vcmi, SUMMING_TOLERANCE, enable, release),
     ]
+    # the summing nodes' level as cycle means, because each p2 joins S to them for a moment
+    for node in ("v(xdut.xmod.xint1.suma)", "v(xdut.xmod.xint1.sumb)"):
+        offset = cycle_average(time, wave[node] - vcmi, facts["tclk"])
+        reset_times.append(last_violation(time, offset, SUMMING_TOLERANCE, enable, release))
     settled = max(bias_times + reset_times)
     return {
         "t_bias_us": 1e6 * (max(bias_times) - enable),

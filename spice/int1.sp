@@ -1,8 +1,12 @@
-.subckt int1 vdd vss vref en p1 p1b p1e p1eb p2 p2b p2e p2eb sense drv b rst ib vcmi vocm outp outn
+.subckt int1 vdd vss vref en p1 p1b p1e p1eb p2 p2b p2e p2eb sense drv b rst ib ibcm vcmi vocm outp outn
 
 * amplifier and its common-mode loop
 xamp vdd vss en ib suma sumb outp outn cm oa1
-xcm vdd vss p1 p2 outp outn vocm ib cm cmfb1
+xcm vdd vss p1 p2 outp outn vocm ibcm cm cmfb1
+
+* cmfb1's reference from a replica of OA1's bias diode at its current density, fed from
+* its own bias output, so that the refresh charge never lands on OA1's master bias node
+xreplica ibcm ibcm vss vss sky130_fd_pr__nfet_01v8 l=2 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * integrating capacitors, 8 units a half, top plates on the summing nodes
 xcinta1 suma outn sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 mult=1

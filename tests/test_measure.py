@@ -182,3 +182,14 @@ def test_cycle_average_of_a_square_wave():
     average = measure.cycle_average(time, step, 1e-6)
     assert average[np.searchsorted(time, 2.5e-6)] == pytest.approx(0.55, abs=1e-3)
     assert average[np.searchsorted(time, 3.2e-6)] == pytest.approx(0.6, abs=1e-6)
+
+
+def test_startup_counts_a_summing_node_held_off_vcmi(tmp_path):
+    wave = startup_wave((1.2e-6, 1.2e-6), 1.5e-6)
+    time = wave["time"]
+    wave["v(xdut.xmod.xint1.sumb)"] = np.where(time < 3.0e-6, 0.3, 0.25)
+    write_wave(tmp_path / "startup.wave", wave)
+    (tmp_path / "startup.facts").write_text("vref 0.9\nvdd 1.8\ntclk 1e-6\n")
+    figures = measure.startup(tmp_path)
+    # the cycle mean comes within 5 mV of vcmi 0.9 of a period after the step
+    assert figures["t_reset_us"] == pytest.approx(2.9, abs=0.05)
