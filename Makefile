@@ -36,7 +36,7 @@ signoff: all
 	done
 
 run: all
-	signoff sim signoff/cdc.toml mean128 --corner $(CORNER) --at cx=$(CX)
+	signoff sim signoff/cdc.toml mean128 --corner $(CORNER) --at cx=$(CX) --samples 0
 
 clean:
 	rm -rf build

@@ -78,13 +78,16 @@ covering bench is not built yet says so and stands on the pending list
        1 V.
      - Switches chosen for their level at slow: nfet_01v8 near vcmi, lvt NMOS at
        vocm, lvt PMOS with its well on vref for every plate pulled to vref.
-     - switch_ron at every corner, startup and trim at slow.
+     - switch_ron at every corner (rows switch_s, switch_vocm, plate_settle_up
+       and plate_settle_down), startup and trim at slow.
    * - R9
      - high
      - Shorting Cint for reset puts the summing nodes at vocm, where the input
        pair's tail has no headroom at slow, and X1 is undefined when counting
        starts.
-     - Reset holds the summing nodes at vcmi and the outputs at vocm.
+     - Reset holds the summing nodes at vcmi. The outputs are shorted together
+       rather than clamped to vocm (see the note on the reset clamp in
+       doc/failures), so Cint holds vocm - vcmi at X1 = 0.
      - startup at every corner (row startup).
    * - R10
      - medium
@@ -105,7 +108,8 @@ covering bench is not built yet says so and stands on the pending list
        the CI time.
      - The trim is computed from two pairs run side by side and searches nothing.
        Circuit faults aim at short benches.
-     - The measured time of one 128-cycle run and of the whole CI, in the README.
+     - The measured CPU time of one 128-cycle run and the wall time of the whole
+       CI, in the README.
    * - Q1
      - medium
      - The noise budget leaves out quantization noise. With NTF (1 - z^-1)^2 and

@@ -7,7 +7,6 @@ import time
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 FLOW = os.path.join(ROOT, "flow")
-WORK = os.path.join(ROOT, "build", "flow")
 PART = os.path.join("sky130hd", "cdc_logic", "base")
 LIBERTY = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A", "libs.ref",
                        "sky130_fd_sc_hd", "lib")
@@ -21,7 +20,7 @@ class FlowError(Exception):
     pass
 
 
-def environment():
+def environment(work):
     flow_home = os.environ.get("FLOW_HOME")
     if not flow_home:
         raise FlowError("FLOW_HOME is not set")
@@ -29,9 +28,9 @@ def environment():
     values.update({
         "TMPDIR": "/tmp",
         "NUM_CORES": "2",
-        "WORK_HOME": WORK,
+        "WORK_HOME": work,
         "DESIGN_CONFIG": os.path.join(FLOW, "config.mk"),
-        "RESULTS_DIR": os.path.join(WORK, "results", PART),
+        "RESULTS_DIR": os.path.join(work, "results", PART),
         "SLOW_LIBERTY": SLOW_LIBERTY,
         "FAST_LIBERTY": FAST_LIBERTY,
         "HOT_LIBERTY": HOT_LIBERTY,
@@ -42,13 +41,14 @@ def environment():
 
 def run_flow(flow_home, values, log_path):
     """The stock flow from RTL to the final report, in a fresh work folder."""
-    shutil.rmtree(WORK, ignore_errors=True)
-    os.makedirs(WORK)
+    work = values["WORK_HOME"]
+    shutil.rmtree(work, ignore_errors=True)
+    os.makedirs(work)
     command = ["make", "-f", os.path.join(flow_home, "Makefile"),
-               f"DESIGN_CONFIG={values['DESIGN_CONFIG']}", f"WORK_HOME={WORK}",
+               f"DESIGN_CONFIG={values['DESIGN_CONFIG']}", f"WORK_HOME={work}",
                f"FLOW_HOME={flow_home}"]
     with open(log_path, "w") as log:
-        status = subprocess.call(command, cwd=WORK, env=values, stdout=log, stderr=subprocess.STDOUT)
+        status = subprocess.call(command, cwd=work, env=values, stdout=log, stderr=subprocess.STDOUT)
     if status != 0:
         raise FlowError(f"the flow exited {status}, see {log_path}")
 
@@ -113,12 +113,14 @@ def worst(slacks, check):
 def main():
     folder = os.environ.get("SIGNOFF_DIR") or os.path.join(ROOT, "build", "flow_bench")
     os.makedirs(folder, exist_ok=True)
+    # a work folder inside the run's own, because signoff may run this bench at several corners at once
+    work = os.path.join(folder, "flow")
     started = time.time()
     try:
-        flow_home, values = environment()
+        flow_home, values = environment(work)
         run_flow(flow_home, values, os.path.join(folder, "flow.log"))
-        logs = os.path.join(WORK, "logs", PART)
-        route = route_violations(logs, os.path.join(WORK, "reports", PART))
+        logs = os.path.join(work, "logs", PART)
+        route = route_violations(logs, os.path.join(work, "reports", PART))
         antenna = antenna_violations(logs)
         slacks, leakage_w = analyse(values, folder)
     except (FlowError, OSError, ValueError, subprocess.SubprocessError) as error:
