@@ -1,11 +1,11 @@
 Design review
 =============
 
-The plan was reviewed before design by reading it against the specification and
-working concrete cases through it. Each finding below holds a failing case, its
-severity, the fix taken into the plan or the reason for none, and the bench or run
-that covers it. Findings R1 to R12 came from that review. Q1 came from a second
-reading of the plan and was checked here by arithmetic only. A finding whose
+The architecture was reviewed before design by reading it against the specification
+and working concrete cases through it. Each finding below holds a failing case, its
+severity, the fix taken into the architecture or the reason for none, and the bench or
+run that covers it. Findings R1 to R12 came from that review. Q1 came from a second
+reading of the architecture, and its arithmetic was checked here. A finding whose
 covering bench is not built yet says so and stands on the pending list
 (signoff/pending).
 
