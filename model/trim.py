@@ -27,7 +27,7 @@ def deck_text(cx, header, netlist, root=ROOT):
 def run_points(folder, header, netlist):
     """Both points side by side, one ngspice thread each."""
     processes = {}
-    for name, _ in POINTS.items():
+    for name in POINTS:
         run_folder = os.path.join(folder, f"cx_{name}")
         os.makedirs(run_folder, exist_ok=True)
         with open(os.path.join(run_folder, ".spiceinit"), "w") as handle:
@@ -37,10 +37,13 @@ def run_points(folder, header, netlist):
         log = open(os.path.join(run_folder, "run.log"), "w")
         processes[name] = (subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=run_folder,
                                             stdout=log, stderr=subprocess.STDOUT), log)
-    means = {}
+    # wait for both before judging either, so that no run outlives the bench
+    statuses = {}
     for name, (process, log) in processes.items():
-        status = process.wait()
+        statuses[name] = process.wait()
         log.close()
+    means = {}
+    for name, status in statuses.items():
         if status != 0:
             raise measure.MeasurementError(f"ngspice failed at {name} (exit {status})")
         means[name] = measure.mean128(os.path.join(folder, f"cx_{name}"))["mean_corrected"]
