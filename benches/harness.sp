@@ -4,6 +4,9 @@
 .include $ROOT/spice/mod.sp
 .include $ROOT/spice/cdc_a.sp
 
+* XSPICE devices force trtol to 1, xtrtol sets it back; see the README for the runs that chose it
+.option xtrtol=7 klu
+
 .param tclk=1u
 .csparam cx_value={cx}
 .csparam vref_value={vref}
