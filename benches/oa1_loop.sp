@@ -15,7 +15,7 @@ Ibias3 vdda ib3 5u
 
 * hold configuration, p1 high
 Xamp1 vdd1 0 vdda ib1 suma1 sumb1 outp1 outn1 cm1 oa1
-Xcmfb1 vdda 0 vdda 0 outp1 outn1 vocm ib1 cm1 cmfb1
+Xcmfb1 vdda 0 vdda 0 0 outp1 outn1 vocm ib1 cm1 cmfb1
 Vprobea1 outn1 feeda1 dc 0 ac 0
 Iprobea1 0 feeda1 dc 0 ac 0
 Vprobeb1 feedb1 outp1 dc 0 ac 0
@@ -38,7 +38,7 @@ Rdccm1 cm1 cmlevel1 1g
 
 * integrate configuration, p2 high, sense node joined
 Xamp2 vdd2 0 vdda ib2 suma2 sumb2 outp2 outn2 cm2 oa1
-Xcmfb2 vdda 0 0 vdda outp2 outn2 vocm ib2 cm2 cmfb1
+Xcmfb2 vdda 0 0 vdda 0 outp2 outn2 vocm ib2 cm2 cmfb1
 Vprobea2 outn2 feeda2 dc 0 ac 0
 Iprobea2 0 feeda2 dc 0 ac 0
 Vprobeb2 feedb2 outp2 dc 0 ac 0
@@ -80,7 +80,7 @@ Rstepb stepb plateb 50
 
 * open loop for the dc gain, integrate loads
 Xamp3 vdd3 0 vdda ib3 ina3 inb3 outp3 outn3 cm3 oa1
-Xcmfb3 vdda 0 0 vdda outp3 outn3 vocm ib3 cm3 cmfb1
+Xcmfb3 vdda 0 0 vdda 0 outp3 outn3 vocm ib3 cm3 cmfb1
 Vina3 ina3 vcmi dc 0 ac 0.5
 Vinb3 inb3 vcmi dc 0 ac 0.5 180
 Cwireouta3 outp3 0 30f

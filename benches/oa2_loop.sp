@@ -38,7 +38,7 @@ xqn qb vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3 mf=1 m=1
 .subckt hold vdd vaux vss vcmi vocm vinj=0 iinj=0
 iib vaux ib {ibias}
 xamp vdd vss vdd ib ga gb outp outn cmfb oa2
-xcm vdd vss vdd vss outp outn vocm ib cmfb cmfb2
+xcm vdd vss vdd vss vss outp outn vocm ib cmfb cmfb2
 xlevel cmfb ib outp outn vocm cmlevel
 xload vaux vss outp outn outload
 xpa sa ga probe vinj={vinj} iinj={iinj}
@@ -55,7 +55,7 @@ rdcb sb vcmi 1g
 .subckt integrate vdd vaux vss vcmi vocm vdac vinj=0 iinj=0
 iib vaux ib {ibias}
 xamp vdd vss vdd ib ga gb outp outn cmfb oa2
-xcm vdd vss vss vdd outp outn vocm ib cmfb cmfb2
+xcm vdd vss vss vdd vss outp outn vocm ib cmfb cmfb2
 xlevel cmfb ib outp outn vocm cmlevel
 xload vaux vss outp outn outload
 xpa sa ga probe vinj={vinj} iinj={iinj}

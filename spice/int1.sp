@@ -4,7 +4,7 @@
 * the common-mode loop closes through cmfb_out and cmfb_in, joined one level up,
 * so that the loop benches can break it on the drawn block
 xamp vdd vss en ib suma sumb outp outn cmfb_in oa1
-xcm vdd vss p1 p2 outp outn vocm ibcm cmfb_out cmfb1
+xcm vdd vss p1 p2 rst outp outn vocm ibcm cmfb_out cmfb1
 
 * cmfb1's reference from a replica of OA1's bias diode at its current density, fed from
 * its own bias output, so that the refresh charge never lands on OA1's master bias node

@@ -2,7 +2,7 @@
 
 * amplifier and its common-mode loop
 xamp vdd vss en ib suma sumb outp outn cm oa2
-xcm vdd vss p1 p2 outp outn vocm ib cm cmfb2
+xcm vdd vss p1 p2 rst outp outn vocm ib cm cmfb2
 
 * integrating capacitors, top plates on the summing nodes
 xcinta suma outn sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 mult=1

@@ -1031,8 +1031,8 @@ C {lab_pin.sym} 220 2370 0 1 {name=l249 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 220 2400 0 1 {name=l250 sig_type=std_logic lab=vdd}
 T {stack switch} 140 2445 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 420 2400 0 0 {name=M62
-L=4
-W=0.84
+L=1
+W=3.36
 nf=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -1046,10 +1046,10 @@ C {lab_pin.sym} 440 2430 0 1 {name=l251 sig_type=std_logic lab=vocm}
 C {lab_pin.sym} 400 2400 0 0 {name=l252 sig_type=std_logic lab=vocm}
 C {lab_pin.sym} 440 2370 0 1 {name=l253 sig_type=std_logic lab=vt}
 C {lab_pin.sym} 440 2400 0 1 {name=l254 sig_type=std_logic lab=vdd}
-T {long diodes keep the stack current low} 360 2445 0 0 0.2 0.2 {}
+T {short diodes: the stack is vocm's only drive, and each refresh of a common-mode loop dumps its error charge here} 360 2445 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 640 2400 0 0 {name=M63
-L=4
-W=0.42
+L=1
+W=1.68
 nf=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
