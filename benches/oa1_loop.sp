@@ -14,7 +14,7 @@ Ibias2 vdda ib2 5u
 Ibias3 vdda ib3 5u
 
 * hold configuration, p1 high
-Xamp1 vdd1 0 vdda ib1 suma1 sumb1 outp1 outn1 cm1 oa1
+Xamp1 vdd1 0 vdda ib1 suma1 sumb1 outp1 outn1 cmgate1 oa1
 Xcmfb1 vdda 0 vdda 0 0 outp1 outn1 vocm ib1 cm1 cmfb1
 Vprobea1 outn1 feeda1 dc 0 ac 0
 Iprobea1 0 feeda1 dc 0 ac 0
@@ -35,9 +35,13 @@ Rdcb1 sumb1 vcmi 1g
 * cmfb node rests at vbref plus the output common-mode error once refreshed
 Bcmlevel1 cmlevel1 0 v = v(ib1) + 0.5*(v(outp1) + v(outn1)) - v(vocm)
 Rdccm1 cm1 cmlevel1 1g
+* common-mode loop broken between cmfb1 and the output sinks' gates
+Vcminject1 cmgate1 cmmeet1 dc 0 ac 0
+Vcmmeter1 cmmeet1 cm1 dc 0
+Icminject1 0 cmmeet1 dc 0 ac 0
 
 * integrate configuration, p2 high, sense node joined
-Xamp2 vdd2 0 vdda ib2 suma2 sumb2 outp2 outn2 cm2 oa1
+Xamp2 vdd2 0 vdda ib2 suma2 sumb2 outp2 outn2 cmgate2 oa1
 Xcmfb2 vdda 0 0 vdda 0 outp2 outn2 vocm ib2 cm2 cmfb1
 Vprobea2 outn2 feeda2 dc 0 ac 0
 Iprobea2 0 feeda2 dc 0 ac 0
@@ -53,6 +57,9 @@ Rdca2 suma2 vcmi 1g
 Rdcb2 sumb2 vcmi 1g
 Bcmlevel2 cmlevel2 0 v = v(ib2) + 0.5*(v(outp2) + v(outn2)) - v(vocm)
 Rdccm2 cm2 cmlevel2 1g
+Vcminject2 cmgate2 cmmeet2 dc 0 ac 0
+Vcmmeter2 cmmeet2 cm2 dc 0
+Icminject2 0 cmmeet2 dc 0 ac 0
 
 * sense node of half a and its mirror on half b
 Rswitcha suma2 sensea 1k
@@ -91,6 +98,7 @@ Rdccm3 cm3 cmlevel3 1g
 .control
 save v(suma1) v(sumb1) v(outp1) v(outn1) v(feeda1) v(suma2) v(sumb2) v(outp2) v(outn2) v(feeda2)
 + v(outp3) v(outn3) v(cm1) v(cm2) v(ib2) i(vprobea1) i(vprobea2) i(vsupply2)
++ v(cmgate1) v(cmgate2) i(vcmmeter1) i(vcminject1) i(vcmmeter2) i(vcminject2)
 op
 let idd = -i(vsupply2) * 1e6
 let op_cm1 = (v(outp1) + v(outn1)) / 2
@@ -160,6 +168,62 @@ echo "pm_p2_deg = $&pm2"
 echo "ugf_p1_mhz = $&ugf1_mhz"
 echo "ugf_p2_mhz = $&ugf2_mhz"
 echo "pm_deg = $&pm"
+
+* common-mode loop, voltage then current injection
+alter iprobea1 acmag=0
+alter iprobeb1 acmag=0
+alter iprobea2 acmag=0
+alter iprobeb2 acmag=0
+alter vcminject1 acmag=1
+alter vcminject2 acmag=1
+ac dec 40 1 1g
+let cmtv1 = -v(cm1) / v(cmgate1)
+let cmtv2 = -v(cm2) / v(cmgate2)
+alter vcminject1 acmag=0
+alter vcminject2 acmag=0
+alter icminject1 acmag=1
+alter icminject2 acmag=1
+ac dec 40 1 1g
+let cmti1 = i(vcmmeter1) / (-i(vcminject1))
+let cmti2 = i(vcmmeter2) / (-i(vcminject2))
+let cmloop1 = (ac3.cmtv1 * cmti1 - 1) / (ac3.cmtv1 + cmti1 + 2)
+let cmloop2 = (ac3.cmtv2 * cmti2 - 1) / (ac3.cmtv2 + cmti2 + 2)
+let cmloopdb1 = db(cmloop1)
+let cmloopdb2 = db(cmloop2)
+let cmphase1 = 180 / pi * cph(cmloop1)
+let cmphase2 = 180 / pi * cph(cmloop2)
+let cmugf1 = -1
+let cmugf2 = -1
+meas ac cmugf1 when cmloopdb1=0 cross=last
+meas ac cmugf2 when cmloopdb2=0 cross=last
+let cmpm1 = -999
+let cmpm2 = -999
+if cmugf1 gt 0
+  meas ac cmlag1 find cmphase1 at=$&cmugf1
+  let cmpm1 = 180 + cmlag1
+end
+if cmugf2 gt 0
+  meas ac cmlag2 find cmphase2 at=$&cmugf2
+  let cmpm2 = 180 + cmlag2
+end
+* cph unwraps, so a margin can come out a turn high
+if cmpm1 gt 180
+  let cmpm1 = cmpm1 - 360
+end
+if cmpm2 gt 180
+  let cmpm2 = cmpm2 - 360
+end
+let cmpm = cmpm1
+if cmpm2 lt cmpm1
+  let cmpm = cmpm2
+end
+let cmugf1_mhz = cmugf1 / 1e6
+let cmugf2_mhz = cmugf2 / 1e6
+echo "cm_pm_p1_deg = $&cmpm1"
+echo "cm_pm_p2_deg = $&cmpm2"
+echo "cm_ugf_p1_mhz = $&cmugf1_mhz"
+echo "cm_ugf_p2_mhz = $&cmugf2_mhz"
+echo "cm_pm_deg = $&cmpm"
 
 * operating point against a transient, then a plate step
 tran 1n 4u

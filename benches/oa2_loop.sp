@@ -35,10 +35,11 @@ xqn qb vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3 mf=1 m=1
 .ends
 
 * hold: Cint2, the input pair and 20 fF of wire on each summing node
-.subckt hold vdd vaux vss vcmi vocm vinj=0 iinj=0
+.subckt hold vdd vaux vss vcmi vocm vinj=0 iinj=0 cminj=0 cmiinj=0
 iib vaux ib {ibias}
-xamp vdd vss vdd ib ga gb outp outn cmfb oa2
+xamp vdd vss vdd ib ga gb outp outn cmgate oa2
 xcm vdd vss vdd vss vss outp outn vocm ib cmfb cmfb2
+xpc cmfb cmgate probe vinj={cminj} iinj={cmiinj}
 xlevel cmfb ib outp outn vocm cmlevel
 xload vaux vss outp outn outload
 xpa sa ga probe vinj={vinj} iinj={iinj}
@@ -52,10 +53,11 @@ rdcb sb vcmi 1g
 .ends
 
 * integrate: Cs2 to int1's shorted outputs and Cref2 to the DAC plate driver
-.subckt integrate vdd vaux vss vcmi vocm vdac vinj=0 iinj=0
+.subckt integrate vdd vaux vss vcmi vocm vdac vinj=0 iinj=0 cminj=0 cmiinj=0
 iib vaux ib {ibias}
-xamp vdd vss vdd ib ga gb outp outn cmfb oa2
+xamp vdd vss vdd ib ga gb outp outn cmgate oa2
 xcm vdd vss vss vdd vss outp outn vocm ib cmfb cmfb2
+xpc cmfb cmgate probe vinj={cminj} iinj={cmiinj}
 xlevel cmfb ib outp outn vocm cmlevel
 xload vaux vss outp outn outload
 xpa sa ga probe vinj={vinj} iinj={iinj}
@@ -87,6 +89,10 @@ xh1 vdd1 vaux 0 vcmi vocm hold vinj=1
 xh2 vaux vaux 0 vcmi vocm hold iinj=1
 xi1 vdd2 vaux 0 vcmi vocm vdac integrate vinj=1
 xi2 vaux vaux 0 vcmi vocm vdac integrate iinj=1
+xh3 vaux vaux 0 vcmi vocm hold cminj=1
+xh4 vaux vaux 0 vcmi vocm hold cmiinj=1
+xi3 vaux vaux 0 vcmi vocm vdac integrate cminj=1
+xi4 vaux vaux 0 vcmi vocm vdac integrate cmiinj=1
 
 .control
 * operating point
@@ -145,6 +151,45 @@ if pm_p2_deg lt pm_p1_deg
 end
 echo "ugf: p1 $&ugf1 p2 $&ugf2"
 
+* common-mode loop
+let cmtv1 = -v(xh3.cmfb)/v(xh3.cmgate)
+let cmti1 = i(v.xh4.xpc.vmeter)/(-i(v.xh4.xpc.vinj))
+let cmt1 = (cmtv1*cmti1 - 1)/(cmtv1 + cmti1 + 2)
+let cmtv2 = -v(xi3.cmfb)/v(xi3.cmgate)
+let cmti2 = i(v.xi4.xpc.vmeter)/(-i(v.xi4.xpc.vinj))
+let cmt2 = (cmtv2*cmti2 - 1)/(cmtv2 + cmti2 + 2)
+let cmt1db = db(cmt1)
+let cmt2db = db(cmt2)
+let cmt1ph = 180/pi*cph(cmt1)
+let cmt2ph = 180/pi*cph(cmt2)
+let cmugf1 = 0
+let cmugf2 = 0
+let cmph1 = -180
+let cmph2 = -180
+meas ac cmugf1 when cmt1db=0 cross=last
+meas ac cmugf2 when cmt2db=0 cross=last
+meas ac cmph1 find cmt1ph at=cmugf1
+meas ac cmph2 find cmt2ph at=cmugf2
+let cm_pm_p1_deg = 180 + cmph1
+let cm_pm_p2_deg = 180 + cmph2
+* cph unwraps, so a margin can come out a turn high
+if cm_pm_p1_deg gt 180
+  let cm_pm_p1_deg = cm_pm_p1_deg - 360
+end
+if cm_pm_p2_deg gt 180
+  let cm_pm_p2_deg = cm_pm_p2_deg - 360
+end
+if cmugf1 le 0
+  let cm_pm_p1_deg = 0
+end
+if cmugf2 le 0
+  let cm_pm_p2_deg = 0
+end
+let cm_pm_deg = cm_pm_p1_deg
+if cm_pm_p2_deg lt cm_pm_p1_deg
+  let cm_pm_deg = cm_pm_p2_deg
+end
+
 * operating point against a quiet transient
 tran 2n 2u
 let op_dev = vector(6)
@@ -161,11 +206,17 @@ let pm_deg = ac1.pm_deg
 let pm_p1_deg = ac1.pm_p1_deg
 let pm_p2_deg = ac1.pm_p2_deg
 let gain_db = ac1.gain_db
+let cm_pm_deg = ac1.cm_pm_deg
+let cm_pm_p1_deg = ac1.cm_pm_p1_deg
+let cm_pm_p2_deg = ac1.cm_pm_p2_deg
 
 echo "pm_deg = $&pm_deg"
 echo "pm_p1_deg = $&pm_p1_deg"
 echo "pm_p2_deg = $&pm_p2_deg"
 echo "gain_db = $&gain_db"
+echo "cm_pm_deg = $&cm_pm_deg"
+echo "cm_pm_p1_deg = $&cm_pm_p1_deg"
+echo "cm_pm_p2_deg = $&cm_pm_p2_deg"
 echo "op_dev_mv = $&op_dev_mv"
 echo "idd_ua = $&idd_ua"
 echo "ocm_err_mv = $&ocm_err_mv"
