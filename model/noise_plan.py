@@ -1,0 +1,298 @@
+import argparse
+import math
+import re
+import sys
+
+import numpy as np
+
+from model import logic
+
+BOLTZMANN = 1.380649e-23
+VREF = 0.9
+FULL_SCALE = 1e-12
+OFFSET_CAPACITANCE = 1.5e-12
+LSB = FULL_SCALE / 32768
+BENCH_CX = 2.0e-12
+ESTIMATE_POINTS = (1.0e-12, 1.5e-12, 2.0e-12)
+STUDY_POINTS = (1.0e-12, 1.25e-12, 1.5e-12, 1.75e-12, 2.0e-12)
+
+G1 = 0.25
+G2 = 1.0
+G2_FEEDBACK = 0.5
+
+# int1 and int2 capacitors in array units (15.66 um squares); Cref2 is an 11.03 um square
+CINT1_UNITS = 8
+CINT2_UNITS = 1
+CS2_UNITS = 1
+CREF2_UNITS = (11.03 / 15.66) ** 2
+
+NOISE_FIGURES = ("c_s_pf", "c_trim_pf", "c_unit_pf", "c_mirror_pf", "q_p2_ac", "q_p2_low_ac",
+                 "q_p2_low_code_ac", "q_p1_ac", "oa1_out_noise_uv", "oa1_out_noise_p1_uv")
+FIGURE_LINE = re.compile(r"^\s*([a-z][a-z0-9_]*)\s*=\s*(.*?)\s*$")
+TEMPERATURE_LINE = re.compile(r"Doing analysis at TEMP = ([-+0-9.eE]+)")
+
+
+class PlanError(Exception):
+    pass
+
+
+def read_figures(path, names):
+    """The named figures from a bench log of "name = number" lines, each exactly once."""
+    try:
+        with open(path) as handle:
+            lines = handle.read().splitlines()
+    except OSError as error:
+        raise PlanError(f"cannot read {path}: {error}") from error
+    figures = {}
+    for line in lines:
+        match = FIGURE_LINE.match(line)
+        if not match or match.group(1) not in names:
+            continue
+        name, text = match.groups()
+        try:
+            value = float(text)
+        except ValueError:
+            raise PlanError(f"{path}: {name} is not a number: {text!r}") from None
+        if not math.isfinite(value):
+            raise PlanError(f"{path}: {name} is {text}")
+        # a .meas line and its echo print the same figure to different digits
+        if name in figures and not math.isclose(figures[name], value, rel_tol=1e-4):
+            raise PlanError(f"{path}: {name} is printed twice with different values")
+        figures[name] = value
+    missing = [name for name in names if name not in figures]
+    if missing:
+        raise PlanError(f"{path} lacks {', '.join(missing)}")
+    return figures
+
+
+def read_temperature(path):
+    with open(path) as handle:
+        found = TEMPERATURE_LINE.findall(handle.read())
+    if not found:
+        raise PlanError(f"{path} names no analysis temperature")
+    return float(found[0])
+
+
+def sinc3_taps(decimation):
+    box = np.ones(decimation, dtype=np.int64)
+    return np.convolve(np.convolve(box, box), box)
+
+
+def white_weight(taps):
+    """Variance per code of unit white noise per cycle, the filter normalized to unit gain."""
+    return float(np.sum(taps.astype(float) ** 2) / float(np.sum(taps)) ** 2)
+
+
+def shaped_weight(taps):
+    """The same for noise that enters shaped by (1 - z^-1)."""
+    difference = np.diff(np.concatenate(([0], taps, [0]))).astype(float)
+    return float(np.sum(difference ** 2) / float(np.sum(taps)) ** 2)
+
+
+def ktc_charge(capacitance, temperature_c):
+    return math.sqrt(BOLTZMANN * (temperature_c + 273.15) * capacitance)
+
+
+def capacitances(figures, cx):
+    unit = figures["c_unit_pf"] * 1e-12
+    return {
+        "sense": figures["c_s_pf"] * 1e-12 - BENCH_CX + cx,
+        "trim": figures["c_trim_pf"] * 1e-12,
+        "mirror": figures["c_mirror_pf"] * 1e-12,
+        "cint1": CINT1_UNITS * unit,
+        "cint2": CINT2_UNITS * unit,
+        "cs2": CS2_UNITS * unit,
+        "cref2": CREF2_UNITS * unit,
+    }
+
+
+def shares(figures, temperature_c, cx, taps):
+    """Per-cycle charge (aC rms) and per-code noise (aF rms) of each source at one capacitance.
+
+    The resets of S and of the mirror are kT/C of the corner's capacitances. The sample
+    that the join switches leave at the end of p2 is taken whole from .noise, which holds
+    OA1, the switches and the plate drivers; its band below fs/2 reaches the code through
+    the exact sinc3 response and the rest as white noise. int2's shares enter as an error
+    on X1, which refers to int1's input through (1 - z^-1) / g1.
+    """
+    caps = capacitances(figures, cx)
+    white = white_weight(taps)
+    shaped = shaped_weight(taps)
+    charge = {}
+    code = {}
+
+    # kT/C of the resets at the end of p1
+    for name, capacitance in (("s_reset", caps["sense"] - caps["trim"]),
+                              ("trim_reset", caps["trim"]),
+                              ("mirror_reset", caps["mirror"])):
+        charge[name] = ktc_charge(capacitance, temperature_c)
+        code[name] = charge[name] * math.sqrt(white) / VREF
+
+    # join sample at the end of p2, scaled with the capacitance that holds OA1's noise
+    bench = capacitances(figures, BENCH_CX)
+    scale = (caps["sense"] + caps["mirror"]) / (bench["sense"] + bench["mirror"])
+    high = max(figures["q_p2_ac"] ** 2 - figures["q_p2_low_ac"] ** 2, 0.0)
+    charge["join_sample"] = scale * figures["q_p2_ac"] * 1e-18
+    code["join_low_band"] = scale * figures["q_p2_low_code_ac"] * 1e-18 / VREF
+    code["join_high_band"] = scale * math.sqrt(white * high) * 1e-18 / VREF
+
+    # int2's sampling kT/C and OA1's hold noise, both as errors on X1
+    int2_x1 = math.sqrt(4 * BOLTZMANN * (temperature_c + 273.15) * (caps["cs2"] + caps["cref2"])) / (caps["cs2"] * VREF)
+    hold_x1 = figures["oa1_out_noise_p1_uv"] * 1e-6 / VREF
+    for name, error in (("int2_sampling", int2_x1), ("oa1_hold", hold_x1)):
+        code[name] = error / G1 * FULL_SCALE * math.sqrt(shaped)
+
+    total_code = math.sqrt(sum(value ** 2 for value in code.values()))
+    return {
+        "charge_ac": {name: 1e18 * value for name, value in charge.items()},
+        "code_af": {name: 1e18 * value for name, value in code.items()},
+        "cycle_ac": 1e18 * math.sqrt(sum(value ** 2 for value in charge.values())),
+        "code_total_af": 1e18 * total_code,
+        "cycle_white_af": 1e18 * total_code / math.sqrt(white),
+        "reset_ktc_ac": 1e18 * ktc_charge(caps["sense"] + caps["mirror"], temperature_c),
+    }
+
+
+def leakages(figures, cx, oa1_gain_db, oa2_gain_db):
+    """Fraction of each integrator's state lost a cycle through finite gain."""
+    caps = capacitances(figures, cx)
+    sense = 0.5 * (caps["sense"] + caps["mirror"])
+    leak1 = sense / caps["cint1"] / 10 ** (oa1_gain_db / 20)
+    leak2 = (caps["cs2"] + caps["cref2"]) / caps["cint2"] / 10 ** (oa2_gain_db / 20)
+    return leak1, leak2
+
+
+def conversions(cx, noise_af, leak1, leak2, offset, hysteresis, count, seed, taps):
+    """Codes of repeated conversions of the loop equations, each from reset.
+
+    X1, X2, offset and hysteresis are in units of vref differential, noise_af is the
+    analog noise per cycle referred to the input.
+    """
+    generator = np.random.default_rng(seed)
+    u = (cx - OFFSET_CAPACITANCE) / FULL_SCALE
+    noise = noise_af * 1e-18 / FULL_SCALE
+    x1 = np.zeros(count)
+    x2 = np.zeros(count)
+    level = -np.ones(count)
+    levels = np.empty((count, len(taps)), dtype=np.int64)
+    for cycle in range(len(taps)):
+        # comparator at the rise of p1, hysteresis favouring the last decision
+        level = np.where(x2 - offset + hysteresis * level > 0, 1.0, -1.0)
+        levels[:, cycle] = level
+
+        # int2 takes the X1 that int1 held in p1, both integrate in p2
+        x2 = (1 - leak2) * x2 + G2 * x1 - G2_FEEDBACK * level
+        x1 = (1 - leak1) * x1 + G1 * (u + noise * generator.standard_normal(count) - level)
+    filtered = levels @ taps[::-1]
+    return np.array([logic.scale(int(value)) for value in filtered])
+
+
+def code_rms_af(codes):
+    return float(np.std(codes)) * LSB * 1e18
+
+
+def mirror_response(c_sense, c_mirror, c_int, mirror_switched, cycles):
+    """X1 in p1 after one unit charge packet into half A at cycle 0, with an ideal OA1.
+
+    Each half's summing-node island holds Cint(c +- X/2); S (and the mirror when it is
+    switched) joins at its reset level in p2 and leaves holding its share of the
+    common-mode level c, which its reset then discards.
+    """
+    held_a = 0.0
+    held_b = 0.0
+    states = []
+    for cycle in range(cycles):
+        # p2: S and the mirror joined
+        island_a = held_a + (1.0 if cycle == 0 else 0.0)
+        common = (island_a + held_b) / (2 * c_int + c_sense + c_mirror)
+        held_a = island_a - c_sense * common
+        if mirror_switched:
+            held_b -= c_mirror * common
+
+        # p1: S apart, the mirror apart or still joined
+        if mirror_switched:
+            states.append((held_a - held_b) / c_int)
+        else:
+            common = (held_a + held_b) / (2 * c_int + c_mirror)
+            states.append((held_a - held_b + c_mirror * common) / c_int)
+    return np.array(states)
+
+
+def tail_leak(states):
+    return float(1 - states[-1] / states[-2])
+
+
+def study(figures, temperature_c, oa1_gain_db, oa2_gain_db, offset_mv, hysteresis_mv, count, seed, taps,
+          code_af=None):
+    """Code rms at each point, with the analog noise of the estimate or code_af per code."""
+    rows = []
+    for index, cx in enumerate(STUDY_POINTS):
+        if code_af is None:
+            analog = shares(figures, temperature_c, cx, taps)["cycle_white_af"]
+        else:
+            analog = code_af / math.sqrt(white_weight(taps))
+        leak1, leak2 = leakages(figures, cx, oa1_gain_db, oa2_gain_db)
+        codes = conversions(cx, analog, leak1, leak2, offset_mv * 1e-3 / VREF, hysteresis_mv * 1e-3 / VREF,
+                            count, seed + index, taps)
+        rows.append((cx, analog, leak1, leak2, code_rms_af(codes)))
+    return rows
+
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser(prog="python3 -m model.noise_plan")
+    parser.add_argument("--noise", required=True, help="run.log of the oa1_noise bench")
+    parser.add_argument("--oa1-loop", required=True, help="run.log of the oa1_loop bench, same corner")
+    parser.add_argument("--oa2-loop", required=True, help="run.log of the oa2_loop bench, same corner")
+    parser.add_argument("--offset-mv", type=float, default=0.0)
+    parser.add_argument("--hysteresis-mv", type=float, default=0.0)
+    parser.add_argument("--conversions", type=int, default=300)
+    parser.add_argument("--seed", type=int, default=1)
+    parser.add_argument("--analog-code-af", type=float, help="study this analog noise per code instead")
+    options = parser.parse_args(arguments)
+    try:
+        figures = read_figures(options.noise, NOISE_FIGURES)
+        temperature = read_temperature(options.noise)
+        oa1_gain = read_figures(options.oa1_loop, ("gain_db",))["gain_db"]
+        oa2_gain = read_figures(options.oa2_loop, ("gain_db",))["gain_db"]
+    except (PlanError, OSError) as error:
+        print(f"noise_plan: {error}", file=sys.stderr)
+        return 1
+    taps = sinc3_taps(logic.DECIMATION)
+    print(f"temperature_c = {temperature:.6g}")
+    print(f"sinc3_white_weight = {white_weight(taps):.6g}")
+    print(f"sinc3_shaped_weight = {shaped_weight(taps):.6g}")
+
+    # shares at the three capacitances of the specification
+    for cx in ESTIMATE_POINTS:
+        label = f"{cx * 1e12:.2f}".replace(".", "p")
+        result = shares(figures, temperature, cx, taps)
+        for name, value in result["charge_ac"].items():
+            print(f"{name}_cycle_ac_{label} = {value:.4g}")
+        for name, value in result["code_af"].items():
+            print(f"{name}_code_af_{label} = {value:.4g}")
+        print(f"cycle_ac_{label} = {result['cycle_ac']:.4g}")
+        print(f"analog_code_af_{label} = {result['code_total_af']:.4g}")
+        print(f"analog_cycle_white_af_{label} = {result['cycle_white_af']:.4g}")
+        print(f"reset_ktc_ac_{label} = {result['reset_ktc_ac']:.4g}")
+
+    # seeded repeated conversions with the corner's leakage and the comparator's offset
+    for cx, analog, leak1, leak2, rms in study(figures, temperature, oa1_gain, oa2_gain, options.offset_mv,
+                                               options.hysteresis_mv, options.conversions, options.seed, taps,
+                                               options.analog_code_af):
+        label = f"{cx * 1e12:.2f}".replace(".", "p")
+        print(f"study_cycle_af_{label} = {analog:.4g}")
+        print(f"leak1_pct_{label} = {100 * leak1:.4g}")
+        print(f"leak2_pct_{label} = {100 * leak2:.4g}")
+        print(f"code_rms_af_{label} = {rms:.4g}")
+
+    # half B's mirror left joined to its summing node
+    caps = capacitances(figures, BENCH_CX)
+    for switched, name in ((True, "switched"), (False, "joined")):
+        states = mirror_response(caps["sense"], caps["mirror"], caps["cint1"], switched, 300)
+        print(f"mirror_{name}_leak_pct = {100 * tail_leak(states):.4g}")
+        print(f"mirror_{name}_kept_300 = {states[-1] / states[0]:.4g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
