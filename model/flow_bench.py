@@ -12,7 +12,7 @@ LIBERTY = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A", "libs.
                        "sky130_fd_sc_hd", "lib")
 SLOW_LIBERTY = os.path.join(LIBERTY, "sky130_fd_sc_hd__ss_n40C_1v60.lib")
 FAST_LIBERTY = os.path.join(LIBERTY, "sky130_fd_sc_hd__ff_n40C_1v95.lib")
-# leakage only, for the sleep current at the product's hot end
+# leakage only: the kit's hottest fast corner, for the sleep current at the product's hot end
 HOT_LIBERTY = os.path.join(LIBERTY, "sky130_fd_sc_hd__ff_100C_1v95.lib")
 
 
@@ -78,7 +78,7 @@ def antenna_violations(logs):
 
 
 def analyse(values, folder):
-    """Worst slacks at each corner and leakage at the fast one, from the routed block."""
+    """Worst slacks at each corner and leakage at the fast and hot ones, from the routed block."""
     script = os.path.join(FLOW, "report.tcl")
     log_path = os.path.join(folder, "report.log")
     result = subprocess.run(["openroad", "-exit", "-no_init", "-no_splash", "-threads", "2",
@@ -133,8 +133,8 @@ def main():
         print(f"{check}_slack_{corner}_ns = {slack:.4f}")
     print(f"setup_slack_ns = {worst(slacks, 'setup'):.4f}")
     print(f"hold_slack_ns = {worst(slacks, 'hold'):.4f}")
-    print(f"leakage_nw = {leakage_w['fast'] * 1e9:.4g}")
-    print(f"leakage_hot_nw = {leakage_w['hot'] * 1e9:.4g}")
+    print(f"leakage_nw = {leakage_w['hot'] * 1e9:.4g}")
+    print(f"leakage_cold_nw = {leakage_w['fast'] * 1e9:.4g}")
     print(f"flow_seconds = {time.time() - started:.0f}")
     return 0
 

@@ -1032,7 +1032,7 @@ C {lab_pin.sym} 220 2400 0 1 {name=l250 sig_type=std_logic lab=vdd}
 T {stack switch} 140 2445 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 420 2400 0 0 {name=M62
 L=1
-W=3.36
+W=1.68
 nf=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -1049,7 +1049,7 @@ C {lab_pin.sym} 440 2400 0 1 {name=l254 sig_type=std_logic lab=vdd}
 T {short diodes: the stack is vocm's only drive, and each refresh of a common-mode loop dumps its error charge here} 360 2445 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 640 2400 0 0 {name=M63
 L=1
-W=1.68
+W=0.84
 nf=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
