@@ -68,11 +68,4 @@ xclampb sumb rst vcmi vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.5
 xshortn outp rst outn vss sky130_fd_pr__nfet_01v8_lvt l=0.15 w=20 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 xshortp outp rstbar outn vdd sky130_fd_pr__pfet_01v8_lvt l=0.35 w=20 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 
-* estimated wire loads, dropped once the integrator is drawn
-cwsa suma vss 20f
-cwsb sumb vss 20f
-cwop outp vss 30f
-cwon outn vss 30f
-cwse sense vss 30f
-cwmi mirror vss 30f
 .ends int1
