@@ -8,9 +8,9 @@ NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(LEAVES))
 # netlist with undo in memory, because xschem runs started together can exit 1
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all netlists logic check signoff run clean
+.PHONY: all netlists logic layout extracted layout-image check signoff run clean
 
-all: netlists logic
+all: netlists logic layout extracted
 
 netlists: $(NETLISTS)
 
@@ -25,6 +25,30 @@ build/xschem/%.spice: xschem/%.sch xschem/xschemrc
 	$(XSCHEM) -o build/xschem $< >/dev/null
 	@grep -q '^\.subckt $*' $@ || { echo "no subcircuit in $@"; rm -f $@; exit 1; }
 
+# Magic writes the generated device cells into the folder it runs in
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/int1.gds
+
+build/layout/int1.gds: layout/int1.tcl layout/devices.tcl layout/array.tcl layout/oa1.tcl layout/cmfb1.tcl
+	@rm -rf build/layout/cells
+	@mkdir -p build/layout/cells
+	cd build/layout/cells && $(MAGIC) ../../../layout/int1.tcl > ../int1.log 2>&1 </dev/null
+	@grep -q '^int1 size' build/layout/int1.log || { cat build/layout/int1.log | grep -i error; echo "layout failed, see build/layout/int1.log"; rm -f $@; exit 1; }
+
+# the drawn block's extraction for the cdc benches, with fingers joined so that ngspice
+# evaluates each transistor once
+extracted: build/extracted/int1_merged.spice
+
+build/extracted/int1_merged.spice: build/layout/int1.gds signoff/int1.toml layout/merge_fingers.py $(NETLISTS)
+	signoff extract signoff/int1.toml int1
+	$(PYTHON) layout/merge_fingers.py build/extracted/int1.spice $@
+
+layout-image: doc/int1_layout.png
+
+doc/int1_layout.png: build/layout/int1.gds layout/plot.py
+	$${PYTHON_EXE:-python3} layout/plot.py $< $@
+
 check: all
 	$(PYTHON) -m pytest -q tests
 	$(MAKE) signoff
@@ -37,6 +61,11 @@ signoff: all
 
 run: all
 	signoff sim signoff/cdc.toml mean128 --corner $(CORNER) --at cx=$(CX) --samples 0
+
+# the corners' crossings on the short benches, two runs at a time
+.PHONY: crossings
+crossings: netlists logic
+	signoff run signoff/crossings.toml -j 2
 
 clean:
 	rm -rf build

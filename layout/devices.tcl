@@ -1,0 +1,462 @@
+namespace eval draw {
+    variable stubs {}
+    variable used
+    array set used {}
+}
+
+proc draw::um {value} {
+    return [format %.3fum [expr {round($value * 200.0) / 200.0}]]
+}
+
+proc draw::rect {layer x1 y1 x2 y2} {
+    if {$x1 > $x2} {lassign [list $x2 $x1] x1 x2}
+    if {$y1 > $y2} {lassign [list $y2 $y1] y1 y2}
+    box [um $x1] [um $y1] [um $x2] [um $y2]
+    paint $layer
+}
+
+proc draw::square {layer x y half {halfy ""}} {
+    if {$halfy eq ""} {set halfy $half}
+    rect $layer [expr {$x - $half}] [expr {$y - $halfy}] [expr {$x + $half}] [expr {$y + $halfy}]
+}
+
+# via stacks, sized for the kit's enclosure rules
+proc draw::via1 {x y {padx 0.16} {pady 0.16}} {
+    square m1 $x $y $padx $pady
+    square m2 $x $y $padx $pady
+    square via1 $x $y 0.13
+}
+
+proc draw::via2 {x y} {
+    square m2 $x $y 0.185
+    square m3 $x $y 0.17
+    square via2 $x $y 0.14
+}
+
+proc draw::via3 {x y} {
+    square m3 $x $y 0.17 0.19
+    square m4 $x $y 0.23 0.2
+    square via3 $x $y 0.16
+}
+
+proc draw::via4 {x y} {
+    square m4 $x $y 0.65
+    square m5 $x $y 0.8
+    square via4 $x $y 0.59
+}
+
+# a generated device cell, read back from its saved file for its geometry
+proc draw::generate {model args} {
+    variable serial
+    if {![info exists serial]} {set serial 0}
+    set keep [cellname list self]
+    set instance gen[incr serial]
+    load scratch$serial -silent
+    box 0 0 0 0
+    magic::gencell sky130::$model $instance {*}$args
+    set cell [instance list celldef $instance]
+    writeall force $cell
+    load $keep -silent
+    set geometry [dict create cell $cell]
+    set layer ""
+    set handle [open [file join [pwd] $cell.mag]]
+    foreach line [split [read $handle] \n] {
+        if {[regexp {^<< (\S+) >>} $line -> layer]} continue
+        if {[regexp {^rect (\S+) (\S+) (\S+) (\S+)} $line -> a b c d]} {
+            dict lappend geometry $layer [list [expr {$a * 0.005}] [expr {$b * 0.005}] \
+                [expr {$c * 0.005}] [expr {$d * 0.005}]]
+        } elseif {[regexp {FIXED_BBOX (\S+) (\S+) (\S+) (\S+)} $line -> a b c d]} {
+            dict set geometry fixed [list [expr {$a * 0.005}] [expr {$b * 0.005}] \
+                [expr {$c * 0.005}] [expr {$d * 0.005}]]
+        }
+    }
+    close $handle
+    set all {}
+    dict for {key rects} $geometry {
+        if {$key in {cell fixed checkpaint}} continue
+        lappend all {*}$rects
+    }
+    dict set geometry extent [bounds $all]
+    return $geometry
+}
+
+proc draw::bounds {rects} {
+    set x1 1e9; set y1 1e9; set x2 -1e9; set y2 -1e9
+    foreach r $rects {
+        lassign $r a b c d
+        set x1 [expr {min($x1, $a)}]; set y1 [expr {min($y1, $b)}]
+        set x2 [expr {max($x2, $c)}]; set y2 [expr {max($y2, $d)}]
+    }
+    return [list $x1 $y1 $x2 $y2]
+}
+
+# place a generated cell with its extent starting at x, y, and return the shift of its origin
+proc draw::place {geometry x y} {
+    lassign [dict get $geometry fixed] fx fy
+    lassign [dict get $geometry extent] ex ey
+    set ox [expr {$x - $ex}]
+    set oy [expr {$y - $ey}]
+    box [um [expr {$ox + $fx}]] [um [expr {$oy + $fy}]] [um [expr {$ox + $fx}]] [um [expr {$oy + $fy}]]
+    getcell [dict get $geometry cell]
+    return [list $ox $oy]
+}
+
+# a metal3 stub from y toward the channel at x, on the given net
+proc draw::stub {net x y} {
+    variable stubs
+    lappend stubs [list $net $x $y]
+}
+
+# a terminal, its via1 points joined by a metal2 bar for each level, carried to the slot x,
+# where via2 stacks feed one metal3 stub
+proc draw::terminal {net slot points} {
+    set levels [dict create]
+    foreach point $points {
+        lassign $point x y
+        dict lappend levels $y $x
+    }
+    set far ""
+    dict for {y xs} $levels {
+        set lo [expr {min($slot, [tcl::mathfunc::min {*}$xs]) - 0.13}]
+        set hi [expr {max($slot, [tcl::mathfunc::max {*}$xs]) + 0.13}]
+        rect m2 $lo [expr {$y - 0.16}] $hi [expr {$y + 0.16}]
+        via2 $slot $y
+        lappend far $y
+    }
+    stub $net $slot $far
+}
+
+# metal3 stubs and metal4 tracks of the channel, tracks listing from the top down the nets
+# of each track. Nets that share a track must not overlap along it
+proc draw::channel {top tracks {pitch 0.8}} {
+    variable stubs
+    set index 0
+    foreach group $tracks {
+        foreach net $group {
+            set trackY($net) [expr {$top - 0.4 - $index * $pitch}]
+        }
+        incr index
+    }
+    foreach item $stubs {
+        lassign $item net x ys
+        if {![info exists trackY($net)]} {error "net $net has no channel track"}
+        set y $trackY($net)
+        lappend spans($net) $x
+        set ys [concat $ys $y]
+        rect m3 [expr {$x - 0.17}] [tcl::mathfunc::min {*}$ys] [expr {$x + 0.17}] [tcl::mathfunc::max {*}$ys]
+        via3 $x $y
+    }
+    set result {}
+    foreach group $tracks {
+        set taken {}
+        foreach net $group {
+            if {![info exists spans($net)]} {error "track $net has no stub"}
+            set y $trackY($net)
+            set lo [expr {[tcl::mathfunc::min {*}$spans($net)] - 0.25}]
+            set hi [expr {max([tcl::mathfunc::max {*}$spans($net)] + 0.25, $lo + 1.0)}]
+            foreach span $taken {
+                lassign $span other a b
+                if {$lo < $b + 0.4 && $hi > $a - 0.4} {error "nets $net and $other overlap on one track"}
+            }
+            lappend taken [list $net $lo $hi]
+            rect m4 $lo [expr {$y - 0.2}] $hi [expr {$y + 0.2}]
+            dict set result $net [list $y $lo $hi]
+            puts "track $net [format %.2f $lo] [format %.2f $hi]"
+        }
+    }
+    return $result
+}
+
+proc draw::pin {net layer x y} {
+    box [um $x] [um $y] [um $x] [um $y]
+    label $net c $layer
+    port make
+}
+
+# rows of devices from left to right, each terminal on its own slot of the row's grid
+# (pitch 1.4 um, rows that face each other across the channel offset by 0.7 um)
+namespace eval draw {
+    variable grid 1.4
+}
+
+proc draw::slot_at {x offset} {
+    variable grid
+    return [expr {$offset + ceil(($x - $offset) / $grid - 1e-6) * $grid}]
+}
+
+proc draw::strips {geometry origin} {
+    lassign $origin ox oy
+    set result {}
+    foreach layer {ndiffc pdiffc} {
+        if {![dict exists $geometry $layer]} continue
+        foreach r [dict get $geometry $layer] {
+            lassign $r a b c d
+            lappend result [list [expr {$ox + ($a + $c) / 2}] [expr {$oy + $b}] [expr {$oy + $d}]]
+        }
+    }
+    return [lsort -real -index 0 $result]
+}
+
+proc draw::pads {geometry origin} {
+    lassign $origin ox oy
+    set result {}
+    foreach r [dict get $geometry polycont] {
+        lassign $r a b c d
+        lappend result [list [expr {$ox + ($a + $c) / 2}] [expr {$oy + ($b + $d) / 2}]]
+    }
+    return [lsort -real -index 0 $result]
+}
+
+# top or bottom side of the guard ring's tap, in placed coordinates
+proc draw::ring_side {geometry origin side} {
+    lassign $origin ox oy
+    set best ""
+    foreach layer {psubdiffcont nsubdiffcont} {
+        if {![dict exists $geometry $layer]} continue
+        foreach r [dict get $geometry $layer] {
+            lassign $r a b c d
+            if {$c - $a < $d - $b} continue
+            if {$best eq "" || ($side eq "top" && $b > [lindex $best 1]) || ($side eq "bottom" && $b < [lindex $best 1])} {
+                set best $r
+            }
+        }
+    }
+    lassign $best a b c d
+    return [list [expr {$ox + $a}] [expr {$oy + $b}] [expr {$ox + $c}] [expr {$oy + $d}]]
+}
+
+# a transistor with a guard ring, gate contacts at both ends of each finger and the ring's
+# tap in metal1 on the side that faces the row's rail
+proc draw::mos_geometry {model w l nf {extra {}}} {
+    # the generator's w is that of one finger
+    set params [list w [expr {$w / double($nf)}] l $l nf $nf guard 1 topc 1 botc 1 full_metal 1]
+    if {[string match *pfet* $model]} {
+        lappend params viagt 100
+    } else {
+        lappend params viagb 100
+    }
+    return [generate $model {*}$params {*}$extra]
+}
+
+# levels of the source and drain bars inside a finger
+proc draw::levels {strip fingers} {
+    lassign $strip x y1 y2
+    set middle [expr {($y1 + $y2) / 2}]
+    set half [expr {($y2 - $y1) / 2}]
+    # one finger's source and drain bars leave in opposite directions and may share a level
+    if {$fingers == 1 && $half < 0.45} {
+        return [list $middle $middle]
+    }
+    set offset [expr {max(0.25, $half / 2)}]
+    return [list [expr {$middle + $offset}] [expr {$middle - $offset}]]
+}
+
+# a transistor whose strips alternate source and drain, its source, gate and drain on
+# three slots in a row, returning the right end used
+proc draw::mos {x y align offset model w l nf drain gate source} {
+    variable grid
+    set geometry [mos_geometry $model $w $l $nf]
+    lassign [dict get $geometry extent] ex1 ey1 ex2 ey2
+    set height [expr {$ey2 - $ey1}]
+    set y0 [expr {$align eq "bottom" ? $y : $y - $height}]
+    set first [lindex [strips $geometry {0 0}] 0 0]
+    # the source slot sits half a pitch left of the first strip, so that the source and
+    # drain bars of a narrow finger can share one level
+    set slot [slot_at [expr {$x + $first - $ex1 - 0.5 * $grid}] $offset]
+    set origin [place $geometry [expr {$slot + 0.5 * $grid - ($first - $ex1)}] $y0]
+    set strips [strips $geometry $origin]
+    lassign [levels [lindex $strips 0] $nf] high low
+    set sourcePoints {}
+    set drainPoints {}
+    set index 0
+    foreach strip $strips {
+        if {$index % 2 == 0} {
+            lappend sourcePoints [list [lindex $strip 0] $high]
+        } else {
+            lappend drainPoints [list [lindex $strip 0] $low]
+        }
+        incr index
+    }
+    set gatePoints [pads $geometry $origin]
+    set sourceSlot $slot
+    set gateSlot [expr {$slot + $grid}]
+    set drainSlot [expr {$slot + 2 * $grid}]
+    foreach point $sourcePoints {via1 {*}$point 0.13 0.16}
+    foreach point $drainPoints {via1 {*}$point 0.13 0.16}
+    foreach point $gatePoints {via1 {*}$point 0.16 0.13}
+    terminal $source $sourceSlot $sourcePoints
+    terminal $gate $gateSlot $gatePoints
+    terminal $drain $drainSlot $drainPoints
+    set right [expr {[lindex $origin 0] + $ex2}]
+    mark_slots $offset $sourceSlot $gateSlot $drainSlot
+    return [list [expr {max($right, $drainSlot + 0.6)}] $geometry $origin]
+}
+
+proc draw::mark_slots {offset args} {
+    variable used
+    foreach slot $args {
+        set used([format %.2f $slot]) 1
+    }
+}
+
+proc draw::slot_free {slot} {
+    variable used
+    return [expr {![info exists used([format %.2f $slot])]}]
+}
+
+# the guard ring's tap strapped in metal1 to a rail at railY
+proc draw::strap {geometry origin side railY} {
+    lassign [ring_side $geometry $origin $side] a b c d
+    set middle [expr {($a + $c) / 2}]
+    set half [expr {min(1.0, ($c - $a) / 2)}]
+    rect m1 [expr {$middle - $half}] [expr {($b + $d) / 2}] [expr {$middle + $half}] $railY
+}
+
+# first free slot at or right of x
+proc draw::free_slot {x offset} {
+    variable grid
+    set slot [slot_at $x $offset]
+    while {![slot_free $slot]} {set slot [expr {$slot + $grid}]}
+    mark_slots $offset $slot
+    return $slot
+}
+
+# a poly resistor beside the capacitors, its two ends on free slots
+proc draw::resistor {x ybottom offset w l first second} {
+    set geometry [generate sky130_fd_pr__res_high_po_0p35 w $w l $l]
+    set origin [place $geometry $x $ybottom]
+    lassign $origin ox oy
+    set ends {}
+    foreach r [dict get $geometry xpolycontact] {
+        lassign $r a b c d
+        lappend ends [list [expr {$ox + ($a + $c) / 2}] [expr {$oy + ($b + $d) / 2}]]
+    }
+    set ends [lsort -real -decreasing -index 1 $ends]
+    set right [expr {$ox + [lindex [dict get $geometry extent] 2]}]
+    set slot [free_slot [expr {$right + 0.4}] $offset]
+    set slot2 [free_slot [expr {$slot + 0.1}] $offset]
+    foreach point $ends {via1 {*}$point 0.16 0.16}
+    terminal $first $slot [list [lindex $ends 0]]
+    terminal $second $slot2 [list [lindex $ends 1]]
+    return [expr {$slot2 + 0.6}]
+}
+
+# a MIM capacitor above the channel, its top plate leaving downward on metal4 to a via3 clear
+# of the capacitor and its bottom plate's metal3 descending directly
+proc draw::mim {x ybottom offset w l top bottom} {
+    variable grid
+    set geometry [generate sky130_fd_pr__cap_mim_m3_1 w $w l $l]
+    lassign [dict get $geometry extent] ex1 ey1 ex2 ey2
+    lassign [bounds [dict get $geometry mimcapcontact]] c1 c2 c3 c4
+
+    # move right until two free slots of the row below lie under the top plate
+    for {set shift 0} {$shift < 60} {incr shift} {
+        set ox [expr {$x + $shift * $grid - $ex1}]
+        set free {}
+        for {set slot [slot_at [expr {$ox + $c1 + 0.4}] $offset]} {$slot < $ox + $c3 - 0.4} {set slot [expr {$slot + $grid}]} {
+            if {[slot_free $slot]} {lappend free $slot}
+        }
+        if {[llength $free] >= 2} break
+    }
+    if {[llength $free] < 2} {error "no free slots under the capacitor at $x"}
+    lassign $free slot slot2
+    mark_slots $offset $slot $slot2
+    set origin [place $geometry [expr {$ox + $ex1}] $ybottom]
+    lassign $origin ox oy
+    lassign [bounds [dict get $geometry metal3]] p1 p2 p3 p4
+    set capBottom [expr {$oy + [lindex [bounds [dict get $geometry mimcap]] 1]}]
+    set plateBottom [expr {$oy + $p2}]
+
+    # the via3 keeps 1.34 um from the capacitor (capm.11)
+    set viaY [expr {$capBottom - 1.6}]
+    rect m4 [expr {$slot - 0.3}] [expr {$oy + $c2 + 0.5}] [expr {$slot + 0.3}] [expr {$viaY - 0.2}]
+    via3 $slot $viaY
+    stub $top $slot $viaY
+    stub $bottom $slot2 [expr {$plateBottom + 0.2}]
+    return [expr {$ox + $ex2}]
+}
+
+# transistors side by side that share nets, each shared net on one slot. Every finger is at
+# least 1 um wide, so that sources and drains have levels of their own
+proc draw::group {x y align offset gap railY devices} {
+    variable grid
+    set points [dict create]
+    set cursor $x
+    foreach device $devices {
+        lassign $device kind model w l nf drain gate source
+        set geometry [mos_geometry $model $w $l $nf]
+        lassign [dict get $geometry extent] ex1 ey1 ex2 ey2
+        set y0 [expr {$align eq "bottom" ? $y : $y - ($ey2 - $ey1)}]
+        set origin [place $geometry $cursor $y0]
+        set strips [strips $geometry $origin]
+        lassign [levels [lindex $strips 0] 2] high low
+        set index 0
+        foreach strip $strips {
+            set sx [lindex $strip 0]
+            if {$index % 2 == 0} {
+                via1 $sx $high 0.13 0.16
+                dict lappend points $source [list $sx $high]
+            } else {
+                via1 $sx $low 0.13 0.16
+                dict lappend points $drain [list $sx $low]
+            }
+            incr index
+        }
+        foreach pad [pads $geometry $origin] {
+            via1 {*}$pad 0.16 0.13
+            dict lappend points $gate $pad
+        }
+        strap $geometry $origin [expr {$align eq "bottom" ? "top" : "bottom"}] $railY
+        set cursor [expr {[lindex $origin 0] + $ex2 + $gap}]
+    }
+
+    # nets from the left, a bar covering no other net's point or bar on its level
+    set bars {}
+    set nets [dict keys $points]
+    set nets [lsort -command [list draw::leftmost $points] $nets]
+    foreach net $nets {
+        set own [dict get $points $net]
+        set xs [lmap point $own {lindex $point 0}]
+        set lo [expr {max([tcl::mathfunc::min {*}$xs] - 2 * $grid, $x + 0.3)}]
+        set hi [expr {[tcl::mathfunc::max {*}$xs] + 2 * $grid}]
+        set chosen ""
+        for {set slot [slot_at $lo $offset]} {$slot <= $hi} {set slot [expr {$slot + $grid}]} {
+            if {![slot_free $slot]} continue
+            set clear 1
+            set mine {}
+            foreach point $own {
+                lassign $point px py
+                set a [expr {min($slot, $px) - 0.2}]
+                set b [expr {max($slot, $px) + 0.2}]
+                lappend mine [list $py $a $b]
+                dict for {other theirs} $points {
+                    if {$other eq $net} continue
+                    foreach point2 $theirs {
+                        lassign $point2 qx qy
+                        if {abs($qy - $py) < 0.45 && $qx > $a - 0.35 && $qx < $b + 0.35} {set clear 0}
+                    }
+                }
+                foreach bar $bars {
+                    lassign $bar by ba bb
+                    if {abs($by - $py) < 0.45 && $a < $bb + 0.3 && $b > $ba - 0.3} {set clear 0}
+                }
+            }
+            if {$clear} {
+                set chosen $slot
+                break
+            }
+        }
+        if {$chosen eq ""} {error "no slot for $net in the group at $x"}
+        lappend bars {*}$mine
+        mark_slots $offset $chosen
+        terminal $net $chosen $own
+        set cursor [expr {max($cursor, $chosen + 0.6 + $gap)}]
+    }
+    return [expr {$cursor - $gap}]
+}
+
+proc draw::leftmost {points first second} {
+    set a [tcl::mathfunc::min {*}[lmap point [dict get $points $first] {lindex $point 0}]]
+    set b [tcl::mathfunc::min {*}[lmap point [dict get $points $second] {lindex $point 0}]]
+    return [expr {$a < $b ? -1 : ($a > $b ? 1 : 0)}]
+}

@@ -1,0 +1,168 @@
+set here [file dirname [file normalize [info script]]]
+source [file join $here devices.tcl]
+source [file join $here oa1.tcl]
+source [file join $here cmfb1.tcl]
+set output [file normalize [file join $here .. build layout int1.gds]]
+
+load int1 -silent
+drc off
+snap internal
+
+set p sky130_fd_pr__pfet_01v8_lvt
+set n sky130_fd_pr__nfet_01v8
+set nl sky130_fd_pr__nfet_01v8_lvt
+
+# rows of devices
+lassign [oa1::rows vdd vss en ib suma sumb outp outn cmfb_in] ampA ampB ampC ampTail
+lassign [cmfb1::rows vdd vss p1 p2 rst outp outn vocm ibcm cmfb_out] cmA cmB cmC
+
+# reset short, sense switches and their mirror, summing node clamps and replica diode. The
+# two halves' switches are neighbours and share their gate and vcmi stubs
+set switchA [list [list mos $p 20 0.35 4 outp rstbar outn]]
+set replica [list [list mos $n 1 2 1 ibcm ibcm vss]]
+set switchB [list \
+    [list group \
+        [list mos $n 4 0.15 2 sense p1e vcmi] \
+        [list mos $n 4 0.15 2 mirror p1e vcmi] \
+        [list mos $n 2 0.15 1 suma rst vcmi] \
+        [list mos $n 2 0.15 1 sumb rst vcmi]] \
+    [list group \
+        [list mos $n 4 0.15 2 sense p2e suma] \
+        [list mos $n 4 0.15 2 mirror p2e sumb]] \
+    [list mos $nl 20 0.15 4 outp rst outn]]
+
+# the replica diode ends the pmos row, its tap ring reaching vss through the substrate
+set rowA [concat $ampA $switchA [lrange $cmA 0 3] $ampTail [lrange $cmA 4 end] $replica]
+set rowB [concat $ampB $switchB $cmB]
+# cmfb1's small capacitors sit between the Miller capacitors, above the input pair, whose
+# wide fingers leave free slots for their stubs
+set rowC [concat [lrange $ampC 0 1] $cmC [lrange $ampC 2 3]]
+
+# heights from the bottom, with the vss rail, nmos row, channel, pmos row, vdd rail,
+# capacitor row (whose stubs pass through free slots of the pmos row) and array
+
+# channel tracks from the top, nets that share a track listed together
+set tracks {
+    {suma cm_p1b ibcm}
+    {vss}
+    {vdd amp_zerob}
+    {sumb cm_preset p2}
+    {en p1e cm_rcn}
+    {amp_enb amp_topa cmfb_out vocm}
+    {sense cm_gatemid}
+    {mirror}
+    {ib cm_pcn}
+    {cmfb_in vcmi rst}
+    {amp_pbias}
+    {amp_ncas cm_pcp}
+    {amp_zeroa amp_pcas cm_ron}
+    {amp_firsta rstbar p2e cm_presetb}
+    {outp}
+    {amp_firstb}
+    {amp_folda cm_pop}
+    {cm_rcp}
+    {cm_rop}
+    {amp_foldb cm_pon}
+    {amp_tail}
+    {amp_topb p1}
+    {outn}
+}
+set vssRail {0.0 1.0}
+set rowBTop 12.0
+set channelBottom 13.0
+set channelTop [expr {$channelBottom + 1.0 + [llength $tracks] * 0.8}]
+set rowABottom [expr {$channelTop + 1.0}]
+set vddRail [list [expr {$rowABottom + 29.0}] [expr {$rowABottom + 30.0}]]
+set rowCBottom [expr {[lindex $vddRail 1] + 2.0}]
+set feedY [expr {$rowCBottom + 36.0}]
+
+proc build_row {devices start offset y align railY gap} {
+    global wellGaps
+    set wellGaps {}
+    set x $start
+    set last ""
+    foreach device $devices {
+        set kind [lindex $device 0]
+        # the pair's well is the tail, 1.27 um from the others (nwell.2a), and the rest abut
+        if {$kind eq "pair" || $last eq "pair"} {
+            set x [expr {$x + 1.6}]
+        }
+        switch $kind {
+            mos {
+                # an nmos in the pmos row keeps clear of the wells and is not strapped
+                set foreign [expr {$align eq "bottom" && [string match *nfet* [lindex $device 1]]}]
+                if {$foreign} {
+                    lappend wellGaps $x
+                    set x [expr {$x + 1.0}]
+                }
+                lassign [draw::mos $x $y $align $offset {*}[lrange $device 1 end]] right geometry origin
+                if {!$foreign} {
+                    draw::strap $geometry $origin [expr {$align eq "bottom" ? "top" : "bottom"}] $railY
+                }
+            }
+            group {
+                set right [draw::group $x $y $align $offset 1.0 $railY [lrange $device 1 end]]
+            }
+            pair {
+                lappend wellGaps [expr {$x - 1.6}]
+                lassign [oa1::pair $x $y $offset {*}[lrange $device 1 end]] right geometry origin
+                lappend wellGaps [expr {$right + 1.6}]
+            }
+            res {
+                set right [draw::resistor $x $y $offset {*}[lrange $device 1 end]]
+            }
+            mim {
+                set right [draw::mim $x $y $offset {*}[lrange $device 1 end]]
+            }
+        }
+        set x [expr {$right + $gap}]
+        set last $kind
+    }
+    return $x
+}
+
+# array nets reach the channel on trunks at the left, clear of row A's devices
+set trunkNets {suma sumb sense mirror vss}
+set trunkX {}
+for {set k 0} {$k < 5} {incr k} {lappend trunkX [expr {2.8 * $k}]}
+
+# the wells of neighbouring devices touch and merge, so do the substrate taps
+set rowAEnd [build_row $rowA 13.0 0.0 $rowABottom bottom [lindex $vddRail 0] 0.0]
+
+# one n well under the vdd devices on each side of the pair, so that no sliver of space
+# is left between neighbouring wells
+lassign $wellGaps wellA wellB wellC
+draw::rect nwell 13.0 $rowABottom $wellA [expr {$rowABottom + 28.0}]
+draw::rect nwell $wellB $rowABottom $wellC [expr {$rowABottom + 28.0}]
+set rowBEnd [build_row $rowB 1.6 0.7 $rowBTop top [lindex $vssRail 1] 0.0]
+set rowCEnd [build_row $rowC 14.0 0.0 $rowCBottom bottom 0 1.6]
+
+# rails and their taps into the channel
+draw::rect m1 0.8 [lindex $vddRail 0] $rowAEnd [lindex $vddRail 1]
+draw::via1 1.4 [expr {[lindex $vddRail 0] + 0.5}]
+draw::via2 1.4 [expr {[lindex $vddRail 0] + 0.5}]
+draw::stub vdd 1.4 [expr {[lindex $vddRail 0] + 0.5}]
+draw::rect m1 0 [lindex $vssRail 0] $rowBEnd [lindex $vssRail 1]
+draw::via1 0.7 [expr {[lindex $vssRail 0] + 0.5}]
+draw::via2 0.7 [expr {[lindex $vssRail 0] + 0.5}]
+draw::stub vss 0.7 [expr {[lindex $vssRail 0] + 0.5}]
+
+source [file join $here array.tcl]
+
+set placed [draw::channel $channelTop $tracks]
+
+# ports
+foreach net {vdd vss en p1 p2 p1e p2e rst rstbar sense ib ibcm vcmi vocm outp outn cmfb_out cmfb_in} {
+    lassign [dict get $placed $net] y lo hi
+    draw::pin $net m4 [expr {$lo + 0.3}] $y
+}
+foreach net {returna returnb offplate refplate} {
+    draw::pin $net m3 {*}$arrayPort($net)
+}
+
+puts "rows end at $rowAEnd $rowBEnd $rowCEnd"
+select top cell
+puts "int1 size [box size]"
+file mkdir [file dirname $output]
+gds write $output
+quit -noprompt

@@ -1,0 +1,134 @@
+namespace eval oa1 {}
+
+# OA1's devices for each row as {kind args...}, on int1's nets, its inner nets named amp_*
+proc oa1::rows {vdd vss en ib inp inn outp outn cmfb} {
+    set p sky130_fd_pr__pfet_01v8
+    set pl sky130_fd_pr__pfet_01v8_lvt
+    set n sky130_fd_pr__nfet_01v8
+
+    # pmos row, whose wide devices at the ends leave free slots for the capacitors' stubs
+    set left [list \
+        [list mos $pl 8 2 1 amp_ncas amp_pbias $vdd] \
+        [list mos $pl 16 2 2 amp_pbias amp_pbias $vdd] \
+        [list mos $pl 28 1 4 $outp amp_firsta $vdd] \
+        [list mos $p 0.42 0.5 1 amp_pbias $en $vdd] \
+        [list mos $p 0.42 0.5 1 amp_firsta $en $vdd] \
+        [list mos $p 1 0.15 1 amp_enb $en $vdd] \
+        [list mos $pl 0.6 1 1 amp_pcas amp_pcas $vdd] \
+        [list mos $pl 10 1 1 amp_topa amp_firsta $vdd] \
+        [list mos $pl 10 1 1 amp_topa amp_firstb $vdd] \
+        [list mos $pl 20 1 1 amp_firsta amp_pcas amp_topa]]
+    set right [list \
+        [list mos $pl 20 1 1 amp_firstb amp_pcas amp_topb] \
+        [list mos $pl 10 1 1 amp_topb amp_firsta $vdd] \
+        [list mos $pl 10 1 1 amp_topb amp_firstb $vdd] \
+        [list mos $p 0.42 0.5 1 amp_firstb $en $vdd] \
+        [list mos $pl 28 1 4 $outn amp_firstb $vdd]]
+    set tail [list [list mos $pl 64 2 8 amp_tail amp_pbias $vdd]]
+    set rowA [concat $left [list [list pair amp_tail amp_folda amp_foldb $inp $inn]] $right]
+
+    # nmos row, sinks mirrored about the cascodes
+    set rowB [list \
+        [list mos $n 0.42 0.15 1 amp_enb $en $vss] \
+        [list mos $n 0.42 0.5 1 $ib amp_enb $vss] \
+        [list mos $n 0.42 0.5 1 $cmfb amp_enb $vss] \
+        [list mos $n 0.42 0.5 1 amp_ncas amp_enb $vss] \
+        [list mos $n 2 2 2 $ib $ib $vss] \
+        [list mos $n 2 2 2 amp_pbias $ib $vss] \
+        [list mos $n 1 2 1 amp_pcas $ib $vss] \
+        [list mos $n 0.42 3 1 amp_ncas amp_ncas $vss] \
+        [list mos $n 7 2 7 $outp $cmfb $vss] \
+        [list mos $n 9 2 9 amp_folda $ib $vss] \
+        [list mos $n 5 0.5 1 amp_firsta amp_ncas amp_folda] \
+        [list mos $n 5 0.5 1 amp_firstb amp_ncas amp_foldb] \
+        [list mos $n 9 2 9 amp_foldb $ib $vss] \
+        [list mos $n 7 2 7 $outn $cmfb $vss]]
+
+    # nulling resistors and Miller capacitors
+    set rowC [list \
+        [list res 0.35 12 amp_zeroa amp_firsta] \
+        [list mim 30 30 amp_zeroa $outp] \
+        [list mim 30 30 amp_zerob $outn] \
+        [list res 0.35 12 amp_zerob amp_firstb]]
+    return [list $rowA $rowB $rowC $tail]
+}
+
+# the input pair, 20 fingers in pairs that share a drain, in the order A B B A A B B A A B,
+# between two dummy fingers tied to the tail
+proc oa1::pair {x y offset tail folda foldb inp inn} {
+    set grid $draw::grid
+    set geometry [draw::mos_geometry sky130_fd_pr__pfet_01v8 550 2 22]
+    lassign [dict get $geometry extent] ex1 ey1 ex2 ey2
+    set origin [draw::place $geometry $x $y]
+    lassign $origin ox oy
+    set strips [draw::strips $geometry $origin]
+    set pads [draw::pads $geometry $origin]
+    lassign [lindex $strips 0] x0 y1 y2
+    set middle [expr {($y1 + $y2) / 2}]
+    set quarter [expr {($y2 - $y1) / 4}]
+    set pattern {A B B A A B B A A B}
+
+    set tailPoints {}
+    set drainA {}
+    set drainB {}
+    set index 0
+    foreach strip $strips {
+        set sx [lindex $strip 0]
+        if {$index % 2 == 1 || $index == 0 || $index == 22} {
+            lappend tailPoints [list $sx [expr {$middle + $quarter}]]
+        } elseif {[lindex $pattern [expr {$index / 2 - 1}]] eq "A"} {
+            lappend drainA [list $sx $middle]
+        } else {
+            lappend drainB [list $sx [expr {$middle - $quarter}]]
+        }
+        incr index
+    }
+
+    # each finger has a pad above and below, A taking the upper ones and B the lower
+    set gateA {}
+    set gateB {}
+    set dummies {}
+    foreach pad $pads {
+        lassign $pad px py
+        set finger -1
+        for {set f 0} {$f < 22} {incr f} {
+            if {$px > [lindex $strips $f 0] && $px < [lindex $strips [expr {$f + 1}] 0]} {set finger $f}
+        }
+        if {$finger == 0 || $finger == 21} {
+            if {$py > $middle} {lappend dummies [list $finger $px $py]}
+            continue
+        }
+        set group [lindex $pattern [expr {($finger - 1) / 2}]]
+        if {$group eq "A" && $py > $middle} {lappend gateA $pad}
+        if {$group eq "B" && $py < $middle} {lappend gateB $pad}
+    }
+
+    # dummy gates join the outer tail strips in metal1
+    foreach dummy $dummies {
+        lassign $dummy finger px py
+        set sx [lindex $strips [expr {$finger == 0 ? 0 : 22}] 0]
+        draw::rect m1 [expr {$sx - 0.115}] [expr {$y2 - 0.4}] [expr {$sx + 0.115}] [expr {$py + 0.115}]
+        draw::rect m1 [expr {min($sx, $px) - 0.115}] [expr {$py - 0.115}] [expr {max($sx, $px) + 0.115}] [expr {$py + 0.115}]
+    }
+
+    # the well is tied to the tail through the ring's upper side
+    lassign [draw::ring_side $geometry $origin top] r1 r2 r3 r4
+    set ringY [expr {($r2 + $r4) / 2}]
+    foreach sx [list [lindex $strips 1 0] [lindex $strips 11 0] [lindex $strips 21 0]] {
+        lappend tailPoints [list $sx $ringY]
+    }
+
+    foreach point [concat $tailPoints $drainA $drainB] {draw::via1 {*}$point 0.13 0.16}
+    foreach point [concat $gateA $gateB] {draw::via1 {*}$point 0.16 0.13}
+
+    # slots at the centre keep the two sides' stubs alike
+    set centre [lindex $strips 11 0]
+    set slot [draw::slot_at [expr {$centre - 2 * $grid}] $offset]
+    draw::terminal $inp $slot $gateA
+    draw::terminal $folda [expr {$slot + $grid}] $drainA
+    draw::terminal $tail [expr {$slot + 2 * $grid}] $tailPoints
+    draw::terminal $foldb [expr {$slot + 3 * $grid}] $drainB
+    draw::terminal $inn [expr {$slot + 4 * $grid}] $gateB
+    for {set k 0} {$k < 5} {incr k} {draw::mark_slots $offset [expr {$slot + $k * $grid}]}
+    return [list [expr {$ox + $ex2}] $geometry $origin]
+}
