@@ -1,4 +1,4 @@
-set unit [draw::generate sky130_fd_pr__cap_mim_m3_1 w 15.66 l 15.66]
+set unit [draw::generate sky130_fd_pr__cap_mim_m3_1 w 15.32 l 15.32]
 lassign [dict get $unit extent] ux1 uy1 ux2 uy2
 lassign [draw::bounds [dict get $unit mimcapcontact]] mc1 mc2 mc3 mc4
 lassign [draw::bounds [dict get $unit mimcap]] cm1 cm2 cm3 cm4
