@@ -64,7 +64,7 @@ run: all
 
 # the corners' crossings on the short benches, two runs at a time
 .PHONY: crossings
-crossings: netlists logic
+crossings: netlists logic extracted
 	signoff run signoff/crossings.toml -j 2
 
 clean:
