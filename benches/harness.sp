@@ -1,5 +1,5 @@
-* the IP with its logic, sensor and bench sources; decks set cx, tsupply, ten and ven
-.include $ROOT/spice/int1.sp
+* the IP with its logic, sensor and bench sources; decks set cx, tsupply, ten and ven, and may set
+* trim_offset and trim_gain
 .include $ROOT/spice/int2.sp
 .include $ROOT/spice/mod.sp
 .include $ROOT/spice/cdc_a.sp
@@ -44,5 +44,39 @@ xbufen enlogic 0 0 logicsupply logicsupply en_a sky130_fd_sc_hd__buf_2
 xbufrst rstlogic 0 0 logicsupply logicsupply rst_i sky130_fd_sc_hd__buf_2
 xbufbit bit 0 0 logicsupply logicsupply bitlogic sky130_fd_sc_hd__buf_2
 
-* trim codes at zero
-xdut vdd 0 vref clk en_a rst_i drv sense bit 0 0 0 0 0 0 0 0 0 0 0 0 cdc_a
+* trim codes in bank units, zero unless a deck sets them
+* A positive trim_offset adds offset units to Coff, a positive trim_gain adds gain units to Cref,
+* and each code saturates at its bank's range.
+.param trim_offset=0
+.param trim_gain=0
+.param offset_size={min(abs(trim_offset), 63)}
+.param gain_size={min(abs(trim_gain), 15)}
+
+* register bits through kit buffers, rising with the logic supply
+voffset6 offsetlevel6 0 pwl(0 0 {tsupply+10n} 0 {tsupply+110n} {trim_offset < 0 ? vdd : 0})
+voffset5 offsetlevel5 0 pwl(0 0 {tsupply+10n} 0 {tsupply+110n} {vdd*(floor(offset_size/32) - 2*floor(offset_size/64))})
+voffset4 offsetlevel4 0 pwl(0 0 {tsupply+10n} 0 {tsupply+110n} {vdd*(floor(offset_size/16) - 2*floor(offset_size/32))})
+voffset3 offsetlevel3 0 pwl(0 0 {tsupply+10n} 0 {tsupply+110n} {vdd*(floor(offset_size/8) - 2*floor(offset_size/16))})
+voffset2 offsetlevel2 0 pwl(0 0 {tsupply+10n} 0 {tsupply+110n} {vdd*(floor(offset_size/4) - 2*floor(offset_size/8))})
+voffset1 offsetlevel1 0 pwl(0 0 {tsupply+10n} 0 {tsupply+110n} {vdd*(floor(offset_size/2) - 2*floor(offset_size/4))})
+voffset0 offsetlevel0 0 pwl(0 0 {tsupply+10n} 0 {tsupply+110n} {vdd*(floor(offset_size/1) - 2*floor(offset_size/2))})
+vgain4 gainlevel4 0 pwl(0 0 {tsupply+10n} 0 {tsupply+110n} {trim_gain < 0 ? vdd : 0})
+vgain3 gainlevel3 0 pwl(0 0 {tsupply+10n} 0 {tsupply+110n} {vdd*(floor(gain_size/8) - 2*floor(gain_size/16))})
+vgain2 gainlevel2 0 pwl(0 0 {tsupply+10n} 0 {tsupply+110n} {vdd*(floor(gain_size/4) - 2*floor(gain_size/8))})
+vgain1 gainlevel1 0 pwl(0 0 {tsupply+10n} 0 {tsupply+110n} {vdd*(floor(gain_size/2) - 2*floor(gain_size/4))})
+vgain0 gainlevel0 0 pwl(0 0 {tsupply+10n} 0 {tsupply+110n} {vdd*(floor(gain_size/1) - 2*floor(gain_size/2))})
+xbufoffset6 offsetlevel6 0 0 logicsupply logicsupply trim_off6 sky130_fd_sc_hd__buf_2
+xbufoffset5 offsetlevel5 0 0 logicsupply logicsupply trim_off5 sky130_fd_sc_hd__buf_2
+xbufoffset4 offsetlevel4 0 0 logicsupply logicsupply trim_off4 sky130_fd_sc_hd__buf_2
+xbufoffset3 offsetlevel3 0 0 logicsupply logicsupply trim_off3 sky130_fd_sc_hd__buf_2
+xbufoffset2 offsetlevel2 0 0 logicsupply logicsupply trim_off2 sky130_fd_sc_hd__buf_2
+xbufoffset1 offsetlevel1 0 0 logicsupply logicsupply trim_off1 sky130_fd_sc_hd__buf_2
+xbufoffset0 offsetlevel0 0 0 logicsupply logicsupply trim_off0 sky130_fd_sc_hd__buf_2
+xbufgain4 gainlevel4 0 0 logicsupply logicsupply trim_gain4 sky130_fd_sc_hd__buf_2
+xbufgain3 gainlevel3 0 0 logicsupply logicsupply trim_gain3 sky130_fd_sc_hd__buf_2
+xbufgain2 gainlevel2 0 0 logicsupply logicsupply trim_gain2 sky130_fd_sc_hd__buf_2
+xbufgain1 gainlevel1 0 0 logicsupply logicsupply trim_gain1 sky130_fd_sc_hd__buf_2
+xbufgain0 gainlevel0 0 0 logicsupply logicsupply trim_gain0 sky130_fd_sc_hd__buf_2
+
+xdut vdd 0 vref clk en_a rst_i drv sense bit trim_off6 trim_off5 trim_off4 trim_off3 trim_off2 trim_off1 trim_off0
++ trim_gain4 trim_gain3 trim_gain2 trim_gain1 trim_gain0 cdc_a

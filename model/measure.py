@@ -70,8 +70,8 @@ def expected_mean(cx):
     return (cx - OFFSET_CAPACITANCE) / FULL_SCALE
 
 
-def counted_window(wave, vdd, vref, cycles):
-    """Bits and X1 of the cycles counted from the release of reset.
+def counted_samples(wave, vdd, vref, cycles):
+    """Bits of the cycles counted from the release of reset, and X1 at the start of each and after the last.
 
     Cycle n starts at clock edge n with p1 (int1 holds, the comparator latches) and integrates in p2.
     X1 is read late in p1 and each bit late in p2, where both are settled.
@@ -94,31 +94,110 @@ def counted_window(wave, vdd, vref, cycles):
     x1 = (wave["v(xdut.xmod.x1p)"] - wave["v(xdut.xmod.x1n)"]) / vref
     x1_samples = np.interp(starts + 0.45 * period, time, x1)
     bits = np.interp(starts[:-1] + 0.9 * period, time, wave["v(bit)"]) > vdd / 2
+    return bits, x1_samples
+
+
+def counted_window(wave, vdd, vref, cycles):
+    """Bits and X1 at the start and end of the cycles counted from the release of reset."""
+    bits, x1_samples = counted_samples(wave, vdd, vref, cycles)
     return bits, x1_samples[0], x1_samples[-1]
 
 
-def mean128(folder, cycles=128):
-    facts = read_facts(os.path.join(folder, "mean128.facts"))
+def fitted_g1(bits, x1_samples):
+    """int1's own weight, from the step of X1 in each cycle against that cycle's bit.
+
+    Each step is g1 (u - v), so a straight line through the steps against v has slope -g1.
+    """
+    levels = 2.0 * np.asarray(bits) - 1.0
+    steps = np.diff(np.asarray(x1_samples, dtype=float))
+    if len(steps) != len(levels) or len(levels) < 4:
+        raise MeasurementError("too few cycles to fit g1")
+    if np.all(levels == levels[0]):
+        raise MeasurementError("every bit is the same, so g1 cannot be fitted")
+    slope = np.polyfit(levels, steps, 1)[0]
+    if not np.isfinite(slope) or -slope <= 0:
+        raise MeasurementError(f"X1 does not step against the bits (slope {slope:.3g})")
+    return -slope
+
+
+def run_facts(folder, stem):
+    facts = read_facts(os.path.join(folder, f"{stem}.facts"))
     for name in ("cx", "vref", "vdd"):
         if name not in facts:
-            raise MeasurementError(f"mean128.facts lacks {name}")
-    wave = read_wave(os.path.join(folder, "mean128.wave"))
-    bits, x1_start, x1_end = counted_window(wave, facts["vdd"], facts["vref"], cycles)
-    mean = corrected_mean(bits, x1_start, x1_end)
+            raise MeasurementError(f"{stem}.facts lacks {name}")
+    return facts
+
+
+def window_mean(facts, wave, cycles, fit_g1=False):
+    """The corrected mean of the counted cycles, with the nominal g1 or one fitted to the run."""
+    bits, x1_samples = counted_samples(wave, facts["vdd"], facts["vref"], cycles)
+    x1_start, x1_end = x1_samples[0], x1_samples[-1]
+    g1 = fitted_g1(bits, x1_samples) if fit_g1 else G1
+    mean = corrected_mean(bits, x1_start, x1_end, g1)
     target = expected_mean(facts["cx"])
-    return {
+    figures = {
         "mean_raw": (2.0 * bits - 1.0).mean(),
         "x1_change": x1_end - x1_start,
         "mean_corrected": mean,
         "mean_target": target,
         "err_pct_fs": 100.0 * abs(mean - target),
     }
+    if fit_g1:
+        figures["g1"] = g1
+    return figures
+
+
+def mean128(folder, cycles=128, stem="mean128", fit_g1=False):
+    facts = run_facts(folder, stem)
+    wave = read_wave(os.path.join(folder, f"{stem}.wave"))
+    return window_mean(facts, wave, cycles, fit_g1)
+
+
+CODE_BITS = 16
+CODE_SCALE = 32768
+
+
+def expected_code(cx):
+    return int(np.clip(np.floor(CODE_SCALE * expected_mean(cx) + 0.5), -CODE_SCALE, CODE_SCALE - 1))
+
+
+def held_code(wave, vdd):
+    """The two's-complement code held with data-ready at the end of a conversion."""
+    try:
+        ready = wave["v(drdy)"]
+        levels = [wave[f"v(code{bit})"] for bit in range(CODE_BITS - 1, -1, -1)]
+    except KeyError as missing:
+        raise MeasurementError(f"the wave lacks {missing}") from None
+    time = wave["time"]
+    rises = crossings(time, ready, vdd / 2, rising=True)
+    if len(rises) == 0 or ready[-1] < vdd / 2:
+        raise MeasurementError("data-ready does not rise and hold to the end of the run")
+    # read halfway between the rise of data-ready and the end, clear of the bridges' edges
+    moment = (rises[-1] + time[-1]) / 2
+    word = 0
+    for level in levels:
+        value = np.interp(moment, time, level)
+        if abs(value - vdd / 2) < 0.4 * vdd:
+            raise MeasurementError(f"a code bit sits at {value:.3g} V, between the logic levels")
+        word = 2 * word + int(value > vdd / 2)
+    return word - (1 << CODE_BITS) if word >= 1 << (CODE_BITS - 1) else word
+
+
+def conversion(folder, cycles=128, fit_g1=False):
+    """A full conversion from enable: the corrected mean of its first counted cycles, and its code."""
+    facts = run_facts(folder, "convert")
+    wave = read_wave(os.path.join(folder, "convert.wave"))
+    figures = window_mean(facts, wave, cycles, fit_g1)
+    figures["code"] = held_code(wave, facts["vdd"])
+    figures["code_target"] = expected_code(facts["cx"])
+    return figures
 
 
 # a diode-connected bias node moves about Vov/100 for 2% of its current
 BIAS_TOLERANCE = 1e-3
 RESET_TOLERANCE = 0.01
 SUMMING_TOLERANCE = 5e-3
+COMMON_MODE_TOLERANCE = 0.01
 
 
 def last_violation(time, error, tolerance, start, stop):
@@ -175,10 +254,21 @@ def startup(folder):
     for node in ("v(xdut.xmod.xint1.suma)", "v(xdut.xmod.xint1.sumb)"):
         offset = cycle_average(time, wave[node] - vcmi, facts["tclk"])
         reset_times.append(last_violation(time, offset, SUMMING_TOLERANCE, enable, release))
-    settled = max(bias_times + reset_times)
+
+    # each integrator's output common mode as cycle means against its level at the end of
+    # the run, judged through the first cycle after the release as well
+    common_mode_times = []
+    for positive, negative in (("x1p", "x1n"), ("x2p", "x2n")):
+        level = (wave[f"v(xdut.xmod.{positive})"] + wave[f"v(xdut.xmod.{negative})"]) / 2
+        level = cycle_average(time, level, facts["tclk"])
+        common_mode_times.append(last_violation(time, level - level[-1], COMMON_MODE_TOLERANCE,
+                                                enable, release + facts["tclk"]))
+
+    settled = max(bias_times + reset_times + common_mode_times)
     return {
         "t_bias_us": 1e6 * (max(bias_times) - enable),
         "t_reset_us": 1e6 * (max(reset_times) - enable),
+        "t_common_mode_us": 1e6 * (max(common_mode_times) - enable),
         "t_settle_us": 1e6 * (settled - enable),
     }
 

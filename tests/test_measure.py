@@ -147,8 +147,8 @@ def startup_wave(bias_step_at, reset_done_at):
     wave["v(xdut.vcmi)"] = np.full_like(time, 0.25)
     wave["v(xdut.xmod.xint1.suma)"] = np.full_like(time, 0.25)
     wave["v(xdut.xmod.xint1.sumb)"] = np.full_like(time, 0.25)
-    wave["v(xdut.xmod.x1p)"] = np.where(time < reset_done_at, 1.0, 0.9)
-    wave["v(xdut.xmod.x1n)"] = np.full_like(time, 0.9)
+    wave["v(xdut.xmod.x1p)"] = np.where(time < reset_done_at, 0.95, 0.9)
+    wave["v(xdut.xmod.x1n)"] = np.where(time < reset_done_at, 0.85, 0.9)
     wave["v(xdut.xmod.x2p)"] = np.full_like(time, 0.9)
     wave["v(xdut.xmod.x2n)"] = np.full_like(time, 0.9)
     return wave
@@ -193,3 +193,135 @@ def test_startup_counts_a_summing_node_held_off_vcmi(tmp_path):
     figures = measure.startup(tmp_path)
     # the cycle mean comes within 5 mV of vcmi 0.9 of a period after the step
     assert figures["t_reset_us"] == pytest.approx(2.9, abs=0.05)
+
+
+@pytest.mark.parametrize("late", ["x1", "x2"])
+def test_startup_counts_an_output_common_mode_that_settles_late(tmp_path, late):
+    wave = startup_wave((1.2e-6, 1.2e-6), 1.5e-6)
+    time = wave["time"]
+    # 30 mV of common mode left until 5.3 us, past the release at 5.1 us
+    for side in ("p", "n"):
+        wave[f"v(xdut.xmod.{late}{side})"] = np.where(time < 5.3e-6, 0.93, 0.9)
+    write_wave(tmp_path / "startup.wave", wave)
+    (tmp_path / "startup.facts").write_text("vref 0.9\nvdd 1.8\ntclk 1e-6\n")
+    figures = measure.startup(tmp_path)
+    # the cycle mean comes within 10 mV two thirds of a period after the step
+    assert figures["t_common_mode_us"] == pytest.approx(4.97, abs=0.05)
+    assert figures["t_settle_us"] == pytest.approx(4.97, abs=0.05)
+    assert figures["t_reset_us"] == pytest.approx(0.5, abs=0.6)
+
+
+def test_startup_ignores_common_mode_moves_long_after_the_release(tmp_path):
+    wave = startup_wave((1.2e-6, 1.2e-6), 1.5e-6)
+    time = wave["time"]
+    wave["v(xdut.xmod.x1p)"] = np.where((time > 7e-6) & (time < 8e-6), 0.95, 0.9)
+    wave["v(xdut.xmod.x1n)"] = np.full_like(time, 0.9)
+    write_wave(tmp_path / "startup.wave", wave)
+    (tmp_path / "startup.facts").write_text("vref 0.9\nvdd 1.8\ntclk 1e-6\n")
+    assert measure.startup(tmp_path)["t_common_mode_us"] < 1.0
+
+
+def conversion_wave(code, ready=True, level=None):
+    """A conversion whose first bits give a mean of about -0.3, then data-ready and a held code."""
+    bits, state = first_order_bits(-0.3, 128, gain=0.25)
+    wave = synthetic_wave(bits, 0.0, state, idle_cycles=6)
+    time = wave["time"]
+    done = time > time[-1] - 3 * PERIOD
+    wave["v(drdy)"] = np.where(done & ready, VDD, 0.0)
+    word = code & 0xFFFF
+    for bit in range(16):
+        wave[f"v(code{bit})"] = np.where(done & bool(word >> bit & 1), VDD, 0.0)
+    if level is not None:
+        wave["v(code3)"] = np.where(done, level, 0.0)
+    return wave
+
+
+@pytest.mark.parametrize("code", [-9830, 9830, 32767, -32768, 0, 1])
+def test_held_code_reads_the_bits_as_twos_complement(code):
+    assert measure.held_code(conversion_wave(code), VDD) == code
+
+
+def test_held_code_needs_data_ready_and_clean_levels():
+    with pytest.raises(measure.MeasurementError):
+        measure.held_code(conversion_wave(100, ready=False), VDD)
+    with pytest.raises(measure.MeasurementError):
+        measure.held_code(conversion_wave(100, level=0.9), VDD)
+    wave = conversion_wave(100)
+    del wave["v(code15)"]
+    with pytest.raises(measure.MeasurementError):
+        measure.held_code(wave, VDD)
+
+
+@pytest.mark.parametrize("cx, code", [(1.0e-12, -16384), (2.0e-12, 16384), (1.2e-12, -9830),
+                                      (2.5e-12, 32767), (0.4e-12, -32768)])
+def test_expected_code_rounds_and_saturates(cx, code):
+    assert measure.expected_code(cx) == code
+
+
+def test_conversion_from_files(tmp_path):
+    write_wave(tmp_path / "convert.wave", conversion_wave(-9830))
+    (tmp_path / "convert.facts").write_text("cx 1.2E-12\nvref 0.9\nvdd 1.8\n")
+    figures = measure.conversion(tmp_path)
+    assert figures["mean_corrected"] == pytest.approx(-0.3, abs=1e-9)
+    assert figures["code"] == -9830
+    assert figures["code_target"] == -9830
+    (tmp_path / "convert.facts").write_text("cx 1.2E-12\nvdd 1.8\n")
+    with pytest.raises(measure.MeasurementError):
+        measure.conversion(tmp_path)
+
+
+def test_counted_mean_of_a_shorter_window(tmp_path):
+    bits, state = first_order_bits(0.2, 32, gain=0.25)
+    write_wave(tmp_path / "calibrate.wave", synthetic_wave(bits, 0.0, state))
+    (tmp_path / "calibrate.facts").write_text("cx 1.7E-12\nvref 0.9\nvdd 1.8\n")
+    assert measure.mean128(tmp_path, 32, stem="calibrate")["mean_corrected"] == pytest.approx(0.2, abs=1e-9)
+    with pytest.raises(measure.MeasurementError):
+        measure.mean128(tmp_path, 128, stem="calibrate")
+
+
+def first_order_states(level, cycles, gain):
+    state, bits, states = 0.0, [], [0.0]
+    for _ in range(cycles):
+        bit = state > 0
+        state += gain * (level - (1 if bit else -1))
+        bits.append(bit)
+        states.append(state)
+    return np.array(bits), np.array(states)
+
+
+@pytest.mark.parametrize("gain", [0.237, 0.2875])
+def test_fitted_g1_recovers_the_loop_weight(gain):
+    bits, states = first_order_states(0.4719, 32, gain)
+    assert measure.fitted_g1(bits, states) == pytest.approx(gain, rel=1e-9)
+
+
+def test_fitted_g1_makes_a_short_mean_exact(tmp_path):
+    # a loop whose g1 is 5% below nominal, read over 32 cycles that end far from where they began
+    bits, states = first_order_states(0.4719, 32, 0.2375)
+    assert abs(states[-1] - states[0]) > 0.1
+    write_wave(tmp_path / "calibrate.wave", synthetic_wave(bits, states[0], states[-1]))
+    (tmp_path / "calibrate.facts").write_text("cx 1.9719E-12\nvref 0.9\nvdd 1.8\n")
+    nominal = measure.mean128(tmp_path, 32, stem="calibrate")
+    assert "g1" not in nominal
+    assert abs(nominal["mean_corrected"] - 0.4719) > 1e-3
+
+    wave = synthetic_wave(bits, states[0], states[-1])
+    cycle = np.floor(wave["time"] / PERIOD).astype(int) - 5
+    x1 = states[np.clip(cycle, 0, len(bits))]
+    wave["v(xdut.xmod.x1p)"] = 0.9 + VREF * x1 / 2
+    wave["v(xdut.xmod.x1n)"] = 0.9 - VREF * x1 / 2
+    write_wave(tmp_path / "calibrate.wave", wave)
+    fitted = measure.mean128(tmp_path, 32, stem="calibrate", fit_g1=True)
+    assert fitted["g1"] == pytest.approx(0.2375, rel=1e-6)
+    assert fitted["mean_corrected"] == pytest.approx(0.4719, abs=1e-6)
+
+
+def test_fitted_g1_refuses_a_run_it_cannot_fit():
+    with pytest.raises(measure.MeasurementError):
+        measure.fitted_g1(np.ones(16, dtype=bool), np.linspace(0, -1, 17))
+    with pytest.raises(measure.MeasurementError):
+        measure.fitted_g1(np.array([True, False] * 8), np.zeros(16))
+    with pytest.raises(measure.MeasurementError):
+        measure.fitted_g1(np.array([True, False] * 8), np.zeros(17))
+    with pytest.raises(measure.MeasurementError):
+        measure.fitted_g1(np.array([True, False]), np.zeros(3))
