@@ -5,9 +5,9 @@ The architecture was reviewed before design by reading it against the specificat
 and working concrete cases through it. Each finding below holds a failing case, its
 severity, the fix taken into the architecture or the reason for none, and the bench or
 run that covers it. Findings R1 to R12 came from that review. Q1 came from a second
-reading of the architecture, and its arithmetic was checked here. A finding whose
-covering bench is not built yet says so and stands on the pending list
-(signoff/pending).
+reading of the architecture, and its arithmetic was checked here. M1 came from the
+noise estimate made before int1 was drawn. A finding whose covering bench is not built
+yet says so and stands on the pending list (signoff/pending).
 
 .. list-table::
    :header-rows: 1
@@ -62,7 +62,8 @@ covering bench is not built yet says so and stands on the pending list
      - A model fed only OA1, switch and comparator figures predicts 0.5 at slow
        and fast, where the untrimmed mean moves with the MIM capacitance.
      - The model bench also takes the corner's capacitor values from a short run.
-     - model bench at every corner. Not built yet, listed as pending.
+     - model bench at every corner. Not built yet, listed as pending. The trim
+       bench already measures the corner's unit values in a short run.
    * - R7
      - medium
      - In the loop benches the summing nodes, S and the CMFB node see only
@@ -94,14 +95,16 @@ covering bench is not built yet says so and stands on the pending list
      - At cap low the offset bank's units shrink by 19%, leaving 6 fF of range.
      - Offset bank sign and 6 bits (0.5 pF either way), gain bank sign and 4
        bits (0.24 pF either way).
-     - trim at fast printing its codes. The trim computation is not built yet,
-       listed as pending.
+     - trim at tt, slow and fast (row mean_corners), which prints both codes
+       and says when one saturates. The pytest cases of the code computation
+       cover each bank's limit at cap low and cap high.
    * - R11
      - low
      - An all-ones bitstream gives 32768, which wraps to -32768.
      - The code saturates at -32768 and 32767.
-     - Saturation is in the logic (rtl/cdc_logic.sv). The logic bench with
-       all-ones and all-zeros vectors is not built yet, listed as pending.
+     - Saturation is in the logic (rtl/cdc_logic.sv). The logic bench replays
+       the model's cases ones and zeros among others (row logic_bench), and the
+       planted fault logic_wrap, which lets the code wrap, must fail that row.
    * - R12
      - medium
      - About 61 runs of 128 cycles before faults, and a search-based trim, exceed
@@ -121,4 +124,101 @@ covering bench is not built yet says so and stands on the pending list
        repeated model conversions with the analog noise injected, and the analog
        budget must come down to about 32 aF (for example by counting p2 switch
        noise only within OA1's closed-loop bandwidth).
-     - noise bench. Not built yet, listed as pending with this rule.
+     - noise bench. Not built yet, listed as pending with this rule. The
+       estimate made before drawing int1 (oa1_noise at every corner and
+       model/noise_plan.py, see doc/noise_plan.md) found the analog share far
+       above the plan: 184 aF per code at fast and 2.0 pF, 73% of its low band
+       from the flicker noise of OA1's folded-cascode sinks, which enters each
+       cycle as C_S times OA1's input noise, as an offset does. The seeded
+       conversions then give 174 to 190 aF over 1.0 to 2.0 pF. The kT/C of the
+       join switches is far below the plan's second sample, and the resets alone
+       give 22 aF. Half B's mirror keeps its switches (see the mirror case
+       below). The best design found, larger low-gm sinks, twice the input-pair
+       current, a narrower p2 bandwidth and bank units off S, reaches about
+       50 aF per code at 2.0 pF by the same estimate, so the row stays open.
+   * - M1
+     - high
+     - Half B's mirror left joined to its summing node would remove its kT/C
+       (14 aF per code). All signal charge still enters half A, and S's reset
+       to vcmi returns the summing nodes' common mode on half A alone, so that
+       correction becomes differential.
+     - The mirror keeps its reset and join switches. A charge model of both
+       summing-node islands gives a leak of C_S/(2 Cint + C_S + C_mirror) a
+       cycle with the mirror joined, 33 to 36% over the corners, against 0.02%
+       from OA1's finite gain.
+     - model/noise_plan.py (its mirror model and tests), doc/noise_plan.md.
+
+A third reading covered the first circuit's netlists and waveforms at tt and slow,
+the revised plan and its budgets, and worked the noise cases by seeded repeated
+conversions of the loop equations. Its findings S1 to S6 follow, with the fix
+taken and the run that covers each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 35 30 22
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - S1
+     - high
+     - The noise row is the code's rms over repeated conversions. At 1.0, 1.5
+       and 2.0 pF the input is a simple fraction and the loop falls into short
+       limit cycles, so 20 aF of analog noise gives 27 to 37 aF of code noise
+       even with int1 leaking 0.05%, int2 0.5% and an 11 mV comparator offset.
+     - The analog share is set from a .noise estimate before int1 is drawn, and
+       the noise figure comes from seeded model conversions with the circuit's
+       own leakage and offset.
+     - The estimate of doc/noise_plan.md (bench oa1_noise at tt, slow and fast,
+       model/noise_plan.py). The noise bench and its row are not built yet and
+       stand on the pending list.
+   * - S2
+     - high
+     - The trim read its unit values from the netlist, which holds drawn sizes
+       only. A 1.85 um bank unit moves about 20% over the corners, an array
+       unit 12%, which leaves 4.5 to 5.1% of full scale after the trim at fast
+       and slow.
+     - Cref, Coff and each bank unit are measured at the corner in a short run,
+       and the codes are computed from those values.
+     - trim at tt, slow and fast (row mean_corners), and the pytest cases of
+       the code computation at cap low and cap high.
+   * - S3
+     - medium
+     - OA1's output common mode was 130 mV from its final level when reset was
+       released at slow, because the dynamic common-mode loop starts empty.
+     - The startup figure counts each integrator's output common mode through
+       the first cycle after the release. cmfb1 and cmfb2 are preset during
+       reset, and vocm is held by a stiffer stack (doc/failures, the note on
+       the common-mode start).
+     - startup at tt, slow and fast (row startup).
+   * - S4
+     - medium
+     - A loop probe at the Cint pins of the drawn int1 cannot reach its
+       common-mode loop, so that loop's margin on the extracted netlist is
+       never shown.
+     - int1 brings out the Cint bottom plates (returna, returnb), cmfb1's
+       output (cmfb_out) and OA1's common-mode input (cmfb_in), joined one
+       level up.
+     - int1_loop on the extracted int1 at every corner (row int1_pm and the
+       common-mode margin), and oa1_loop and oa2_loop on the schematics (rows
+       oa1_cm_pm and oa2_cm_pm).
+   * - S5
+     - medium
+     - One 128-cycle run cost 508 s of CPU on an idle core and about 1081 s
+       with eight side by side, so the runs left would take about 50 minutes of
+       CI.
+     - xtrtol = 7 with KLU in the transient benches, short calibration runs for
+       the trim, and trimmed conversions whose first 128 counted cycles give
+       the trimmed mean.
+     - The comparison against a tight reference and the table of run costs in
+       the README, and the CI time it records.
+   * - S6
+     - low
+     - A planted fault that shrinks a switch below the kit's smallest model
+       width makes ngspice stop, and a crash is no catch.
+     - Faults keep every device at a modelled size, and the model fault aims at
+       the noise row.
+     - The model fault is not built yet and stands on the pending list with
+       the noise bench.

@@ -8,7 +8,7 @@ doc/int1_layout.png from it with layout/plot.py.
 
 ![int1 as drawn](int1_layout.png)
 
-The block measures 226.1 by 209.3 um, which is 47,318 um2 as signoff reports it
+The block measures 222.4 by 207.2 um, which is 46,082 um2 as signoff reports it
 (figure int1.area_um2). That is larger than the planned 200 by 200 um. The wiring
 discipline below gives every device terminal a slot of its own, so rows of small
 transistors come out wider than their devices. Compacting the rows is left open.
@@ -55,6 +55,11 @@ balance on half B, and D for a dummy.
 
 A ring of 28 dummy units surrounds the interior. Every dummy has both plates on vss.
 
+Each unit is drawn at 15.32 by 15.32 um. The kit's model gives it 478.6 fF, and the
+extraction adds 21.4 fF between its plates from the top-plate contact, so a unit holds
+0.5 pF in every bench that simulates the extracted block (see the note on the array
+unit size in doc/failures).
+
 | Group | Units | Top plate | Bottom plate |
 |---|---|---|---|
 | Cint half A | 8 | suma | returna |
@@ -99,13 +104,13 @@ The level above joins returna to outn, returnb to outp and cmfb_out to cmfb_in.
 ## Results
 
 All figures below come from the run `signoff run signoff/int1.toml` on the extracted
-layout, in build/signoff/int1, on the tree of commit d4fd427 with the layout files added.
+layout, in build/signoff/int1, with the array units at 15.32 um.
 
 | Check | Result |
 |---|---|
 | DRC | no violation in the kit's KLayout deck or in Magic's full rules |
 | LVS | 112 devices and 22 ports match |
-| extraction | capacitance only, 3876 fF of wiring |
+| extraction | capacitance only, 3819 fF of wiring |
 | planted fault int1_swapped_cint_unit | caught by LVS |
 
 Density and antenna rules were not run.
@@ -116,12 +121,12 @@ configurations, with int2's sampling capacitors in p1 and the sensor network in 
 
 | Corner | OA1 margin p1 | OA1 margin p2 | crossing p1 | crossing p2 | common-mode margin p1 | common-mode margin p2 |
 |---|---|---|---|---|---|---|
-| tt | 66.9 deg | 76.9 deg | 8.9 MHz | 4.1 MHz | 129.6 deg | 111.7 deg |
-| slow | 71.2 deg | 87.1 deg | 14.3 MHz | 5.0 MHz | 130.3 deg | 114.6 deg |
-| fast | 57.4 deg | 69.4 deg | 7.4 MHz | 3.8 MHz | 125.7 deg | 110.0 deg |
+| tt | 67.5 deg | 77.7 deg | 8.8 MHz | 4.1 MHz | 129.7 deg | 112.2 deg |
+| slow | 72.1 deg | 87.9 deg | 14.1 MHz | 5.0 MHz | 130.4 deg | 115.1 deg |
+| fast | 58.0 deg | 70.2 deg | 7.4 MHz | 3.8 MHz | 125.8 deg | 110.4 deg |
 
 Row int1_pm (at least 55 deg) and row int1_cm_pm (at least 55 deg) are met at every
-corner. The fast corner leaves the least margin, 2.4 deg above the limit. The operating
+corner. The fast corner leaves the least margin, 3.0 deg above the limit. The operating
 point agrees with a 2 us transient from it within 0.001 mV.
 
 The bench holds rst at vcmi, where the summing-node clamps are just off. Their
