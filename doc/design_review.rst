@@ -6,8 +6,9 @@ and working concrete cases through it. Each finding below holds a failing case, 
 severity, the fix taken into the architecture or the reason for none, and the bench or
 run that covers it. Findings R1 to R12 came from that review. Q1 came from a second
 reading of the architecture, and its arithmetic was checked here. M1 came from the
-noise estimate made before int1 was drawn. A finding whose covering bench is not built
-yet says so and stands on the pending list (signoff/pending).
+noise estimate made before int1 was drawn, and M2 from the mismatch runs on the drawn
+block. A finding whose covering bench is not built yet, or whose row is not met, says
+so and stands on the pending list (signoff/pending).
 
 .. list-table::
    :header-rows: 1
@@ -41,7 +42,8 @@ yet says so and stands on the pending list (signoff/pending).
      - OA1's offset moves C_S Vos each cycle. With 7 pF on S, 3 sigma of 0.5 mV
        is 1.2% of full scale and the tt error sum reached 2.2%.
      - Input pair sized for 0.35 mV sigma, 0.8% of full scale at 3 sigma.
-     - mean128 with 4 fixed mismatch seeds (row mean_mismatch).
+     - mean128 with 4 fixed mismatch seeds (row mean_mismatch), which misses
+       on the drawn block (finding M2) and stands on the pending list.
    * - R4
      - high
      - An lvt input pair needs about 950 um2 a device for 0.5 mV, and its gate
@@ -147,6 +149,18 @@ yet says so and stands on the pending list (signoff/pending).
        cycle with the mirror joined, 33 to 36% over the corners, against 0.02%
        from OA1's finite gain.
      - model/noise_plan.py (its mirror model and tests), doc/noise_plan.md.
+   * - M2
+     - high
+     - R3 budgeted OA1's offset from its input pair alone. The kit's mismatch
+       coefficients give each lvt pfet load of the first stage (10 um2) about
+       3.4 mV and each nfet sink (18 um2) about 0.8 mV, so OA1's offset sigma
+       is near 2 mV, 1.6% of full scale, and mean128 on the extracted int1
+       reads up to 5.3% in its fixed-seed samples.
+     - None yet. Larger loads moved OA1's margin in p1 below 55 degrees (see
+       the note on OA1's offset in doc/failures). The first stage is to be
+       redesigned with the noise levers, and row mean_mismatch stays open.
+     - mean128 with 4 fixed mismatch seeds (row mean_mismatch), listed as
+       pending.
 
 A third reading covered the first circuit's netlists and waveforms at tt and slow,
 the revised plan and its budgets, and worked the noise cases by seeded repeated
