@@ -11,8 +11,7 @@ The converter is a fully differential second-order switched-capacitor sigma-delt
 modulator, the first stage of the 2-1-1 cascade in the paper on a 14-bit 4 MS/s
 fourth-order 2-1-1 cascade multi-bit sigma-delta modulator for xDSL (section 3: weights
 g1 = g1' = 0.25, g2 = 1, g2' = 0.5, noise transfer (1 - z^-1)^2), followed by a wake
-counter and a sinc3
-decimator (D = 86, 256 taps) in SystemVerilog. The sensor's sense plate sits at the
+counter and a sinc3 decimator (D = 86, 256 taps) in SystemVerilog. The sensor's sense plate sits at the
 first integrator's virtual ground, and its drive plate, a 1.5 pF offset capacitor in
 antiphase and the 1 pF feedback capacitor all charge one summing node, so settling,
 finite gain and common-mode errors scale input and reference alike.
@@ -34,35 +33,38 @@ finite gain and common-mode errors scale input and reference alike.
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/cdc.toml`, the run of
-`.ci/run` in a fresh clone, on the schematic netlists at the typical, slow and fast
-corners (tt, 1.8 V, 27 C; ss, 1.62 V, -40 C with resistors and capacitors high; ff,
-1.98 V, 85 C with resistors and capacitors low). The first integrator is not drawn
-yet, so no figure comes from an extracted layout, and none comes from the model,
-which is not built yet. The logic's rows come from Icarus and from the routed block of
-the stock flow. Worst is the figure nearest to or furthest past its limit over the
-corners, capacitances and mismatch samples, and Least and Greatest give its range. The
-last eight rows are the project's own, from the block budgets.
+Every figure below comes from one run of `.ci/run` in a fresh clone with an empty HOME,
+the run that recorded the CI time below. The first table is signoff's own for
+`signoff run signoff/cdc.toml` at the typical, slow and fast corners (tt, 1.8 V, 27 C;
+ss, 1.62 V, -40 C with resistors and capacitors high; ff, 1.98 V, 85 C with resistors and
+capacitors low). In every bench of the whole circuit the first integrator int1 is its
+extracted layout (capacitance only) and every other block its schematic, which signoff's
+status column reports as "on the schematic". oa1_loop and oa2_loop simulate OA1 and OA2
+from their schematics. No figure comes from the model, which is not built yet. The
+logic's rows come from Icarus and from the routed block of the stock flow. Worst is the
+figure nearest to or furthest past its limit over the corners, capacitances and mismatch
+samples, and Least and Greatest give its range. The last ten rows are the project's own,
+from the block budgets.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| corrected 128-cycle mean against (Cx - 1.5 pF)/1 pF at 1.0, 1.5 and 2.0 pF, no trim | at most 2 | 0.12567 | % FS | tt cx=2.0p | 0.014396 | 0.12567 | met on the schematic |
-| the same mean with fixed-seed mismatch at 1.0 and 2.0 pF, every sample | at most 2 | 1.4675 | % FS | tt cx=2.0p sample 1 | 0.56816 | 1.4675 | met on the schematic |
-| corrected 128-cycle mean at 1.0 and 2.0 pF after the two-point trim, extracted first integrator | at most 4 | 27.413 | % FS | fast | 0.12567 | 27.413 | missed on the schematic |
-| offset at 1.5 pF before any trim (reported) | no limit | 0.085676 | % FS | tt | -17.109 | 20.614 | measured on the schematic (stretch) |
-| gain error before any trim (reported) | no limit | 0.079988 | % | tt | -11.454 | 13.597 | measured on the schematic (stretch) |
+| corrected 128-cycle mean against (Cx - 1.5 pF)/1 pF at 1.0, 1.5 and 2.0 pF, no trim | at most 2 | 0.19641 | % FS | tt cx=1.0p | 0.11029 | 0.19641 | met on the schematic |
+| the same mean with fixed-seed mismatch at 1.0 and 2.0 pF, every sample | at most 2 | 5.2609 | % FS | tt cx=2.0p sample 1 | 0.39864 | 5.2609 | missed on the schematic |
+| corrected 128-cycle mean at 1.0 and 2.0 pF after the two-point trim, extracted first integrator | at most 4 | 0.53916 | % FS | slow | 0.16937 | 0.53916 | met on the schematic |
+| offset at 1.5 pF before any trim (reported) | no limit | 0.12925 | % FS | tt | -16.371 | 19.86 | measured on the schematic (stretch) |
+| gain error before any trim (reported) | no limit | -0.19023 | % | tt | -11.178 | 12.803 | measured on the schematic (stretch) |
 | 16-bit code against 32768*(Cx - 1.5 pF)/1 pF, whole circuit with its logic, no trim | at most 2 |  | % FS |  |  |  | not measured |
-| 16-bit code at 1.0 and 2.0 pF after the two-point trim, whole circuit with its logic | at most 4 |  | % FS |  |  |  | not measured |
+| 16-bit code at 1.0 and 2.0 pF after the two-point trim, whole circuit with its logic | at most 4 | 0.53101 | % FS | slow | 0.16479 | 0.53101 | met on the schematic |
 | data-ready after enable (enable raised just before a clock edge) | at most 261 |  | us |  |  |  | not measured |
 | analog supply current 10 us after data-ready | at most 0.5 |  | uA |  |  |  | not measured |
-| active analog supply current, mean over the counted cycles | at most 160 | 131.03 | uA | tt cx=2.0p | 130.85 | 131.03 | met on the schematic |
-| powered-down analog supply current at fast, 1.98 V, 85 C | at most 0.5 | 0.0083082 | uA | fast | 0.0083082 | 0.0083082 | met on the schematic |
-| logic leakage from the routed netlist at the fast Liberty corner (reported) | no limit | 17.9 | nW | tt | 17.9 | 17.9 | measured (stretch) |
-| from enable with all nodes at 0 V: bias currents within 2% of final and integrators reset | at most 4 | 3.595 | us | slow | 1.165 | 3.595 | met on the schematic |
-| stretch: settling within 1.5 us | at most 1.5 | 3.595 | us | slow | 1.165 | 3.595 | missed on the schematic (stretch) |
-| OA1 phase margin with its switched-capacitor load, worse of the two phases | at least 55 | 61.574 | deg | fast | 61.574 | 72.309 | met on the schematic |
-| OA2 phase margin with its switched-capacitor load, worse of the two phases | at least 55 | 78.629 | deg | fast | 78.629 | 79.092 | met on the schematic |
-| noise per code (model: OA1 .noise and switch kT/C) | at most 40 |  | aF rms |  |  |  | not measured |
+| active analog supply current, mean over the counted cycles | at most 160 | 138.11 | uA | tt cx=2.0p | 137.98 | 138.11 | met on the schematic |
+| powered-down analog supply current at fast, 1.98 V, 85 C | at most 0.5 | 0.025715 | uA | fast | 0.025715 | 0.025715 | met on the schematic |
+| logic leakage from the routed netlist at the kit's hottest fast Liberty corner, ff 1.95 V 100 C (reported) | no limit | 28200 | nW | tt | 28200 | 28200 | measured (stretch) |
+| from enable with all nodes at 0 V: bias currents within 2% of final and integrators reset | at most 4 | 3.645 | us | slow | 2.465 | 3.645 | met on the schematic |
+| stretch: settling within 1.5 us | at most 1.5 | 3.645 | us | slow | 2.465 | 3.645 | missed on the schematic (stretch) |
+| OA1 phase margin with its switched-capacitor load, worse of the two phases | at least 55 | 61.546 | deg | fast | 61.546 | 72.293 | met on the schematic |
+| OA2 phase margin with its switched-capacitor load, worse of the two phases | at least 55 | 78.744 | deg | fast | 78.744 | 79.195 | met on the schematic |
+| noise per code (model: OA1 .noise and switch kT/C, with quantization and rounding) | at most 40 |  | aF rms |  |  |  | not measured |
 | stretch: noise per code | at most 15 |  | aF rms |  |  |  | not measured (stretch) |
 | model's corrected mean against the transistors at 1.0, 1.5 and 2.0 pF | at most 1 |  | % FS |  |  |  | not measured |
 | self-checking bench around the model and reset test in Icarus | at most 0 | 0 | failures | tt | 0 | 0 | met |
@@ -75,17 +77,29 @@ last eight rows are the project's own, from the block budgets.
 | refdrv pulls a 2 pF plate through 1 kOhm to 0 V, within 0.01% of vref | at most 100 | 21.52 | ns | slow | 21.212 | 21.52 | met on the schematic |
 | smallest gap between the phases | at least 3 | 5.811 | ns | fast | 5.811 | 10.837 | met on the schematic |
 | largest gap between the phases | at most 25 | 15.451 | ns | slow | 8.371 | 15.451 | met on the schematic |
-| bias currents and references within 2% of final from every node at 0 V | at most 2 | 1.4084 | us | slow | 0.82149 | 1.4084 | met on the schematic |
+| bias currents and references within 2% of final from every node at 0 V | at most 2 | 1.3519 | us | slow | 0.76746 | 1.3519 | met on the schematic |
+| OA1's common-mode loop through cmfb1, worse of the two phases | at least 55 | 112.08 | deg | fast | 112.08 | 117.81 | met on the schematic |
+| OA2's common-mode loop through cmfb2, worse of the two phases | at least 55 | 77.488 | deg | fast | 77.488 | 79.036 | met on the schematic |
 | clock to output for a 1 mV input of either sign | at most 20 | 3.074 | ns | slow | 1.4468 | 3.074 | met on the schematic |
 
-A row that is not met stands in signoff/pending with its reason. The untrimmed means
-at slow and fast move with the MIM capacitance, as the architecture expects, and the
-two-point trim that corrects them is not built yet.
+A row that is not met stands in signoff/pending with its reason. Row mean_mismatch is
+missed: OA1's offset is set by its first-stage current sources, not by its input pair
+(see the note on OA1's offset in doc/failures and finding M2 of the review table). The
+trimmed 16-bit codes of row convert_corners come from the trim bench's full conversions.
 
-The logic leakage row is taken at the kit's fast Liberty corner, which is at -40 C.
-The same flow bench also prints the leakage at ff, 1.95 V, 100 C (leakage_hot_nw,
-28 uW in that run). The logic stays powered while the IP sleeps, so at the hot end
-its leakage is far above the analog part's sleep current.
+The drawn int1 is judged on its own by `signoff run signoff/int1.toml`, in the same CI run:
+zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS match, a
+capacitance extraction with 3819 fF of wiring, and an area of 46,082 um2. Its locked row
+and the project's common-mode row, on the extracted netlist:
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| OA1 phase margin with its switched-capacitor load on the drawn and extracted first integrator, worse of the two phases | at least 55 | 58 | deg | fast | 58 | 72.1 | met |
+| common-mode loop phase margin through cmfb1 on the drawn and extracted first integrator, worse of the two phases | at least 55 | 110.43 | deg | fast | 110.43 | 115.14 | met |
+
+The planted layout fault int1_swapped_cint_unit is caught by LVS. The crossings of the
+corners (doc/crossings.md) ran as `signoff run signoff/crossings.toml` in the same CI run
+and met all 13 of their rows at all six crossings.
 
 ## Use
 
@@ -99,10 +113,20 @@ Python tests, then every sign-off configuration):
 
     make check
 
+The first integrator's drawing, its extraction for the benches, and the picture of it:
+
+    make layout extracted layout-image
+
+The short benches at the corners' crossings (also part of `make check`):
+
+    make crossings
+
 The project needs these tools on PATH: `signoff` (the sign-off command, which runs the
-benches at each corner and holds every figure to the specification), ngspice with
-XSPICE's d_cosim, xschem, Icarus Verilog, and the sky130A PDK under $PDK_ROOT. Python
-needs NumPy and pytest. Only a last line of `SIGNOFF PASS` from `signoff run` is
+benches at each corner, checks the drawn block's DRC, LVS and extraction, and holds
+every figure to the specification), ngspice with XSPICE's d_cosim, xschem, Magic,
+Netgen and KLayout (which signoff drives for the drawn block), Icarus Verilog, Yosys and
+OpenROAD with its flow scripts under $FLOW_HOME, and the sky130A PDK under $PDK_ROOT.
+Python needs NumPy and pytest. Only a last line of `SIGNOFF PASS` from `signoff run` is
 signed off. `SIGNOFF OPEN` means that every failing item stands on the pending list,
 signoff/pending, which CI prints.
 
@@ -111,36 +135,86 @@ signoff/pending, which CI prints.
 | Folder | Contents |
 |---|---|
 | xschem/ | leaf cells as xschem schematics: bias, oa1, oa2, cmfb1, cmfb2, cmp, noc, refdrv, trimdac |
-| spice/ | hand-written levels above them: int1, int2, mod, cdc_a |
+| spice/ | hand-written levels above them: int1 (the drawn block), int2, mod, cdc_a |
+| layout/ | int1 drawn in Magic Tcl, the picture's script, and the step that joins the extracted fingers |
 | rtl/ | the logic (cdc_logic.sv) and its d_cosim wrapper |
 | benches/ | ngspice decks, each run by signoff at every corner |
-| model/ | measurement code for the benches, the trim, logic and flow benches, the logic's reference model |
+| model/ | measurement code for the benches, the trim, logic and flow benches, the noise estimate, the logic's reference model |
 | flow/ | the logic's settings for the stock OpenROAD flow |
-| signoff/ | cdc.toml, the locked limits cdc.limits.toml, and the pending list |
+| signoff/ | cdc.toml and int1.toml with their locked limits, crossings.toml, and the pending list |
 | tests/ | pytest, the logic's SystemVerilog benches (tests/logic) and planted faults (tests/faults) |
-| doc/ | the design review table and notes on design failures met on the way |
+| doc/ | the design review table, the noise estimate, the layout of int1, the crossings, and notes on design failures met on the way |
 
 ## Run time
 
-One 128-cycle run of the whole circuit (mean128 at tt, 1.5 pF, 134 us of simulated
-time) took 508 s of CPU on one core, against a target of 2 minutes. ngspice lowers its
-truncation-error tolerance trtol from 7 to 1 whenever XSPICE devices (here the logic in
-d_cosim and its bridges) are present. Raising it back to 7 halved the run time, but
-moved the corrected mean at 1.5 pF by 0.76% of full scale, while a run with reltol
-tightened to 1e-4 moved it by 0.025%. The benches therefore keep ngspice's defaults.
+Every transient bench of the whole circuit sets `.option xtrtol=7 klu` (benches/harness.sp).
+XSPICE devices, here the logic in d_cosim and its bridges, make ngspice lower its
+truncation-error tolerance to 1, and `trtol` alone does not raise it again while they
+are present. The settings were compared on the mean128 deck at 1.5 pF, on the
+schematic netlists of the time (before int1 was drawn), with other runs beside them on
+the same 8-core machine.
 
-The whole of `.ci/run` in a fresh clone took 1694 s (28 minutes) on 8 cores, against
-a target of 30 minutes. Its longest parts are the seventeen 128-cycle runs (mean128 with
-its mismatch samples, and trim at each corner) and three runs of the stock flow, one
-for each corner of the logic leakage row.
+| ngspice options | Corner | Time points | Rejected | Iterations | CPU s | Corrected mean |
+|---|---|---|---|---|---|---|
+| defaults (trtol forced to 1) | tt | 72,705 | 20,264 | 294,979 | 932 | -0.000372 |
+| KLU | tt | 72,747 | 20,247 | 295,259 | 752 | -0.000375 |
+| xtrtol = 7 | tt | 23,144 | 4,155 | 118,230 | 363 | -0.000645 |
+| xtrtol = 7 and KLU | tt | 23,229 | 4,201 | 118,848 | 224 | -0.000651 |
+| reltol = 1e-4 and KLU (reference) | tt | 173,490 | 52,675 | 608,864 | 1537 | -0.000028 |
+| defaults (trtol forced to 1) | slow | 74,718 | 21,294 | 304,259 | 1015 | -0.171128 |
+| xtrtol = 7 and KLU | slow | 24,405 | 4,326 | 133,703 | 233 | -0.170950 |
+| reltol = 1e-4 and KLU (reference) | slow | 183,203 | 54,846 | 650,273 | 1530 | -0.170922 |
+
+xtrtol = 7 with KLU stays within 0.062% of full scale of the reference at tt and 0.003% at
+slow, inside the 0.1% allowed, at a seventh of the reference's CPU time. The earlier
+statement that a trtol of 7 moved the 1.5 pF mean by 0.76% of full scale was not
+reproduced. KLU is kept out of the one .noise deck (oa1_noise), where it breaks the
+analysis.
+
+The drawn int1 is simulated from its extraction with each transistor's fingers joined
+again (layout/merge_fingers.py, `make extracted`), because Magic lists each finger as a
+device of its own and ngspice would then evaluate the 22-finger input pair 22 times. The
+joined netlist holds 70 transistors where Magic's holds 143, and keeps every extracted
+capacitor.
+
+The whole of `.ci/run` in a fresh clone took 1486 s (24.8 minutes) on 8 cores, with one
+other set of short simulations running beside it for part of the time. The table gives
+each bench's runs in that CI run, with the wall time of one run while the others ran beside
+it. The trim bench prints its own CPU times.
+
+| Configuration | Bench | Runs | Wall time of one run |
+|---|---|---|---|
+| cdc | mean128 (3 capacitances, 4 mismatch samples at 2) | 11 | 326 to 562 s |
+| cdc | trim (units, calibration pair, conversion pair) | 3 | 926 to 985 s, of which 85 s of CPU a calibration run and 620 to 677 s a conversion |
+| cdc | flow (the stock OpenROAD flow, once) | 1 | 736 s |
+| cdc | startup | 3 | 40 to 50 s |
+| cdc | noc, cmp | 3 each | 63 to 89 s |
+| cdc | oa1_loop, oa2_loop, bias_start, switch_ron, sleep, logic | 1 to 3 each | 2 to 28 s |
+| crossings | seven short benches | 6 each | 1 to 63 s, 791 s in all |
+| int1 | DRC, LVS, extraction, int1_loop, the layout fault | 3 loop runs | 9 s a loop run, 54 s for the checks |
+
+No run was made on 2 cores. The runs above add up to about 12,000 s of wall time, and a
+run alone on a core takes about half as long as with seven others beside it (224 s
+against 450 s for one 128-cycle run), so a 2-core machine should need about an hour,
+inside CI's 120-minute stop.
 
 ## Design notes
 
 The departures from the published stage are a single-ended sensor on half A of a
-fully differential loop, one comparator and no cascade, OA2 at 50 dB of gain, OA1 with
-a Miller stage, and trim banks on the sense node. Two details differ from the
-architecture as first reviewed. During reset the integrators short their outputs together
-rather than clamping each to vocm, and cmfb1 takes its reference from a replica diode
-fed by the bias block's third output. doc/failures/ holds the cause of each, and of
-every other design failure met on the way. doc/design_review.rst is the review table
-of the architecture, with the bench or run that covers each finding.
+fully differential loop, one comparator and no cascade, OA2 planned at 50 dB of gain
+(oa2_loop gives 61 to 69 dB over the corners), OA1 with
+a Miller stage, and trim banks on the sense node. Some details differ from the
+architecture as first reviewed. During reset the integrators short their outputs
+together rather than clamping each to vocm, cmfb1 takes its reference from a replica
+diode fed by the bias block's third output, both common-mode loops are preset during
+reset from a stiffer vocm, and the plate drivers sit beside the drawn int1 rather than
+inside it. doc/failures/ holds the cause of each, and of every other design failure
+met on the way.
+
+doc/design_review.rst is the review table of the architecture, with the bench or run
+that covers each finding. doc/noise_plan.md is the noise estimate made before int1 was
+drawn: on the schematic at every corner it comes to 174 to 190 aF per code against the
+40 aF row, most of it the flicker noise of OA1's folded-cascode sinks, so the noise row
+stays open (estimate from .noise and kT/C, since ngspice has no periodic noise
+analysis). doc/int1_layout.md describes the drawn block, and doc/crossings.md the
+crossing corners.
