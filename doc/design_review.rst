@@ -156,9 +156,11 @@ so and stands on the pending list (signoff/pending).
        3.4 mV and each nfet sink (18 um2) about 0.8 mV, so OA1's offset sigma
        is near 2 mV, 1.6% of full scale, and mean128 on the extracted int1
        reads up to 5.3% in its fixed-seed samples.
-     - None yet. Larger loads moved OA1's margin in p1 below 55 degrees (see
-       the note on OA1's offset in doc/failures). The first stage is to be
-       redesigned with the noise levers, and row mean_mismatch stays open.
+     - None yet. Larger loads moved OA1's margin in p1 below 55 degrees, and a
+       second set of sizes that cut the offset sigma to 0.9 mV settles too
+       slowly at slow (see the note on OA1's offset in doc/failures). The first
+       stage is to be redesigned with the noise levers and a different
+       compensation, and row mean_mismatch stays open.
      - mean128 with 4 fixed mismatch seeds (row mean_mismatch), listed as
        pending.
 
