@@ -97,12 +97,6 @@ def counted_samples(wave, vdd, vref, cycles):
     return bits, x1_samples
 
 
-def counted_window(wave, vdd, vref, cycles):
-    """Bits and X1 at the start and end of the cycles counted from the release of reset."""
-    bits, x1_samples = counted_samples(wave, vdd, vref, cycles)
-    return bits, x1_samples[0], x1_samples[-1]
-
-
 def fitted_g1(bits, x1_samples):
     """int1's own weight, from the step of X1 in each cycle against that cycle's bit.
 

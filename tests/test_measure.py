@@ -75,16 +75,17 @@ def test_window_reads_bits_and_state(tmp_path):
     wave = synthetic_wave(bits, 0.02, -0.13)
     write_wave(tmp_path / "mean128.wave", wave)
     read = measure.read_wave(tmp_path / "mean128.wave")
-    counted, start, end = measure.counted_window(read, VDD, VREF, len(bits))
+    counted, x1 = measure.counted_samples(read, VDD, VREF, len(bits))
     assert list(counted) == list(bits)
-    assert start == pytest.approx(0.02)
-    assert end == pytest.approx(-0.13)
+    assert len(x1) == len(bits) + 1
+    assert x1[0] == pytest.approx(0.02)
+    assert x1[-1] == pytest.approx(-0.13)
 
 
 def test_window_refuses_a_short_run():
     wave = synthetic_wave(np.ones(8, dtype=bool), 0.0, 0.0)
     with pytest.raises(measure.MeasurementError):
-        measure.counted_window(wave, VDD, VREF, 128)
+        measure.counted_samples(wave, VDD, VREF, 128)
 
 
 def test_mean128_from_files(tmp_path):
