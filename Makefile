@@ -40,7 +40,7 @@ build/layout/int1.gds: layout/int1.tcl layout/devices.tcl layout/array.tcl layou
 # evaluates each transistor once
 extracted: build/extracted/int1_merged.spice
 
-build/extracted/int1_merged.spice: build/layout/int1.gds signoff/int1.toml layout/merge_fingers.py $(NETLISTS)
+build/extracted/int1_merged.spice: build/layout/int1.gds signoff/int1.toml spice/int1.sp layout/merge_fingers.py $(NETLISTS)
 	signoff extract signoff/int1.toml int1
 	$(PYTHON) layout/merge_fingers.py build/extracted/int1.spice $@
 
