@@ -126,6 +126,38 @@ proc draw::terminal {net slot points} {
     stub $net $slot $far
 }
 
+# tracks for the channel, each net in the given order taking the highest track that it
+# shares with no overlapping net, so that resized rows need no hand packing
+proc draw::pack_tracks {order count} {
+    variable stubs
+    foreach item $stubs {
+        lassign $item net x
+        lappend spans($net) $x
+    }
+    set tracks [lrepeat $count {}]
+    set taken [lrepeat $count {}]
+    foreach net $order {
+        if {![info exists spans($net)]} {error "net $net has no stub"}
+        set lo [expr {[tcl::mathfunc::min {*}$spans($net)] - 0.25}]
+        set hi [expr {max([tcl::mathfunc::max {*}$spans($net)] + 0.25, $lo + 1.0)}]
+        set placed 0
+        for {set k 0} {$k < $count && !$placed} {incr k} {
+            set free 1
+            foreach span [lindex $taken $k] {
+                lassign $span a b
+                if {$lo < $b + 0.4 && $hi > $a - 0.4} {set free 0}
+            }
+            if {$free} {
+                lset taken $k [concat [lindex $taken $k] [list [list $lo $hi]]]
+                lset tracks $k [concat [lindex $tracks $k] [list $net]]
+                set placed 1
+            }
+        }
+        if {!$placed} {error "net $net finds no free track among $count"}
+    }
+    return $tracks
+}
+
 # metal3 stubs and metal4 tracks of the channel, tracks listing from the top down the nets
 # of each track. Nets that share a track must not overlap along it
 proc draw::channel {top tracks {pitch 0.8}} {

@@ -36,41 +36,25 @@ set rowA [concat $ampA $switchA [lrange $cmA 0 3] $ampTail [lrange $cmA 4 end] $
 set rowB [concat $ampB $switchB $cmB]
 # cmfb1's small capacitors sit between the Miller capacitors, above the input pair, whose
 # wide fingers leave free slots for their stubs
-set rowC [concat [lrange $ampC 0 1] $cmC [lrange $ampC 2 3]]
+set rowC [concat [lrange $ampC 0 2] $cmC [lrange $ampC 3 5]]
 
 # heights from the bottom, with the vss rail, nmos row, channel, pmos row, vdd rail,
 # capacitor row (whose stubs pass through free slots of the pmos row) and array
 
-# channel tracks from the top, nets that share a track listed together
-set tracks {
-    {suma cm_p1b ibcm}
-    {vss}
-    {vdd amp_zerob}
-    {sumb cm_preset p2}
-    {en p1e cm_rcn}
-    {amp_enb amp_topa cmfb_out vocm}
-    {sense cm_gatemid}
-    {mirror}
-    {ib cm_pcn}
-    {cmfb_in vcmi rst}
-    {amp_pbias}
-    {amp_ncas cm_pcp}
-    {amp_zeroa amp_pcas cm_ron}
-    {amp_firsta rstbar p2e cm_presetb}
-    {outp}
-    {amp_firstb}
-    {amp_folda cm_pop}
-    {cm_rcp}
-    {cm_rop}
-    {amp_foldb cm_pon}
-    {amp_tail}
-    {amp_topb p1}
-    {outn}
+# channel nets in the order that they take tracks from the top, summing nodes first and
+# the outputs last, so that the two stay apart
+set trackOrder {
+    suma cm_p1b ibcm vss vdd amp_zerob sumb cm_preset p2 en p1e cm_rcn
+    amp_enb amp_topa cmfb_out vocm sense cm_gatemid mirror ib cm_pcn
+    cmfb_in vcmi rst amp_pbias amp_ncas cm_pcp amp_zeroa amp_pcas cm_ron
+    amp_firsta rstbar p2e cm_presetb outp amp_firstb amp_folda cm_pop
+    cm_rcp cm_rop amp_foldb cm_pon amp_tail amp_topb p1 outn
 }
+set trackCount 27
 set vssRail {0.0 1.0}
 set rowBTop 12.0
 set channelBottom 13.0
-set channelTop [expr {$channelBottom + 1.0 + [llength $tracks] * 0.8}]
+set channelTop [expr {$channelBottom + 1.0 + $trackCount * 0.8}]
 set rowABottom [expr {$channelTop + 1.0}]
 set vddRail [list [expr {$rowABottom + 29.0}] [expr {$rowABottom + 30.0}]]
 set rowCBottom [expr {[lindex $vddRail 1] + 2.0}]
@@ -149,7 +133,7 @@ draw::stub vss 0.7 [expr {[lindex $vssRail 0] + 0.5}]
 
 source [file join $here array.tcl]
 
-set placed [draw::channel $channelTop $tracks]
+set placed [draw::channel $channelTop [draw::pack_tracks $trackOrder $trackCount]]
 
 # ports
 foreach net {vdd vss en p1 p2 p1e p2e rst rstbar sense ib ibcm vcmi vocm outp outn cmfb_out cmfb_in} {

@@ -10,20 +10,20 @@ proc oa1::rows {vdd vss en ib inp inn outp outn cmfb} {
     set left [list \
         [list mos $pl 8 2 1 amp_ncas amp_pbias $vdd] \
         [list mos $pl 16 2 2 amp_pbias amp_pbias $vdd] \
-        [list mos $pl 28 1 4 $outp amp_firsta $vdd] \
+        [list mos $pl 7 1 1 $outp amp_firsta $vdd] \
         [list mos $p 0.42 0.5 1 amp_pbias $en $vdd] \
         [list mos $p 0.42 0.5 1 amp_firsta $en $vdd] \
         [list mos $p 1 0.15 1 amp_enb $en $vdd] \
-        [list mos $pl 0.6 1 1 amp_pcas amp_pcas $vdd] \
-        [list mos $pl 10 1 1 amp_topa amp_firsta $vdd] \
-        [list mos $pl 10 1 1 amp_topa amp_firstb $vdd] \
+        [list mos $pl 0.6 2 1 amp_pcas amp_pcas $vdd] \
+        [list mos $pl 10 4 1 amp_topa amp_firsta $vdd] \
+        [list mos $pl 10 4 1 amp_topa amp_firstb $vdd] \
         [list mos $pl 20 1 1 amp_firsta amp_pcas amp_topa]]
     set right [list \
         [list mos $pl 20 1 1 amp_firstb amp_pcas amp_topb] \
-        [list mos $pl 10 1 1 amp_topb amp_firsta $vdd] \
-        [list mos $pl 10 1 1 amp_topb amp_firstb $vdd] \
+        [list mos $pl 10 4 1 amp_topb amp_firsta $vdd] \
+        [list mos $pl 10 4 1 amp_topb amp_firstb $vdd] \
         [list mos $p 0.42 0.5 1 amp_firstb $en $vdd] \
-        [list mos $pl 28 1 4 $outn amp_firstb $vdd]]
+        [list mos $pl 7 1 1 $outn amp_firstb $vdd]]
     set tail [list [list mos $pl 64 2 8 amp_tail amp_pbias $vdd]]
     set rowA [concat $left [list [list pair amp_tail amp_folda amp_foldb $inp $inn]] $right]
 
@@ -33,23 +33,26 @@ proc oa1::rows {vdd vss en ib inp inn outp outn cmfb} {
         [list mos $n 0.42 0.5 1 $ib amp_enb $vss] \
         [list mos $n 0.42 0.5 1 $cmfb amp_enb $vss] \
         [list mos $n 0.42 0.5 1 amp_ncas amp_enb $vss] \
-        [list mos $n 2 2 2 $ib $ib $vss] \
-        [list mos $n 2 2 2 amp_pbias $ib $vss] \
-        [list mos $n 1 2 1 amp_pcas $ib $vss] \
+        [list mos $n 6 6 2 $ib $ib $vss] \
+        [list mos $n 6 6 2 amp_pbias $ib $vss] \
+        [list mos $n 3 6 1 amp_pcas $ib $vss] \
         [list mos $n 0.42 3 1 amp_ncas amp_ncas $vss] \
-        [list mos $n 7 2 7 $outp $cmfb $vss] \
-        [list mos $n 9 2 9 amp_folda $ib $vss] \
+        [list mos $n 8.4 2 7 $outp $cmfb $vss] \
+        [list mos $n 27 6 6 amp_folda $ib $vss] \
         [list mos $n 5 0.5 1 amp_firsta amp_ncas amp_folda] \
         [list mos $n 5 0.5 1 amp_firstb amp_ncas amp_foldb] \
-        [list mos $n 9 2 9 amp_foldb $ib $vss] \
-        [list mos $n 7 2 7 $outn $cmfb $vss]]
+        [list mos $n 27 6 6 amp_foldb $ib $vss] \
+        [list mos $n 8.4 2 7 $outn $cmfb $vss]]
 
-    # nulling resistors and Miller capacitors
+    # nulling resistors and Miller capacitors, each of two units since the generator draws
+    # no side above 30 um
     set rowC [list \
-        [list res 0.35 12 amp_zeroa amp_firsta] \
-        [list mim 30 30 amp_zeroa $outp] \
-        [list mim 30 30 amp_zerob $outn] \
-        [list res 0.35 12 amp_zerob amp_firstb]]
+        [list res 0.35 15 amp_zeroa amp_firsta] \
+        [list mim 27.6 27.6 amp_zeroa $outp] \
+        [list mim 27.6 27.6 amp_zeroa $outp] \
+        [list mim 27.6 27.6 amp_zerob $outn] \
+        [list mim 27.6 27.6 amp_zerob $outn] \
+        [list res 0.35 15 amp_zerob amp_firstb]]
     return [list $rowA $rowB $rowC $tail]
 }
 

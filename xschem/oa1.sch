@@ -160,8 +160,8 @@ C {devices/lab_pin.sym} 20 -20 2 0 {name=l31 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 -50 2 0 {name=l32 sig_type=std_logic lab=vss}
 T {small switches, en low leaves no current path} -40 -880 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 250 -200 0 0 {name=Mib
-L=2
-W=2
+L=6
+W=6
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -177,10 +177,10 @@ C {devices/lab_pin.sym} 270 -230 2 0 {name=l33 sig_type=std_logic lab=ib}
 C {devices/lab_pin.sym} 230 -200 0 0 {name=l34 sig_type=std_logic lab=ib}
 C {devices/lab_pin.sym} 270 -170 2 0 {name=l35 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 270 -200 2 0 {name=l36 sig_type=std_logic lab=vss}
-T {L=2 mirror unit of W=1 per 2.5 uA} 310 -210 0 0 0.2 0.2 {}
+T {L=6 mirror unit of W=3 per 2.5 uA, matched to the sinks} 310 -210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 250 -400 0 0 {name=Mref_p
-L=2
-W=2
+L=6
+W=6
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -253,8 +253,8 @@ C {devices/lab_pin.sym} 520 -370 2 0 {name=l51 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 520 -400 2 0 {name=l52 sig_type=std_logic lab=vss}
 T {weak diode holds the folding nodes near 0.2 V} 560 -410 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 750 -400 0 0 {name=Mref_pcas
-L=2
-W=1
+L=6
+W=3
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -271,7 +271,7 @@ C {devices/lab_pin.sym} 730 -400 0 0 {name=l54 sig_type=std_logic lab=ib}
 C {devices/lab_pin.sym} 770 -370 2 0 {name=l55 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 770 -400 2 0 {name=l56 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 750 -600 0 0 {name=Mdiode_pcas
-L=1
+L=2
 W=0.6
 nf=1
 mult=1
@@ -288,7 +288,7 @@ C {devices/lab_pin.sym} 770 -630 2 0 {name=l57 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 730 -600 0 0 {name=l58 sig_type=std_logic lab=pcas}
 C {devices/lab_pin.sym} 770 -570 2 0 {name=l59 sig_type=std_logic lab=pcas}
 C {devices/lab_pin.sym} 770 -600 2 0 {name=l60 sig_type=std_logic lab=vdd}
-T {weak diode leaves about 0.2 V across the loads} 810 -610 0 0 0.2 0.2 {}
+T {L=2 diode leaves about 0.3 V across the L=4 loads} 810 -610 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1250 -800 0 0 {name=Mtail
 L=2
 W=64
@@ -346,7 +346,7 @@ C {devices/lab_pin.sym} 1480 -650 0 0 {name=l70 sig_type=std_logic lab=inn}
 C {devices/lab_pin.sym} 1520 -620 2 0 {name=l71 sig_type=std_logic lab=foldb}
 C {devices/lab_pin.sym} 1520 -650 2 0 {name=l72 sig_type=std_logic lab=tail}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 -1100 0 0 {name=Mload1_a
-L=1
+L=4
 W=10
 nf=1
 mult=1
@@ -363,9 +363,9 @@ C {devices/lab_pin.sym} 1020 -1130 2 0 {name=l73 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 980 -1100 0 0 {name=l74 sig_type=std_logic lab=firsta}
 C {devices/lab_pin.sym} 1020 -1070 2 0 {name=l75 sig_type=std_logic lab=topa}
 C {devices/lab_pin.sym} 1020 -1100 2 0 {name=l76 sig_type=std_logic lab=vdd}
-T {lvt loads keep the first stage output above the cascodes} 1060 -1110 0 0 0.2 0.2 {}
+T {lvt loads keep the first stage output above the cascodes, L=4 for 0.36 mV of offset each} 1060 -1110 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1120 -1100 0 0 {name=Mload2_a
-L=1
+L=4
 W=10
 nf=1
 mult=1
@@ -421,9 +421,9 @@ C {devices/lab_pin.sym} 1020 -370 2 0 {name=l87 sig_type=std_logic lab=folda}
 C {devices/lab_pin.sym} 1020 -400 2 0 {name=l88 sig_type=std_logic lab=vss}
 T {W/L=10 for a small vgs} 1060 -410 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 -250 0 0 {name=Msink_a
-L=2
-W=9
-nf=9
+L=6
+W=27
+nf=6
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -438,9 +438,9 @@ C {devices/lab_pin.sym} 1020 -280 2 0 {name=l89 sig_type=std_logic lab=folda}
 C {devices/lab_pin.sym} 980 -250 0 0 {name=l90 sig_type=std_logic lab=ib}
 C {devices/lab_pin.sym} 1020 -220 2 0 {name=l91 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1020 -250 2 0 {name=l92 sig_type=std_logic lab=vss}
-T {22.5 uA exceeds the tail for clean slewing} 1060 -260 0 0 0.2 0.2 {}
+T {22.5 uA exceeds the tail for clean slewing, L=6 for 0.3 mV of offset} 1060 -260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 -1100 0 0 {name=Mload1_b
-L=1
+L=4
 W=10
 nf=1
 mult=1
@@ -458,7 +458,7 @@ C {devices/lab_pin.sym} 1480 -1100 0 0 {name=l94 sig_type=std_logic lab=firstb}
 C {devices/lab_pin.sym} 1520 -1070 2 0 {name=l95 sig_type=std_logic lab=topb}
 C {devices/lab_pin.sym} 1520 -1100 2 0 {name=l96 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1620 -1100 0 0 {name=Mload2_b
-L=1
+L=4
 W=10
 nf=1
 mult=1
@@ -512,9 +512,9 @@ C {devices/lab_pin.sym} 1480 -400 0 0 {name=l106 sig_type=std_logic lab=ncas}
 C {devices/lab_pin.sym} 1520 -370 2 0 {name=l107 sig_type=std_logic lab=foldb}
 C {devices/lab_pin.sym} 1520 -400 2 0 {name=l108 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 -250 0 0 {name=Msink_b
-L=2
-W=9
-nf=9
+L=6
+W=27
+nf=6
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -532,8 +532,8 @@ C {devices/lab_pin.sym} 1520 -250 2 0 {name=l112 sig_type=std_logic lab=vss}
 T {loads gated by both first-stage outputs cancel in differential mode and set the first-stage common mode} 1000 -1220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 -900 0 0 {name=Mout_a
 L=1
-W=28
-nf=4
+W=7
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -548,10 +548,10 @@ C {devices/lab_pin.sym} 2020 -930 2 0 {name=l113 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1980 -900 0 0 {name=l114 sig_type=std_logic lab=firsta}
 C {devices/lab_pin.sym} 2020 -870 2 0 {name=l115 sig_type=std_logic lab=outp}
 C {devices/lab_pin.sym} 2020 -900 2 0 {name=l116 sig_type=std_logic lab=vdd}
-T {2.8 times one side of loads for 17.5 uA} 2060 -910 0 0 0.2 0.2 {}
+T {L=1 keeps the gate small, about 21 uA beside the L=4 loads} 2060 -910 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2000 -300 0 0 {name=Msinkout_a
 L=2
-W=7
+W=8.4
 nf=7
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -567,25 +567,25 @@ C {devices/lab_pin.sym} 2020 -330 2 0 {name=l117 sig_type=std_logic lab=outp}
 C {devices/lab_pin.sym} 1980 -300 0 0 {name=l118 sig_type=std_logic lab=cmfb}
 C {devices/lab_pin.sym} 2020 -270 2 0 {name=l119 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2020 -300 2 0 {name=l120 sig_type=std_logic lab=vss}
-T {at cmfb = v(ib) sinks the 17.5 uA of the pmos} 2060 -310 0 0 0.2 0.2 {}
+T {at cmfb = v(ib) sinks the 21 uA of the pmos} 2060 -310 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1900 -600 0 0 {name=Rzero_a
 W=0.35
-L=12
+L=15
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 1900 -630 2 0 {name=l121 sig_type=std_logic lab=firsta}
 C {devices/lab_pin.sym} 1900 -570 2 0 {name=l122 sig_type=std_logic lab=zeroa}
 C {devices/lab_pin.sym} 1880 -600 0 0 {name=l123 sig_type=std_logic lab=vss}
-T {L=12 puts the zero near the output pole in p1} 1940 -610 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 -600 0 0 {name=Cmiller_a model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+T {L=15 puts the zero near the output pole in p1} 1940 -610 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 -600 0 0 {name=Cmiller_a model=cap_mim_m3_1 W=27.6 L=27.6 MF=2 spiceprefix=X}
 C {devices/lab_pin.sym} 2100 -630 2 0 {name=l124 sig_type=std_logic lab=zeroa}
 C {devices/lab_pin.sym} 2100 -570 2 0 {name=l125 sig_type=std_logic lab=outp}
-T {1.9 pF sized in p1 at slow and fast} 2140 -610 0 0 0.2 0.2 {}
+T {3.1 pF for the L=4 loads' gate capacitance, two units within the 30 um generator limit} 2140 -610 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2500 -900 0 0 {name=Mout_b
 L=1
-W=28
-nf=4
+W=7
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -600,10 +600,10 @@ C {devices/lab_pin.sym} 2520 -930 2 0 {name=l126 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 2480 -900 0 0 {name=l127 sig_type=std_logic lab=firstb}
 C {devices/lab_pin.sym} 2520 -870 2 0 {name=l128 sig_type=std_logic lab=outn}
 C {devices/lab_pin.sym} 2520 -900 2 0 {name=l129 sig_type=std_logic lab=vdd}
-T {2.8 times one side of loads for 17.5 uA} 2560 -910 0 0 0.2 0.2 {}
+T {L=1 keeps the gate small, about 21 uA beside the L=4 loads} 2560 -910 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2500 -300 0 0 {name=Msinkout_b
 L=2
-W=7
+W=8.4
 nf=7
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -619,18 +619,18 @@ C {devices/lab_pin.sym} 2520 -330 2 0 {name=l130 sig_type=std_logic lab=outn}
 C {devices/lab_pin.sym} 2480 -300 0 0 {name=l131 sig_type=std_logic lab=cmfb}
 C {devices/lab_pin.sym} 2520 -270 2 0 {name=l132 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2520 -300 2 0 {name=l133 sig_type=std_logic lab=vss}
-T {at cmfb = v(ib) sinks the 17.5 uA of the pmos} 2560 -310 0 0 0.2 0.2 {}
+T {at cmfb = v(ib) sinks the 21 uA of the pmos} 2560 -310 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2400 -600 0 0 {name=Rzero_b
 W=0.35
-L=12
+L=15
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 2400 -630 2 0 {name=l134 sig_type=std_logic lab=firstb}
 C {devices/lab_pin.sym} 2400 -570 2 0 {name=l135 sig_type=std_logic lab=zerob}
 C {devices/lab_pin.sym} 2380 -600 0 0 {name=l136 sig_type=std_logic lab=vss}
-T {L=12 puts the zero near the output pole in p1} 2440 -610 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2600 -600 0 0 {name=Cmiller_b model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+T {L=15 puts the zero near the output pole in p1} 2440 -610 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2600 -600 0 0 {name=Cmiller_b model=cap_mim_m3_1 W=27.6 L=27.6 MF=2 spiceprefix=X}
 C {devices/lab_pin.sym} 2600 -630 2 0 {name=l137 sig_type=std_logic lab=zerob}
 C {devices/lab_pin.sym} 2600 -570 2 0 {name=l138 sig_type=std_logic lab=outn}
-T {1.9 pF sized in p1 at slow and fast} 2640 -610 0 0 0.2 0.2 {}
+T {3.1 pF for the L=4 loads' gate capacitance, two units within the 30 um generator limit} 2640 -610 0 0 0.2 0.2 {}

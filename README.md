@@ -212,9 +212,9 @@ inside it. doc/failures/ holds the cause of each, and of every other design fail
 met on the way.
 
 doc/design_review.rst is the review table of the architecture, with the bench or run
-that covers each finding. doc/noise_plan.md is the noise estimate made before int1 was
-drawn: on the schematic at every corner it comes to 174 to 190 aF per code against the
-40 aF row, most of it the flicker noise of OA1's folded-cascode sinks, so the noise row
-stays open (estimate from .noise and kT/C, since ngspice has no periodic noise
+that covers each finding. doc/noise_plan.md is the noise estimate, made before int1 was
+drawn and again after OA1's sinks were enlarged for its offset: on the schematic at every
+corner it comes to 83 to 104 aF per code against the 40 aF row, most of it the flicker
+noise of OA1's folded-cascode sinks, so the noise row stays open (estimate from .noise and kT/C, since ngspice has no periodic noise
 analysis). doc/int1_layout.md describes the drawn block, and doc/crossings.md the
 crossing corners.

@@ -8,7 +8,7 @@ doc/int1_layout.png from it with layout/plot.py.
 
 ![int1 as drawn](int1_layout.png)
 
-The block measures 222.4 by 207.2 um, which is 46,082 um2 as signoff reports it
+The block measures 283.9 by 210.4 um, which is 59,728 um2 as signoff reports it
 (figure int1.area_um2). That is larger than the planned 200 by 200 um. The wiring
 discipline below gives every device terminal a slot of its own, so rows of small
 transistors come out wider than their devices. Compacting the rows is left open.
@@ -21,10 +21,10 @@ From the bottom up the block holds these bands.
 |---|---|
 | vss rail | metal1, joined to the tap ring of every nmos device in the row above |
 | nmos row | OA1's nmos devices, the sense switches and their mirror, the summing-node clamps, the nmos reset short and cmfb1's nmos devices |
-| channel | 23 metal4 tracks, one or more nets on each |
+| channel | 27 metal4 tracks, one or more nets on each |
 | pmos row | OA1's pmos devices with the input pair at the centre, the pmos reset short, cmfb1's pmos devices and the replica diode |
 | vdd rail | metal1, joined to the tap ring of every pmos device in vdd's well |
-| capacitor row | OA1's Miller capacitors and nulling resistors at the ends, cmfb1's sense, refresh and preset capacitors between them |
+| capacitor row | OA1's Miller capacitors (two units of 27.6 um each, since the kit's generator draws no side above 30 um) and nulling resistors at the ends, cmfb1's sense, refresh and preset capacitors between them |
 | array | 5 rows of 11 units of 0.5 pF with the replica row of 7 units above it |
 
 Each device terminal leaves its device on a metal2 bar and drops to the channel on a
@@ -33,8 +33,9 @@ below the channel are offset by 0.7 um, so that no two stubs meet. A stub ends w
 via on its net's metal4 track. The capacitor row reaches the channel through free slots
 of the pmos row, and the array reaches it on five metal4 trunks at its left edge (suma,
 sumb, sense, mirror and vss), which turn into metal3 feeds through the pmos row. The
-track of each net is listed in layout/int1.tcl, and the build stops if two nets on one
-track overlap.
+nets take tracks in the order that layout/int1.tcl lists, summing nodes first and outputs
+last, each net on the highest track where it overlaps no other net. The build stops if a
+net finds no free track.
 
 The pmos devices on each side of the input pair share one n well, tied to vdd. The pair
 sits in its own well, tied to the tail through its guard ring. The substrate is tied to
@@ -110,7 +111,7 @@ layout, in build/signoff/int1, with the array units at 15.32 um.
 |---|---|
 | DRC | no violation in the kit's KLayout deck or in Magic's full rules |
 | LVS | 112 devices and 22 ports match |
-| extraction | capacitance only, 3819 fF of wiring |
+| extraction | capacitance only, 4143 fF of wiring |
 | planted fault int1_swapped_cint_unit | caught by LVS |
 
 Density and antenna rules were not run.
@@ -121,12 +122,12 @@ configurations, with int2's sampling capacitors in p1 and the sensor network in 
 
 | Corner | OA1 margin p1 | OA1 margin p2 | crossing p1 | crossing p2 | common-mode margin p1 | common-mode margin p2 |
 |---|---|---|---|---|---|---|
-| tt | 67.5 deg | 77.7 deg | 8.8 MHz | 4.1 MHz | 129.7 deg | 112.2 deg |
-| slow | 72.1 deg | 87.9 deg | 14.1 MHz | 5.0 MHz | 130.4 deg | 115.1 deg |
-| fast | 58.0 deg | 70.2 deg | 7.4 MHz | 3.8 MHz | 125.8 deg | 110.4 deg |
+| tt | 72.1 deg | 82.2 deg | 5.8 MHz | 2.5 MHz | 127.1 deg | 130.2 deg |
+| slow | 68.4 deg | 92.3 deg | 9.7 MHz | 3.2 MHz | 121.5 deg | 129.7 deg |
+| fast | 62.6 deg | 73.4 deg | 4.5 MHz | 2.2 MHz | 132.6 deg | 128.2 deg |
 
 Row int1_pm (at least 55 deg) and row int1_cm_pm (at least 55 deg) are met at every
-corner. The fast corner leaves the least margin, 3.0 deg above the limit. The operating
+corner. The fast corner leaves the least margin, 7.6 deg above the limit. The operating
 point agrees with a 2 us transient from it within 0.001 mV.
 
 The bench holds rst at vcmi, where the summing-node clamps are just off. Their

@@ -10,40 +10,40 @@ The bench oa1_noise is a .noise deck of OA1 and cmfb1 with the loads of int1. It
 |---|---|---|---|---|
 | c_s_pf | S at 2.0 pF with the bank | 6.83 | 7.28 | 7.77 |
 | c_mirror_pf | half B's mirror | 5.31 | 6.03 | 6.80 |
-| q_p2_ac | charge left by the join, both halves, per cycle | 635 | 631 | 624 |
-| q_p2_low_code_ac | its band below fs/2 through sinc3, per code | 158 | 165 | 164 |
+| q_p2_ac | charge left by the join, both halves, per cycle | 497 | 492 | 480 |
+| q_p2_low_code_ac | its band below fs/2 through sinc3, per code | 63 | 65 | 65 |
 | q_p1_ac | charge left by the resets, per cycle | 224 | 215 | 198 |
-| oa1_out_noise_uv | OA1 differential output noise in p2 | 344 | 300 | 269 |
-| oa1_out_noise_p1_uv | the same in p1, seen by int2 | 272 | 247 | 259 |
+| oa1_out_noise_uv | OA1 differential output noise in p2 | 274 | 235 | 206 |
+| oa1_out_noise_p1_uv | the same in p1, seen by int2 | 244 | 219 | 209 |
 
-These are schematic figures from `signoff sim signoff/cdc.toml oa1_noise --corner CORNER` at Cx = 2.0 pF. The gains come from the oa1_loop and oa2_loop benches of the same corner (OA1 78.5, 90.2 and 90.7 dB, OA2 61.4, 65.3 and 68.6 dB at fast, tt and slow). The reset figure is 8.5% below kT/C of the same capacitance at every corner, most likely from the switch model's thermal noise at zero drain voltage, so the model takes kT/C itself, which is the larger. `python3 -m model.noise_plan` reads the bench log with the oa1_loop and oa2_loop logs of the same corner. It gives each share per cycle and per code at 1.0, 1.5 and 2.0 pF, scaling OA1's share with the capacitance that holds it, and then runs the seeded repeated conversions.
+These are schematic figures from `signoff sim signoff/cdc.toml oa1_noise --corner CORNER` at Cx = 2.0 pF, with OA1 as adopted for its offset (finding M2, sinks W = 27 um, L = 6 um, loads L = 4 um). The estimate made before that change, with sinks of W = 9 um, L = 2 um, is kept below where it explains the levers. The gains come from the oa1_loop and oa2_loop benches of the same corner (OA1 87.5, 93.8 and 94.0 dB, OA2 61.4, 65.3 and 68.6 dB at fast, tt and slow). The reset figure is 8.5% below kT/C of the same capacitance at every corner, most likely from the switch model's thermal noise at zero drain voltage, so the model takes kT/C itself, which is the larger. `python3 -m model.noise_plan` reads the bench log with the oa1_loop and oa2_loop logs of the same corner. It gives each share per cycle and per code at 1.0, 1.5 and 2.0 pF, scaling OA1's share with the capacitance that holds it, and then runs the seeded repeated conversions.
 
 ## Estimate
 
-| Share at 2.0 pF, aF rms per code | fast | tt | slow |
-|---|---|---|---|
-| S reset (without the bank) | 15.6 | 14.6 | 13.2 |
-| bank reset | 4.8 | 4.9 | 4.8 |
-| mirror reset | 14.4 | 14.1 | 13.2 |
-| join sample below fs/2 (OA1 flicker) | 175.3 | 182.9 | 182.1 |
-| join sample above fs/2 (OA1 thermal) | 49.9 | 49.3 | 49.0 |
-| int2 sampling | 1.4 | 1.2 | 1.0 |
-| OA1 in hold | 1.5 | 1.4 | 1.4 |
-| analog total at 2.0 pF | 183.6 | 190.6 | 189.6 |
-| analog total at 1.5 pF | 176.1 | 183.4 | 183.1 |
-| analog total at 1.0 pF | 168.6 | 176.3 | 176.6 |
+| Share at 2.0 pF, aF rms per code | fast | tt | slow | before the OA1 change, fast |
+|---|---|---|---|---|
+| S reset (without the bank) | 15.6 | 14.6 | 13.2 | 15.6 |
+| bank reset | 4.8 | 4.9 | 4.8 | 4.8 |
+| mirror reset | 14.4 | 14.1 | 13.2 | 14.4 |
+| join sample below fs/2 (OA1 flicker) | 70.4 | 71.8 | 71.9 | 175.3 |
+| join sample above fs/2 (OA1 thermal) | 41.6 | 41.3 | 40.6 | 49.9 |
+| int2 sampling | 1.4 | 1.2 | 1.0 | 1.4 |
+| OA1 in hold | 1.4 | 1.2 | 1.2 | 1.5 |
+| analog total at 2.0 pF | 84.6 | 85.4 | 84.8 | 183.6 |
+| analog total at 1.5 pF | 81.3 | 82.3 | 82.0 | 176.1 |
+| analog total at 1.0 pF | 77.9 | 79.2 | 79.1 | 168.6 |
 
-ngspice's device contributions (the same deck at fast with a summary per device, run outside the bench) attribute 73% of the band below fs/2 to the flicker noise of OA1's folded-cascode sinks (XMsink, nfet W = 9, L = 2, 21 uA, gm about that of the input pair). The same sinks give 43% of the band above fs/2 as thermal noise, the input pair 12% and the output sinks 8%. The join switches leave only 71 aC each, far below the kT/C of the reset, because the summing node is no ground above OA1's bandwidth. The kT/C of the resets alone comes to 21.8 aF per code at fast. Flicker makes tt and slow slightly worse than fast.
+Before the OA1 change, ngspice's device contributions (the same deck at fast with a summary per device, run outside the bench) attributed 73% of the band below fs/2 to the flicker noise of OA1's folded-cascode sinks (XMsink, nfet W = 9, L = 2, 21 uA, gm about that of the input pair). The larger sinks of the adopted OA1 cut that band by a factor of 2.5; the device summary was not run again. The same sinks give 43% of the band above fs/2 as thermal noise, the input pair 12% and the output sinks 8%. The join switches leave only 71 aC each, far below the kT/C of the reset, because the summing node is no ground above OA1's bandwidth. The kT/C of the resets alone comes to 21.8 aF per code at fast. Flicker makes tt and slow slightly worse than fast.
 
-The seeded study (`python3 -m model.noise_plan ... --offset-mv 4.77 --hysteresis-mv 0.25`) runs 300 conversions a point from reset (seeds 1 to 5) with the loop equations, leakage from OA1's and OA2's gain at the corner (int1 0.019 to 0.020% and int2 0.13% at fast, 0.005% and 0.06 to 0.08% at tt and slow), a comparator offset of 4.77 mV and a hysteresis of 0.25 mV (sigma and largest hysteresis of the 4-seed mismatch run `signoff sim signoff/cdc.toml cmp --corner tt --samples 4`, whose schematic offset is zero), and the logic's own rounding and saturation. With the review's settings (design review, case S1) it gives 37, 26, 34, 28, 35 aF for 20 aF of analog noise, which matches that study.
+The seeded study (`python3 -m model.noise_plan ... --offset-mv 4.77 --hysteresis-mv 0.25`) runs 300 conversions a point from reset (seeds 1 to 5) with the loop equations, leakage from OA1's and OA2's gain at the corner (int1 0.007% and int2 0.13% at fast, 0.003% and 0.06 to 0.08% at tt and slow, with the adopted OA1), a comparator offset of 4.77 mV and a hysteresis of 0.25 mV (sigma and largest hysteresis of the 4-seed mismatch run `signoff sim signoff/cdc.toml cmp --corner tt --samples 4`, whose schematic offset is zero), and the logic's own rounding and saturation. With the review's settings (design review, case S1) it gives 37, 26, 34, 28, 35 aF for 20 aF of analog noise, which matches that study.
 
 | Code rms, aF (model) | 1.0 pF | 1.25 pF | 1.5 pF | 1.75 pF | 2.0 pF |
 |---|---|---|---|---|---|
-| fast | 173.9 | 176.4 | 179.8 | 182.3 | 179.4 |
-| tt | 178.8 | 181.3 | 187.4 | 189.7 | 186.7 |
-| slow | 181.0 | 183.0 | 187.0 | 189.4 | 183.9 |
+| fast | 96.8 | 83.3 | 95.7 | 86.3 | 93.7 |
+| tt | 100.0 | 84.1 | 97.5 | 88.1 | 101.1 |
+| slow | 104.0 | 83.4 | 97.5 | 87.3 | 99.6 |
 
-The noise row (at most 40 aF per code) is missed by a factor of 4.5. The figure is an estimate from .noise and kT/C, not a periodic noise analysis.
+Before the OA1 change the same study gave 174 to 190 aF. The noise row (at most 40 aF per code) is missed by a factor of 2.6. The figure is an estimate from .noise and kT/C, not a periodic noise analysis.
 
 ## Half B's mirror
 
@@ -51,7 +51,7 @@ The mirror keeps its reset and join switches. A charge model of both summing-nod
 
 ## Levers
 
-The table gives the analog figure at fast and 2.0 pF for each change, from the device contributions above scaled by square-law device relations, and the code rms that the seeded study then gives. These are model estimates, not simulated circuits.
+The levers were worked out before the OA1 change, on the earlier design. The table gives the analog figure at fast and 2.0 pF for each change, from the device contributions above scaled by square-law device relations, and the code rms that the seeded study then gives. These are model estimates, not simulated circuits.
 
 | Change | Cell | Analog, aF | Code at 2.0 pF | Code at 1.5 pF |
 |---|---|---|---|---|
