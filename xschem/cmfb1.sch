@@ -252,6 +252,7 @@ C {devices/lab_pin.sym} 1330 -550 0 0 {name=l54 sig_type=std_logic lab=p2}
 C {devices/lab_pin.sym} 1370 -520 2 0 {name=l55 sig_type=std_logic lab=rcn}
 C {devices/lab_pin.sym} 1370 -550 2 0 {name=l56 sig_type=std_logic lab=vss}
 T {reset preset: p1 and rst join the preset caps to the sense caps} 2160 -980 0 0 0.3 0.3 {}
+T {preset switches at four times the refresh ones, as their caps are, so that preset and refresh settle to one level} 2160 -940 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2200 -900 0 0 {name=Mgate_pa
 L=0.35
 W=0.42
@@ -367,7 +368,7 @@ C {devices/lab_pin.sym} 2200 -420 2 0 {name=l82 sig_type=std_logic lab=pop}
 T {four times sense, so a reset refresh leaves a sixth of the error} 2240 -460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2400 -250 0 0 {name=Mpreset_out_np
 L=0.15
-W=1
+W=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -385,7 +386,7 @@ C {devices/lab_pin.sym} 2420 -220 2 0 {name=l85 sig_type=std_logic lab=pop}
 C {devices/lab_pin.sym} 2420 -250 2 0 {name=l86 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2550 -250 0 0 {name=Mpreset_out_pp
 L=0.35
-W=2
+W=8
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -403,7 +404,7 @@ C {devices/lab_pin.sym} 2570 -220 2 0 {name=l89 sig_type=std_logic lab=outp}
 C {devices/lab_pin.sym} 2570 -250 2 0 {name=l90 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2400 -550 0 0 {name=Mpreset_cmfb_p
 L=0.15
-W=1
+W=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -421,7 +422,7 @@ C {devices/lab_pin.sym} 2420 -520 2 0 {name=l93 sig_type=std_logic lab=pcp}
 C {devices/lab_pin.sym} 2420 -550 2 0 {name=l94 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2400 -100 0 0 {name=Mpreset_vocm_p
 L=0.15
-W=1
+W=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -440,7 +441,7 @@ C {devices/lab_pin.sym} 2420 -100 2 0 {name=l98 sig_type=std_logic lab=vss}
 T {held at vocm - vbref every p2} 2360 -55 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2700 -550 0 0 {name=Mpreset_vbref_p
 L=0.15
-W=1
+W=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -461,7 +462,7 @@ C {devices/lab_pin.sym} 3100 -480 2 0 {name=l103 sig_type=std_logic lab=pcn}
 C {devices/lab_pin.sym} 3100 -420 2 0 {name=l104 sig_type=std_logic lab=pon}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 3300 -250 0 0 {name=Mpreset_out_nn
 L=0.15
-W=1
+W=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -479,7 +480,7 @@ C {devices/lab_pin.sym} 3320 -220 2 0 {name=l107 sig_type=std_logic lab=pon}
 C {devices/lab_pin.sym} 3320 -250 2 0 {name=l108 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 3450 -250 0 0 {name=Mpreset_out_pn
 L=0.35
-W=2
+W=8
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -497,7 +498,7 @@ C {devices/lab_pin.sym} 3470 -220 2 0 {name=l111 sig_type=std_logic lab=outn}
 C {devices/lab_pin.sym} 3470 -250 2 0 {name=l112 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 3300 -550 0 0 {name=Mpreset_cmfb_n
 L=0.15
-W=1
+W=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -515,7 +516,7 @@ C {devices/lab_pin.sym} 3320 -520 2 0 {name=l115 sig_type=std_logic lab=pcn}
 C {devices/lab_pin.sym} 3320 -550 2 0 {name=l116 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 3300 -100 0 0 {name=Mpreset_vocm_n
 L=0.15
-W=1
+W=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -533,7 +534,7 @@ C {devices/lab_pin.sym} 3320 -70 2 0 {name=l119 sig_type=std_logic lab=pon}
 C {devices/lab_pin.sym} 3320 -100 2 0 {name=l120 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 3600 -550 0 0 {name=Mpreset_vbref_n
 L=0.15
-W=1
+W=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
