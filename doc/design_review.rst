@@ -211,8 +211,11 @@ taken and the run that covers each.
      - The startup figure counts each integrator's output common mode through
        the first cycle after the release. cmfb1 and cmfb2 are preset during
        reset, and vocm is held by a stiffer stack (doc/failures, the note on
-       the common-mode start).
-     - startup at tt, slow and fast (row startup).
+       the common-mode start). cmfb1's preset switches are scaled with its
+       preset capacitors, so that the common mode does not step at the
+       release (the note on the release of reset).
+     - startup at tt, slow and fast (row startup), and at the six crossings
+       of signoff/crossings.toml.
    * - S4
      - medium
      - A loop probe at the Cint pins of the drawn int1 cannot reach its

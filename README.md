@@ -48,21 +48,21 @@ from the block budgets.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| corrected 128-cycle mean against (Cx - 1.5 pF)/1 pF at 1.0, 1.5 and 2.0 pF, no trim | at most 2 | 0.19641 | % FS | tt cx=1.0p | 0.11029 | 0.19641 | met on the schematic |
-| the same mean with fixed-seed mismatch at 1.0 and 2.0 pF, every sample | at most 2 | 5.2609 | % FS | tt cx=2.0p sample 1 | 0.39864 | 5.2609 | missed on the schematic |
-| corrected 128-cycle mean at 1.0 and 2.0 pF after the two-point trim, extracted first integrator | at most 4 | 0.53916 | % FS | slow | 0.16937 | 0.53916 | met on the schematic |
-| offset at 1.5 pF before any trim (reported) | no limit | 0.12925 | % FS | tt | -16.371 | 19.86 | measured on the schematic (stretch) |
-| gain error before any trim (reported) | no limit | -0.19023 | % | tt | -11.178 | 12.803 | measured on the schematic (stretch) |
+| corrected 128-cycle mean against (Cx - 1.5 pF)/1 pF at 1.0, 1.5 and 2.0 pF, no trim | at most 2 | 0.31772 | % FS | tt cx=1.0p | 0.21909 | 0.31772 | met on the schematic |
+| the same mean with fixed-seed mismatch at 1.0 and 2.0 pF, every sample | at most 2 | 0.58668 | % FS | tt cx=2.0p sample 2 | 0.088913 | 0.58668 | met on the schematic |
+| corrected 128-cycle mean at 1.0 and 2.0 pF after the two-point trim, extracted first integrator | at most 4 | 1.0684 | % FS | fast | 0.301 | 1.0684 | met on the schematic |
+| offset at 1.5 pF before any trim (reported) | no limit | 0.21733 | % FS | tt | -16.252 | 19.84 | measured on the schematic (stretch) |
+| gain error before any trim (reported) | no limit | -0.20388 | % | tt | -11.06 | 12.551 | measured on the schematic (stretch) |
 | 16-bit code against 32768*(Cx - 1.5 pF)/1 pF, whole circuit with its logic, no trim | at most 2 |  | % FS |  |  |  | not measured |
-| 16-bit code at 1.0 and 2.0 pF after the two-point trim, whole circuit with its logic | at most 4 | 0.53101 | % FS | slow | 0.16479 | 0.53101 | met on the schematic |
+| 16-bit code at 1.0 and 2.0 pF after the two-point trim, whole circuit with its logic | at most 4 | 0.65918 | % FS | fast | 0.29907 | 0.65918 | met on the schematic |
 | data-ready after enable (enable raised just before a clock edge) | at most 261 |  | us |  |  |  | not measured |
 | analog supply current 10 us after data-ready | at most 0.5 |  | uA |  |  |  | not measured |
-| active analog supply current, mean over the counted cycles | at most 160 | 138.11 | uA | tt cx=2.0p | 137.98 | 138.11 | met on the schematic |
-| powered-down analog supply current at fast, 1.98 V, 85 C | at most 0.5 | 0.025715 | uA | fast | 0.025715 | 0.025715 | met on the schematic |
+| active analog supply current, mean over the counted cycles | at most 160 | 151.77 | uA | tt cx=2.0p | 151.63 | 151.77 | met on the schematic |
+| powered-down analog supply current at fast, 1.98 V, 85 C | at most 0.5 | 0.015639 | uA | fast | 0.015639 | 0.015639 | met on the schematic |
 | logic leakage from the routed netlist at the kit's hottest fast Liberty corner, ff 1.95 V 100 C (reported) | no limit | 28200 | nW | tt | 28200 | 28200 | measured (stretch) |
-| from enable with all nodes at 0 V: bias currents within 2% of final and integrators reset | at most 4 | 3.645 | us | slow | 2.465 | 3.645 | met on the schematic |
-| stretch: settling within 1.5 us | at most 1.5 | 3.645 | us | slow | 2.465 | 3.645 | missed on the schematic (stretch) |
-| OA1 phase margin with its switched-capacitor load, worse of the two phases | at least 55 | 61.546 | deg | fast | 61.546 | 72.293 | met on the schematic |
+| from enable with all nodes at 0 V: bias currents within 2% of final and integrators reset | at most 4 | 3.365 | us | slow | 2.645 | 3.365 | met on the schematic |
+| stretch: settling within 1.5 us | at most 1.5 | 3.365 | us | slow | 2.645 | 3.365 | missed on the schematic (stretch) |
+| OA1 phase margin with its switched-capacitor load, worse of the two phases | at least 55 | 65.056 | deg | slow | 65.056 | 75.796 | met on the schematic |
 | OA2 phase margin with its switched-capacitor load, worse of the two phases | at least 55 | 78.744 | deg | fast | 78.744 | 79.195 | met on the schematic |
 | noise per code (model: OA1 .noise and switch kT/C, with quantization and rounding) | at most 40 |  | aF rms |  |  |  | not measured |
 | stretch: noise per code | at most 15 |  | aF rms |  |  |  | not measured (stretch) |
@@ -78,24 +78,25 @@ from the block budgets.
 | smallest gap between the phases | at least 3 | 5.811 | ns | fast | 5.811 | 10.837 | met on the schematic |
 | largest gap between the phases | at most 25 | 15.451 | ns | slow | 8.371 | 15.451 | met on the schematic |
 | bias currents and references within 2% of final from every node at 0 V | at most 2 | 1.3519 | us | slow | 0.76746 | 1.3519 | met on the schematic |
-| OA1's common-mode loop through cmfb1, worse of the two phases | at least 55 | 112.08 | deg | fast | 112.08 | 117.81 | met on the schematic |
+| OA1's common-mode loop through cmfb1, worse of the two phases | at least 55 | 120.06 | deg | slow | 120.06 | 126.67 | met on the schematic |
 | OA2's common-mode loop through cmfb2, worse of the two phases | at least 55 | 77.488 | deg | fast | 77.488 | 79.036 | met on the schematic |
 | clock to output for a 1 mV input of either sign | at most 20 | 3.074 | ns | slow | 1.4468 | 3.074 | met on the schematic |
 
 A row that is not met stands in signoff/pending with its reason. Row mean_mismatch is
-missed: OA1's offset is set by its first-stage current sources, not by its input pair
-(see the note on OA1's offset in doc/failures and finding M2 of the review table). The
-trimmed 16-bit codes of row convert_corners come from the trim bench's full conversions.
+met since OA1's first-stage current sources were enlarged, which set its offset rather
+than its input pair (see the note on OA1's offset in doc/failures and finding M2 of the
+review table). The trimmed 16-bit codes of row convert_corners come from the trim bench's
+full conversions.
 
 The drawn int1 is judged on its own by `signoff run signoff/int1.toml`, in the same CI run:
 zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS match, a
-capacitance extraction with 3819 fF of wiring, and an area of 46,082 um2. Its locked row
+capacitance extraction with 4167 fF of wiring, and an area of 59,728 um2. Its locked row
 and the project's common-mode row, on the extracted netlist:
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| OA1 phase margin with its switched-capacitor load on the drawn and extracted first integrator, worse of the two phases | at least 55 | 58 | deg | fast | 58 | 72.1 | met |
-| common-mode loop phase margin through cmfb1 on the drawn and extracted first integrator, worse of the two phases | at least 55 | 110.43 | deg | fast | 110.43 | 115.14 | met |
+| OA1 phase margin with its switched-capacitor load on the drawn and extracted first integrator, worse of the two phases | at least 55 | 62.558 | deg | fast | 62.558 | 72.131 | met |
+| common-mode loop phase margin through cmfb1 on the drawn and extracted first integrator, worse of the two phases | at least 55 | 121.52 | deg | slow | 121.52 | 127.97 | met |
 
 The planted layout fault int1_swapped_cint_unit is caught by LVS. The crossings of the
 corners (doc/crossings.md) ran as `signoff run signoff/crossings.toml` in the same CI run
@@ -174,29 +175,29 @@ analysis.
 The drawn int1 is simulated from its extraction with each transistor's fingers joined
 again (layout/merge_fingers.py, `make extracted`), because Magic lists each finger as a
 device of its own and ngspice would then evaluate the 22-finger input pair 22 times. The
-joined netlist holds 70 transistors where Magic's holds 143, and keeps every extracted
+joined netlist holds 70 transistors where Magic's holds 131, and keeps every extracted
 capacitor.
 
-The whole of `.ci/run` in a fresh clone took 1486 s (24.8 minutes) on 8 cores, with one
-other set of short simulations running beside it for part of the time. The table gives
+The whole of `.ci/run` in a fresh clone took 1336 s (22.3 minutes) on 8 cores, with
+nothing else running beside it. The table gives
 each bench's runs in that CI run, with the wall time of one run while the others ran beside
 it. The trim bench prints its own CPU times.
 
 | Configuration | Bench | Runs | Wall time of one run |
 |---|---|---|---|
-| cdc | mean128 (3 capacitances, 4 mismatch samples at 2) | 11 | 326 to 562 s |
-| cdc | trim (units, calibration pair, conversion pair) | 3 | 926 to 985 s, of which 85 s of CPU a calibration run and 620 to 677 s a conversion |
-| cdc | flow (the stock OpenROAD flow, once) | 1 | 736 s |
-| cdc | startup | 3 | 40 to 50 s |
-| cdc | noc, cmp | 3 each | 63 to 89 s |
-| cdc | oa1_loop, oa2_loop, bias_start, switch_ron, sleep, logic | 1 to 3 each | 2 to 28 s |
-| crossings | seven short benches | 6 each | 1 to 63 s, 791 s in all |
-| int1 | DRC, LVS, extraction, int1_loop, the layout fault | 3 loop runs | 9 s a loop run, 54 s for the checks |
+| cdc | mean128 (3 capacitances, 4 mismatch samples at 2) | 11 | 302 to 426 s |
+| cdc | trim (units, calibration pair, conversion pair) | 3 | 822 to 854 s, of which 90 to 95 s of CPU a calibration run and 594 to 615 s a conversion |
+| cdc | flow (the stock OpenROAD flow, once) | 1 | 633 s |
+| cdc | startup | 3 | 37 to 54 s |
+| cdc | noc, cmp | 3 each | 60 to 81 s |
+| cdc | oa1_loop, oa2_loop, bias_start, switch_ron, sleep, logic | 1 to 3 each | 1 to 22 s |
+| crossings | seven short benches | 6 each | 0 to 51 s, 709 s in all |
+| int1 | DRC, LVS, extraction, int1_loop, the layout fault | 3 loop runs | 7 s a loop run, 38 s for the checks |
 
-No run was made on 2 cores. The runs above add up to about 12,000 s of wall time, and a
-run alone on a core takes about half as long as with seven others beside it (224 s
-against 450 s for one 128-cycle run), so a 2-core machine should need about an hour,
-inside CI's 120-minute stop.
+No run was made on 2 cores. The runs above add up to about 8,100 s of wall time, and a
+run alone on a core takes about two thirds as long as with seven others beside it (224 s
+against 302 to 426 s for one 128-cycle run), so a 2-core machine should need about
+45 minutes, inside CI's 120-minute stop.
 
 ## Design notes
 
@@ -207,7 +208,7 @@ a Miller stage, and trim banks on the sense node. Some details differ from the
 architecture as first reviewed. During reset the integrators short their outputs
 together rather than clamping each to vocm, cmfb1 takes its reference from a replica
 diode fed by the bias block's third output, both common-mode loops are preset during
-reset from a stiffer vocm, and the plate drivers sit beside the drawn int1 rather than
+reset from a stiffer vocm (cmfb1's preset switches scaled with its preset capacitors), and the plate drivers sit beside the drawn int1 rather than
 inside it. doc/failures/ holds the cause of each, and of every other design failure
 met on the way.
 

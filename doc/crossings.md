@@ -21,16 +21,16 @@ The leaves are simulated from their schematics. The startup bench simulates the 
 
 The comparator row runs its bench with offset ramps of 8 steps of 0.5 mV (nramp = 8, vramp = 2 mV) instead of 120 steps, because the delay is taken from the first two decisions. At slow_passives_low the delay is 2.7737 ns with either ramp, and the run falls from about 53 s to 7 s.
 
-A whole run took 6 min 20 s of wall time and 752 s of CPU time at -j 2, on an 8-core machine shared with other runs. noc takes 312 s of the CPU time, startup 253 s, oa2_loop 72 s, oa1_loop 38 s, cmp 38 s, bias_start 33 s and switch_ron 6 s.
+An earlier whole run, on the netlists before OA1's offset fix, took 6 min 20 s of wall time and 752 s of CPU time at -j 2, on an 8-core machine shared with other runs. In the CI run behind the results below its 42 runs took 709 s in all and 106 s of wall time on 8 cores. noc takes 312 s of the CPU time, startup 253 s, oa2_loop 72 s, oa1_loop 38 s, cmp 38 s, bias_start 33 s and switch_ron 6 s.
 
 ## Results
 
-Every figure below comes from one run of `signoff run signoff/crossings.toml -j 2`, the command of `make crossings`. Every row is met at every crossing.
+Every figure below comes from the run of `signoff run signoff/crossings.toml` in the CI run whose figures the README gives, with OA1's low-offset first stage and cmfb1's scaled preset switches. Every row is met at every crossing.
 
 | Row | Limit | slow_high_supply | fast_low_supply | slow_passives_low | fast_passives_high | typical_low_supply | typical_high_supply |
 |---|---|---|---|---|---|---|---|
-| oa1_pm (deg) | at least 55 | 71.37 | 70.51 | 73.31 | 74.38 | 73.38 | 71.61 |
-| oa1_cm_pm (deg) | at least 55 | 115.56 | 114.58 | 112.31 | 116.91 | 114.29 | 114.36 |
+| oa1_pm (deg) | at least 55 | 69.97 | 75.76 | 74.43 | 76.51 | 76.83 | 75.09 |
+| oa1_cm_pm (deg) | at least 55 | 120.38 | 121.79 | 129.58 | 118.37 | 121.77 | 122.29 |
 | oa2_pm (deg) | at least 55 | 77.73 | 79.90 | 76.65 | 80.79 | 79.27 | 79.09 |
 | oa2_cm_pm (deg) | at least 55 | 77.85 | 79.18 | 75.91 | 80.36 | 78.87 | 78.69 |
 | comparator_delay (ns) | at most 20 | 1.582 | 2.189 | 2.774 | 1.601 | 2.524 | 1.531 |
@@ -41,8 +41,8 @@ Every figure below comes from one run of `signoff run signoff/crossings.toml -j 
 | switch_vocm (Ohm) | at most 20000 | 1560 | 2118 | 13179 | 1107 | 3600 | 1262 |
 | plate_settle_up (ns) | at most 100 | 47.36 | 32.73 | 47.34 | 32.79 | 35.54 | 35.58 |
 | plate_settle_down (ns) | at most 100 | 20.87 | 21.85 | 21.52 | 21.21 | 21.77 | 21.11 |
-| startup (us) | at most 4 | 2.935 | 2.765 | 3.575 | 2.065 | 2.935 | 2.515 |
-| startup_stretch (us) | at most 1.5 (stretch) | 2.935 | 2.765 | 3.575 | 2.065 | 2.935 | 2.515 |
+| startup (us) | at most 4 | 2.995 | 2.705 | 3.685 | 2.175 | 3.065 | 2.695 |
+| startup_stretch (us) | at most 1.5 (stretch) | 2.995 | 2.705 | 3.685 | 2.175 | 3.065 | 2.695 |
 
 The stretch row startup_stretch (1.5 us) is missed at every crossing, as at the sign-off corners.
 
@@ -50,18 +50,18 @@ The startup figure is the latest of three parts, which the startup bench also pr
 
 | Crossing | t_bias_us | t_reset_us | t_common_mode_us | int1 error (mV) | int2 error (mV) |
 |---|---|---|---|---|---|
-| slow_high_supply | 1.635 | 1.055 | 2.935 | 5.9 | 6.1 |
-| fast_low_supply | 1.685 | 1.055 | 2.765 | 3.8 | 5.9 |
-| slow_passives_low | 1.325 | 1.575 | 3.575 | 19.7 | 4.5 |
-| fast_passives_high | 2.055 | 1.565 | 2.065 | 4.1 | 8.0 |
-| typical_low_supply | 1.655 | 1.055 | 2.935 | 5.5 | 3.1 |
-| typical_high_supply | 1.675 | 1.055 | 2.515 | 7.6 | 9.6 |
+| slow_high_supply | 1.635 | 1.055 | 2.995 | 7.5 | 4.1 |
+| fast_low_supply | 1.685 | 1.055 | 2.705 | 9.8 | 3.5 |
+| slow_passives_low | 1.675 | 3.575 | 3.685 | 21.7 | 4.2 |
+| fast_passives_high | 1.805 | 1.055 | 2.175 | 5.7 | 6.9 |
+| typical_low_supply | 1.665 | 2.575 | 3.065 | 10.0 | 3.8 |
+| typical_high_supply | 1.675 | 1.055 | 2.695 | 6.3 | 6.6 |
 
 ## Thin margins
 
-At slow_passives_low the first integrator's output common mode leaves the 10 mV band for the last time 3.575 us after enable, 0.475 us before the release. The slow sign-off corner gives 3.645 us for the same part in a run on the same netlists (`signoff sim signoff/cdc.toml startup --corner slow`).
+At fast_low_supply the first integrator's output common mode is 9.8 mV from its running level at the release of reset, 0.2 mV inside the band. At slow_passives_low it leaves the band for the last time 3.685 us after enable, 0.365 us before the release, and stays within 8.7 mV after it. At typical_low_supply the 10.0 mV of the table falls at the start of the window, 3.065 us after enable, and the error near the release is 5.6 mV.
 
-At typical_high_supply the second integrator's output common mode comes within 0.4 mV of the band in the last reset cycle. Through the reset cycles it sits 5 to 9 mV below its running level, and after the release it rises to that level with a time constant of about 1.5 us. A run of the startup deck at this crossing with cmfb2's output and vocm saved showed both within 1 mV of their running levels through the same cycles, so the gap lies in the charge held by cmfb2's sense capacitors, or in the shape of the output common mode within each cycle, and not in the control voltage. A run on an earlier extraction of the first integrator crossed the band here 35 ns after the release and gave 4.085 us, a miss, so this row can change with the layout of int1. The case is recorded, and no leaf has been changed for it.
+Before cmfb1's preset switches were scaled with its preset capacitors, the same crossings missed the row at slow_passives_low with 5.055 us, because the output common mode stepped by about 12 mV at the release (see the failure note on OA1's common mode at the release of reset). Earlier runs on other extractions of the first integrator also crossed the band near the release at typical_high_supply, so this row can change with the layout of int1 and the sizes of cmfb1.
 
 ## Other figures
 
@@ -69,7 +69,7 @@ These figures are not rows, but they show where a block runs closest to its edge
 
 | Figure | Least | Greatest | Where the worst is |
 |---|---|---|---|
-| oa1_loop gain_db | 77.3 dB | 93.8 dB | fast_low_supply |
+| oa1_loop gain_db | 84.7 dB | 98.1 dB | fast_low_supply |
 | oa2_loop gain_db | 62.7 dB | 68.7 dB | fast_low_supply |
 | oa2_loop ocm_err_mv | 7.2 mV | 27.1 mV | fast_passives_high |
 | bias_start vcmi_v | 0.221 V | 0.331 V | slow_passives_low and fast_passives_high |

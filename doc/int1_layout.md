@@ -105,13 +105,14 @@ The level above joins returna to outn, returnb to outp and cmfb_out to cmfb_in.
 ## Results
 
 All figures below come from the run `signoff run signoff/int1.toml` on the extracted
-layout, in build/signoff/int1, with the array units at 15.32 um.
+layout, in build/signoff/int1, with the array units at 15.32 um, made by the CI run whose
+figures the README gives.
 
 | Check | Result |
 |---|---|
 | DRC | no violation in the kit's KLayout deck or in Magic's full rules |
 | LVS | 112 devices and 22 ports match |
-| extraction | capacitance only, 4143 fF of wiring |
+| extraction | capacitance only, 4167 fF of wiring |
 | planted fault int1_swapped_cint_unit | caught by LVS |
 
 Density and antenna rules were not run.
@@ -122,13 +123,13 @@ configurations, with int2's sampling capacitors in p1 and the sensor network in 
 
 | Corner | OA1 margin p1 | OA1 margin p2 | crossing p1 | crossing p2 | common-mode margin p1 | common-mode margin p2 |
 |---|---|---|---|---|---|---|
-| tt | 72.1 deg | 82.2 deg | 5.8 MHz | 2.5 MHz | 127.1 deg | 130.2 deg |
-| slow | 68.4 deg | 92.3 deg | 9.7 MHz | 3.2 MHz | 121.5 deg | 129.7 deg |
-| fast | 62.6 deg | 73.4 deg | 4.5 MHz | 2.2 MHz | 132.6 deg | 128.2 deg |
+| tt | 72.1 deg | 82.2 deg | 5.7 MHz | 2.5 MHz | 127.3 deg | 130.0 deg |
+| slow | 68.4 deg | 92.2 deg | 9.7 MHz | 3.2 MHz | 121.5 deg | 129.8 deg |
+| fast | 62.6 deg | 73.4 deg | 4.5 MHz | 2.2 MHz | 132.8 deg | 128.0 deg |
 
 Row int1_pm (at least 55 deg) and row int1_cm_pm (at least 55 deg) are met at every
 corner. The fast corner leaves the least margin, 7.6 deg above the limit. The operating
-point agrees with a 2 us transient from it within 0.001 mV.
+point agrees with a 2 us transient from it within 0.01 mV.
 
 The bench holds rst at vcmi, where the summing-node clamps are just off. Their
 subthreshold current is the summing nodes' only path to a dc level, near 1 GOhm at tt,

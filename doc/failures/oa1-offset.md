@@ -22,10 +22,11 @@ The third attempt took the second set of sizes into the drawn int1 and judged it
 
 | Figure, extracted int1 | before | third attempt |
 |---|---|---|
-| mean_mismatch, worst of 8 | 5.26% FS | 0.68% FS |
-| mean_typ, worst of 3 | 0.20% FS | 0.34% FS |
-| active_current | 138.1 uA | 151.7 uA |
+| mean_mismatch, worst of 8 | 5.26% FS | 0.59% FS |
+| mean_typ, worst of 3 | 0.20% FS | 0.32% FS |
+| mean_corners, worst of 6 | 0.54% FS | 1.07% FS |
+| active_current | 138.1 uA | 151.8 uA |
 | int1_pm, worst corner | 58.0 deg | 62.6 deg |
-| startup at slow | 3.645 us | 3.905 us |
+| startup, worst corner | 3.645 us | 3.365 us |
 
-The first two and the current come from `signoff sim signoff/cdc.toml mean128 --corner tt` on the extracted block, int1_pm from `signoff run signoff/int1.toml`, start-up from the startup bench at slow. The start-up time grew because OA1's current mirrors now load the bias line ib with about 3 pF of gate, so its margin to the 4 us row is 95 ns. The fix was adopted and the row is met.
+Both columns come from `.ci/run` in a fresh clone, the second from the run whose figures the README gives. The first cut of the third attempt read 3.905 us of start-up at slow and missed row startup at one crossing, because cmfb1's preset settled to another level than its refresh. That was mended in cmfb1 (see the note on OA1's common mode at the release of reset). The fix was adopted and the row is met.
