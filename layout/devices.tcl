@@ -126,6 +126,18 @@ proc draw::terminal {net slot points} {
     stub $net $slot $far
 }
 
+# a net's metal4 track from its stubs' x positions, at least 1 um long
+proc draw::track_extent {xs} {
+    set lo [expr {[tcl::mathfunc::min {*}$xs] - 0.25}]
+    set hi [expr {max([tcl::mathfunc::max {*}$xs] + 0.25, $lo + 1.0)}]
+    return [list $lo $hi]
+}
+
+# two tracks on one line closer than 0.4 um
+proc draw::tracks_clash {lo hi a b} {
+    return [expr {$lo < $b + 0.4 && $hi > $a - 0.4}]
+}
+
 # tracks for the channel, each net in the given order taking the highest track that it
 # shares with no overlapping net, so that resized rows need no hand packing
 proc draw::pack_tracks {order count} {
@@ -138,14 +150,12 @@ proc draw::pack_tracks {order count} {
     set taken [lrepeat $count {}]
     foreach net $order {
         if {![info exists spans($net)]} {error "net $net has no stub"}
-        set lo [expr {[tcl::mathfunc::min {*}$spans($net)] - 0.25}]
-        set hi [expr {max([tcl::mathfunc::max {*}$spans($net)] + 0.25, $lo + 1.0)}]
+        lassign [track_extent $spans($net)] lo hi
         set placed 0
         for {set k 0} {$k < $count && !$placed} {incr k} {
             set free 1
             foreach span [lindex $taken $k] {
-                lassign $span a b
-                if {$lo < $b + 0.4 && $hi > $a - 0.4} {set free 0}
+                if {[tracks_clash $lo $hi {*}$span]} {set free 0}
             }
             if {$free} {
                 lset taken $k [concat [lindex $taken $k] [list [list $lo $hi]]]
@@ -184,11 +194,10 @@ proc draw::channel {top tracks {pitch 0.8}} {
         foreach net $group {
             if {![info exists spans($net)]} {error "track $net has no stub"}
             set y $trackY($net)
-            set lo [expr {[tcl::mathfunc::min {*}$spans($net)] - 0.25}]
-            set hi [expr {max([tcl::mathfunc::max {*}$spans($net)] + 0.25, $lo + 1.0)}]
+            lassign [track_extent $spans($net)] lo hi
             foreach span $taken {
                 lassign $span other a b
-                if {$lo < $b + 0.4 && $hi > $a - 0.4} {error "nets $net and $other overlap on one track"}
+                if {[tracks_clash $lo $hi $a $b]} {error "nets $net and $other overlap on one track"}
             }
             lappend taken [list $net $lo $hi]
             rect m4 $lo [expr {$y - 0.2}] $hi [expr {$y + 0.2}]

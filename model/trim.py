@@ -239,9 +239,9 @@ def worst_code_error_pct(codes):
         raise TrimError("no trimmed codes")
     worst = 0.0
     for cx, code in codes.items():
-        if not isinstance(code, int) or not -32768 <= code <= 32767:
+        if not isinstance(code, int) or not -measure.CODE_SCALE <= code < measure.CODE_SCALE:
             raise TrimError(f"the code at {cx} is not a 16-bit integer: {code!r}")
-        worst = max(worst, 100.0 * abs(code / 32768 - measure.expected_mean(cx)))
+        worst = max(worst, 100.0 * abs(code / measure.CODE_SCALE - measure.expected_mean(cx)))
     return worst
 
 
