@@ -1,6 +1,7 @@
 import math
 import os
 import re
+import shutil
 import subprocess
 import sys
 
@@ -20,6 +21,11 @@ CONVERSION_CYCLES = 261
 OFFSET_LIMIT = 63
 GAIN_LIMIT = 15
 UNIT_NAMES = ("cint", "cref", "coff", "offset_lsb", "gain_lsb")
+
+# ngspice lowercases d_cosim's sim_args, so a path with capitals fails to load the logic and
+# the run hangs. Each run therefore reads its own copy of the logic under a lower-case name.
+LOGIC = os.path.join("build", "logic", "cdc_cosim.vvp")
+LOGIC_COPY = "cosim.vvp"
 
 SPICE_INIT = "set ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\nset num_threads=1\n"
 CODE_NODES = [f"code{bit}" for bit in range(measure.CODE_BITS - 1, -1, -1)]
@@ -44,7 +50,11 @@ def deck_text(cx, header, netlist, cycles, trim_offset=0, trim_gain=0, convert=F
     with open(os.path.join(root, "benches", "mean128.sp")) as handle:
         lines = handle.read().splitlines()
     with open(os.path.join(root, "benches", "harness.sp")) as handle:
-        harness = handle.read().replace("$ROOT", root)
+        harness = handle.read()
+    logic = f'sim_args=["$ROOT/{LOGIC}"]'
+    if harness.count(logic) != 1:
+        raise TrimError(f"the harness does not load the logic from $ROOT/{LOGIC}")
+    harness = harness.replace(logic, f'sim_args=["./{LOGIC_COPY}"]').replace("$ROOT", root)
     for name, value in (("trim_offset", trim_offset), ("trim_gain", trim_gain)):
         harness, count = re.subn(rf"(?m)^\.param {name}=0$", f".param {name}={int(value)}", harness)
         if count != 1:
@@ -111,7 +121,7 @@ def check_log(path):
         raise TrimError(f"{path}: {failure.group(1).strip()}")
 
 
-def run_side_by_side(decks):
+def run_side_by_side(decks, root=ROOT):
     """Each deck in its own folder, all at once (two at most), one ngspice thread each.
 
     Returns the CPU seconds of each run. Every run is waited for before any is judged, so that a
@@ -127,6 +137,8 @@ def run_side_by_side(decks):
                 handle.write(SPICE_INIT)
             with open(os.path.join(folder, "run.sp"), "w") as handle:
                 handle.write(text)
+            if LOGIC_COPY in text:
+                shutil.copyfile(os.path.join(root, LOGIC), os.path.join(folder, LOGIC_COPY))
             with open(os.path.join(folder, "run.log"), "w") as log:
                 started[folder] = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder,
                                                    stdout=log, stderr=subprocess.STDOUT)

@@ -189,6 +189,16 @@ def test_calibration_deck_sets_capacitance_codes_and_length():
     assert ".tran 20n {ten+50n+36.5*tclk} uic" in text
     assert "wrdata calibrate.wave" in text
     assert "acode" not in text
+    assert 'sim_args=["./cosim.vvp"]' in text
+
+
+def test_each_run_gets_its_own_copy_of_the_logic(tmp_path):
+    root = tmp_path / "Project"
+    (root / "build" / "logic").mkdir(parents=True)
+    (root / "build" / "logic" / "cdc_cosim.vvp").write_text("logic image\n")
+    deck = 'copy test\n* sim_args=["./cosim.vvp"]\nv1 a 0 dc 1\nr1 a 0 1k\n.op\n.end\n'
+    trim.run_side_by_side({str(tmp_path / "run"): deck}, root=str(root))
+    assert (tmp_path / "run" / "cosim.vvp").read_text() == "logic image\n"
 
 
 def test_conversion_deck_sets_codes_and_records_the_code():
