@@ -1,6 +1,6 @@
 import pytest
 
-from model import flow_bench
+from benches import flow_bench
 
 
 @pytest.mark.parametrize("slow, fast", [(0.8, 0.2), (0.2, 0.8)])

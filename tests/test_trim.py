@@ -3,7 +3,7 @@ import re
 
 import pytest
 
-from model import measure, trim
+from benches import measure, trim
 
 PF = 1e-12
 FF = 1e-15

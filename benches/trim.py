@@ -5,7 +5,7 @@ import shutil
 import subprocess
 import sys
 
-from model import measure
+from benches import measure
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 

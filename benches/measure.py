@@ -273,7 +273,7 @@ BENCHES = {"mean128": mean128, "startup": startup}
 def main(arguments=None):
     arguments = sys.argv[1:] if arguments is None else arguments
     if len(arguments) != 1 or arguments[0] not in BENCHES:
-        print(f"usage: python3 -m model.measure {{{','.join(BENCHES)}}}", file=sys.stderr)
+        print(f"usage: python3 -m benches.measure {{{','.join(BENCHES)}}}", file=sys.stderr)
         return 2
     folder = os.environ.get("SIGNOFF_DIR", ".")
     try:

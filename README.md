@@ -139,8 +139,8 @@ signoff/pending, which CI prints.
 | spice/ | hand-written levels above them: int1 (the drawn block), int2, mod, cdc_a |
 | layout/ | int1 drawn in Magic Tcl, the picture's script, and the step that joins the extracted fingers |
 | rtl/ | the logic (cdc_logic.sv) and its d_cosim wrapper |
-| benches/ | ngspice decks, each run by signoff at every corner |
-| model/ | measurement code for the benches, the trim, logic and flow benches, the noise estimate, the logic's reference model |
+| benches/ | ngspice decks, each run by signoff at every corner, with the measurement code and the drivers of the command benches (trim, logic, flow) |
+| model/ | the noise estimate and the logic's reference model |
 | flow/ | the logic's settings for the stock OpenROAD flow |
 | signoff/ | cdc.toml and int1.toml with their locked limits, crossings.toml, and the pending list |
 | tests/ | pytest, the logic's SystemVerilog benches (tests/logic) and planted faults (tests/faults) |
