@@ -67,5 +67,12 @@ run: all
 crossings: netlists logic extracted
 	signoff run signoff/crossings.toml -j 2
 
+# overload and bad inputs at the typical corner, recorded in doc/overload.md
+.PHONY: overload
+overload: netlists logic extracted
+	signoff sim signoff/cdc.toml overload_reset --corner tt --out build/overload/reset -j 1
+	signoff sim signoff/cdc.toml overload_abort --corner tt --out build/overload/abort -j 1
+	signoff sim signoff/cdc.toml convert --corner tt --at cx=0.9p,2.1p --out build/overload/range -j 2
+
 clean:
 	rm -rf build

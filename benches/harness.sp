@@ -1,5 +1,5 @@
 * the IP with its logic, sensor and bench sources; decks set cx, tsupply, ten and ven, and may set
-* trim_offset and trim_gain
+* trim_offset, trim_gain, tdrop and tagain
 .include $ROOT/spice/int2.sp
 .include $ROOT/spice/mod.sp
 .include $ROOT/spice/cdc_a.sp
@@ -25,7 +25,11 @@ creference vref 0 100n
 * clock with real edges, rising at ten + 50 ns and every tclk before and after
 vclock clocksource 0 pulse(0 {vdd} {ten+50n-ceil((ten+50n)/tclk-0.5)*tclk} 2n 2n {tclk/2-2n} {tclk})
 rclock clocksource clk 100
-venable enablesource 0 pwl(0 0 {ten} 0 {ten+2n} {ven})
+* enable may fall at tdrop and rise again at tagain, both past any run unless a deck sets them
+* after including this file
+.param tdrop=1
+.param tagain=2
+venable enablesource 0 pwl(0 0 {ten} 0 {ten+2n} {ven} {tdrop} {ven} {tdrop+2n} 0 {tagain} 0 {tagain+2n} {ven})
 renable enablesource en 100
 
 * sensor model: 1 kOhm series, 2 pF pad at the sense node

@@ -187,6 +187,120 @@ def conversion(folder, cycles=128, fit_g1=False):
     return figures
 
 
+SLEEP_DELAY = 10e-6
+SLEEP_WINDOW = 1e-6
+
+
+def window_average(time, values, start, stop):
+    """Time average of a sampled signal over [start, stop], which the samples must span."""
+    if start < time[0] or stop > time[-1] or stop <= start:
+        raise MeasurementError(f"the run does not span {start:.4g} s to {stop:.4g} s")
+    inside = (time > start) & (time < stop)
+    points = np.concatenate(([start], time[inside], [stop]))
+    levels = np.interp(points, time, values)
+    return float(np.sum(np.diff(points) * (levels[1:] + levels[:-1]) / 2) / (stop - start))
+
+
+def convert(folder):
+    """The code's error, data-ready after enable, and the supply current 10 us after data-ready."""
+    facts = run_facts(folder, "convert")
+    wave = read_wave(os.path.join(folder, "convert.wave"))
+    vdd = facts["vdd"]
+    time = wave["time"]
+    try:
+        enable_level, ready_level, supply = wave["v(en)"], wave["v(drdy)"], wave["i(vsupply)"]
+    except KeyError as missing:
+        raise MeasurementError(f"the wave lacks {missing}") from None
+
+    enable = crossings(time, enable_level, vdd / 2, rising=True)
+    if len(enable) == 0:
+        raise MeasurementError("enable never rises")
+    ready = crossings(time, ready_level, vdd / 2, rising=True)
+    ready = ready[ready > enable[0]]
+    if len(ready) == 0:
+        raise MeasurementError("data-ready never rises after enable")
+
+    code = held_code(wave, vdd)
+    target = expected_mean(facts["cx"])
+    mean = window_mean(facts, wave, 128)
+    after = ready[0] + SLEEP_DELAY
+    return {
+        "err_pct_fs": 100.0 * abs(code / CODE_SCALE - target),
+        "code": code,
+        "code_target": expected_code(facts["cx"]),
+        "mean_err_pct_fs": mean["err_pct_fs"],
+        "t_ready_us": 1e6 * (ready[0] - enable[0]),
+        "idd_after_ua": -1e6 * window_average(time, supply, after, after + SLEEP_WINDOW),
+    }
+
+
+def ready_codes(wave, vdd):
+    """Each rise of data-ready with the code held while it stays high, read halfway through."""
+    try:
+        ready = wave["v(drdy)"]
+    except KeyError as missing:
+        raise MeasurementError(f"the wave lacks {missing}") from None
+    time = wave["time"]
+    rises = crossings(time, ready, vdd / 2, rising=True)
+    falls = crossings(time, ready, vdd / 2, rising=False)
+    readings = []
+    for rise in rises:
+        later = falls[falls > rise]
+        end = later[0] if len(later) else time[-1]
+        start = max(np.searchsorted(time, rise) - 1, 0)
+        inside = (time >= time[start]) & (time <= end)
+        held = {name: values[inside] for name, values in wave.items()}
+        held["time"] = time[inside]
+        if len(held["time"]) < 2:
+            raise MeasurementError(f"data-ready at {rise:.4g} s is too short to read a code")
+        readings.append((rise, held_code(held, vdd)))
+    return readings
+
+
+def overload_reset(folder):
+    """An overloaded conversion, then one at the sensor's own capacitance: both codes and the second's error."""
+    facts = run_facts(folder, "overload")
+    wave = read_wave(os.path.join(folder, "overload.wave"))
+    readings = ready_codes(wave, facts["vdd"])
+    if len(readings) != 2:
+        raise MeasurementError(f"the run holds {len(readings)} conversions, not two")
+    (_, first), (_, second) = readings
+    return {
+        "code_first": first,
+        "code_first_target": expected_code(facts["cx_first"]),
+        "code_second": second,
+        "err_second_pct_fs": 100.0 * abs(second / CODE_SCALE - expected_mean(facts["cx"])),
+    }
+
+
+def overload_abort(folder):
+    """A conversion cut short by enable: data-ready before the restart, sleep current, and the next code."""
+    facts = run_facts(folder, "overload")
+    for name in ("tdrop", "tagain"):
+        if name not in facts:
+            raise MeasurementError(f"overload.facts lacks {name}")
+    wave = read_wave(os.path.join(folder, "overload.wave"))
+    time = wave["time"]
+    readings = ready_codes(wave, facts["vdd"])
+    early = [rise for rise, _ in readings if rise < facts["tagain"]]
+    late = [(rise, code) for rise, code in readings if rise >= facts["tagain"]]
+    if len(late) != 1:
+        raise MeasurementError(f"the run holds {len(late)} conversions after the restart, not one")
+    rise, code = late[0]
+    after = facts["tdrop"] + SLEEP_DELAY
+    try:
+        supply = wave["i(vsupply)"]
+    except KeyError as missing:
+        raise MeasurementError(f"the wave lacks {missing}") from None
+    return {
+        "ready_before_restart": len(early),
+        "idd_after_drop_ua": -1e6 * window_average(time, supply, after, after + SLEEP_WINDOW),
+        "code": code,
+        "err_pct_fs": 100.0 * abs(code / CODE_SCALE - expected_mean(facts["cx"])),
+        "t_ready_us": 1e6 * (rise - facts["tagain"]),
+    }
+
+
 # a diode-connected bias node moves about Vov/100 for 2% of its current
 BIAS_TOLERANCE = 1e-3
 RESET_TOLERANCE = 0.01
@@ -267,7 +381,8 @@ def startup(folder):
     }
 
 
-BENCHES = {"mean128": mean128, "startup": startup}
+BENCHES = {"mean128": mean128, "startup": startup, "convert": convert,
+           "overload_reset": overload_reset, "overload_abort": overload_abort}
 
 
 def main(arguments=None):

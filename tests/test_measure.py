@@ -326,3 +326,121 @@ def test_fitted_g1_refuses_a_run_it_cannot_fit():
         measure.fitted_g1(np.array([True, False] * 8), np.zeros(17))
     with pytest.raises(measure.MeasurementError):
         measure.fitted_g1(np.array([True, False]), np.zeros(3))
+
+
+def sleep_wave(code, enable_at=0.3e-6, ready_at=136.25e-6):
+    """A conversion whose supply falls from 150 uA to 0.5 uA 1 us after data-ready, and to 0.2 uA at 5 us."""
+    bits, state = first_order_bits(-0.3, 128, gain=0.25)
+    wave = synthetic_wave(bits, 0.0, state, idle_cycles=20)
+    time = wave["time"]
+    wave["v(en)"] = np.where(time > enable_at, VDD, 0.0)
+    done = time > ready_at
+    wave["v(drdy)"] = np.where(done, VDD, 0.0)
+    word = code & 0xFFFF
+    for bit in range(16):
+        wave[f"v(code{bit})"] = np.where(done & bool(word >> bit & 1), VDD, 0.0)
+    wave["i(vsupply)"] = np.select([time < ready_at + 1e-6, time < ready_at + 5e-6], [-150e-6, -0.5e-6], -0.2e-6)
+    return wave
+
+
+def test_convert_reads_code_ready_time_and_sleep_current(tmp_path):
+    write_wave(tmp_path / "convert.wave", sleep_wave(-9700))
+    (tmp_path / "convert.facts").write_text("cx 1.2E-12\nvref 0.9\nvdd 1.8\n")
+    figures = measure.convert(tmp_path)
+    assert figures["code"] == -9700
+    assert figures["err_pct_fs"] == pytest.approx(100 * abs(-9700 / 32768 + 0.3), rel=1e-9)
+    assert figures["mean_err_pct_fs"] == pytest.approx(0.0, abs=1e-6)
+    assert figures["t_ready_us"] == pytest.approx(135.95, abs=0.03)
+    assert figures["idd_after_ua"] == pytest.approx(0.2, rel=1e-6)
+
+
+@pytest.mark.parametrize("low, high", [(-9700, 9700), (9700, -9700)])
+def test_convert_error_takes_the_sign_of_the_target(tmp_path, low, high):
+    # a code of the wrong sign is far off, the right one close
+    write_wave(tmp_path / "convert.wave", sleep_wave(low))
+    (tmp_path / "convert.facts").write_text("cx 1.2E-12\nvref 0.9\nvdd 1.8\n")
+    first = measure.convert(tmp_path)["err_pct_fs"]
+    write_wave(tmp_path / "convert.wave", sleep_wave(high))
+    second = measure.convert(tmp_path)["err_pct_fs"]
+    assert sorted([first, second]) == pytest.approx([100 * abs(9700 / 32768 - 0.3), 100 * abs(9700 / 32768 + 0.3)])
+
+
+def test_convert_fails_without_ready_enable_or_time_to_sleep(tmp_path):
+    (tmp_path / "convert.facts").write_text("cx 1.2E-12\nvref 0.9\nvdd 1.8\n")
+    wave = sleep_wave(100)
+    wave["v(drdy)"] = np.zeros_like(wave["time"])
+    write_wave(tmp_path / "convert.wave", wave)
+    with pytest.raises(measure.MeasurementError):
+        measure.convert(tmp_path)
+
+    wave = sleep_wave(100)
+    wave["v(en)"] = np.zeros_like(wave["time"])
+    write_wave(tmp_path / "convert.wave", wave)
+    with pytest.raises(measure.MeasurementError):
+        measure.convert(tmp_path)
+
+    # data-ready 2 us before the end leaves no window 10 us after it
+    write_wave(tmp_path / "convert.wave", sleep_wave(100, ready_at=151e-6))
+    with pytest.raises(measure.MeasurementError):
+        measure.convert(tmp_path)
+
+    wave = sleep_wave(100)
+    del wave["i(vsupply)"]
+    write_wave(tmp_path / "convert.wave", wave)
+    with pytest.raises(measure.MeasurementError):
+        measure.convert(tmp_path)
+
+
+def test_window_average_of_a_step():
+    time = np.array([0.0, 1.0, 1.0 + 1e-9, 3.0])
+    values = np.array([1.0, 1.0, 3.0, 3.0])
+    assert measure.window_average(time, values, 0.5, 2.5) == pytest.approx(2.5, rel=1e-6)
+    with pytest.raises(measure.MeasurementError):
+        measure.window_average(time, values, 2.5, 3.5)
+
+
+def two_conversions(first_code, second_code, second_ready=True):
+    """Data-ready high from 20 to 30 us with one code, and from 60 us to the end with another."""
+    time = np.arange(0, 80e-6, STEP)
+    first = (time > 20e-6) & (time < 30e-6)
+    second = (time > 60e-6) & second_ready
+    wave = {"time": time, "v(drdy)": np.where(first | second, VDD, 0.0)}
+    for bit in range(16):
+        high = (first & bool((first_code & 0xFFFF) >> bit & 1)) | (second & bool((second_code & 0xFFFF) >> bit & 1))
+        wave[f"v(code{bit})"] = np.where(high, VDD, 0.0)
+    wave["v(en)"] = np.where((time < 24e-6) | (time > 40e-6), VDD, 0.0)
+    wave["i(vsupply)"] = np.where((time > 25e-6) & (time < 40e-6), -0.3e-6, -150e-6)
+    return wave
+
+
+def test_ready_codes_reads_each_conversion():
+    readings = measure.ready_codes(two_conversions(32767, -5), VDD)
+    assert [code for _, code in readings] == [32767, -5]
+    assert readings[0][0] == pytest.approx(20e-6, abs=STEP)
+    assert readings[1][0] == pytest.approx(60e-6, abs=STEP)
+
+
+def test_overload_reset_reads_both_codes(tmp_path):
+    write_wave(tmp_path / "overload.wave", two_conversions(32767, 200))
+    (tmp_path / "overload.facts").write_text("cx_first 3e-12\ncx 1.5e-12\nvref 0.9\nvdd 1.8\n")
+    figures = measure.overload_reset(tmp_path)
+    assert figures["code_first"] == 32767
+    assert figures["code_first_target"] == 32767
+    assert figures["code_second"] == 200
+    assert figures["err_second_pct_fs"] == pytest.approx(100 * 200 / 32768)
+    write_wave(tmp_path / "overload.wave", two_conversions(32767, 200, second_ready=False))
+    with pytest.raises(measure.MeasurementError):
+        measure.overload_reset(tmp_path)
+
+
+def test_overload_abort_counts_early_ready_and_sleep_current(tmp_path):
+    write_wave(tmp_path / "overload.wave", two_conversions(9000, 16300))
+    (tmp_path / "overload.facts").write_text("cx 2e-12\nvref 0.9\nvdd 1.8\ntdrop 24e-6\ntagain 40e-6\n")
+    figures = measure.overload_abort(tmp_path)
+    assert figures["ready_before_restart"] == 1
+    assert figures["idd_after_drop_ua"] == pytest.approx(0.3, rel=1e-3)
+    assert figures["code"] == 16300
+    assert figures["t_ready_us"] == pytest.approx(20.0, abs=0.05)
+    (tmp_path / "overload.facts").write_text("cx 2e-12\nvref 0.9\nvdd 1.8\ntdrop 24e-6\n")
+    with pytest.raises(measure.MeasurementError):
+        measure.overload_abort(tmp_path)
