@@ -13,7 +13,7 @@ FULL_SCALE = 1e-12
 OFFSET_CAPACITANCE = 1.5e-12
 LSB = FULL_SCALE / 32768
 BENCH_CX = 2.0e-12
-ESTIMATE_POINTS = (1.0e-12, 1.5e-12, 2.0e-12)
+ROW_POINTS = (1.0e-12, 1.5e-12, 2.0e-12)
 STUDY_POINTS = (1.0e-12, 1.25e-12, 1.5e-12, 1.75e-12, 2.0e-12)
 
 G1 = 0.25
@@ -28,11 +28,16 @@ CREF2_UNITS = (11.03 / 15.66) ** 2
 
 NOISE_FIGURES = ("c_s_pf", "c_trim_pf", "c_unit_pf", "c_mirror_pf", "q_p2_ac", "q_p2_low_ac",
                  "q_p2_low_code_ac", "q_p1_ac", "oa1_out_noise_uv", "oa1_out_noise_p1_uv")
+SHARE_NAMES = ("s_reset", "trim_reset", "mirror_reset", "join_low_band", "join_high_band",
+               "int2_sampling", "oa1_hold")
 FIGURE_LINE = re.compile(r"^\s*([a-z][a-z0-9_]*)\s*=\s*(.*?)\s*$")
 TEMPERATURE_LINE = re.compile(r"Doing analysis at TEMP = ([-+0-9.eE]+)")
 
+# the comparator bench prints 1000 mV where it finds no trip point
+COMPARATOR_LIMIT_MV = 100.0
 
-class PlanError(Exception):
+
+class NoiseError(Exception):
     pass
 
 
@@ -42,7 +47,7 @@ def read_figures(path, names):
         with open(path) as handle:
             lines = handle.read().splitlines()
     except OSError as error:
-        raise PlanError(f"cannot read {path}: {error}") from error
+        raise NoiseError(f"cannot read {path}: {error}") from error
     figures = {}
     for line in lines:
         match = FIGURE_LINE.match(line)
@@ -52,25 +57,49 @@ def read_figures(path, names):
         try:
             value = float(text)
         except ValueError:
-            raise PlanError(f"{path}: {name} is not a number: {text!r}") from None
+            raise NoiseError(f"{path}: {name} is not a number: {text!r}") from None
         if not math.isfinite(value):
-            raise PlanError(f"{path}: {name} is {text}")
+            raise NoiseError(f"{path}: {name} is {text}")
         # a .meas line and its echo print the same figure to different digits
         if name in figures and not math.isclose(figures[name], value, rel_tol=1e-4):
-            raise PlanError(f"{path}: {name} is printed twice with different values")
+            raise NoiseError(f"{path}: {name} is printed twice with different values")
         figures[name] = value
     missing = [name for name in names if name not in figures]
     if missing:
-        raise PlanError(f"{path} lacks {', '.join(missing)}")
+        raise NoiseError(f"{path} lacks {', '.join(missing)}")
     return figures
 
 
 def read_temperature(path):
-    with open(path) as handle:
-        found = TEMPERATURE_LINE.findall(handle.read())
-    if not found:
-        raise PlanError(f"{path} names no analysis temperature")
-    return float(found[0])
+    try:
+        with open(path) as handle:
+            found = set(TEMPERATURE_LINE.findall(handle.read()))
+    except OSError as error:
+        raise NoiseError(f"cannot read {path}: {error}") from error
+    if len(found) != 1:
+        raise NoiseError(f"{path} names {len(found)} analysis temperatures, not one")
+    return float(found.pop())
+
+
+def read_blocks(noise_log, oa1_loop_log, oa2_loop_log, cmp_log):
+    """Everything the model takes from the block runs of one corner, checked for sense."""
+    blocks = read_figures(noise_log, NOISE_FIGURES)
+    for name in NOISE_FIGURES:
+        if blocks[name] <= 0:
+            raise NoiseError(f"{noise_log}: {name} = {blocks[name]} is not positive")
+    blocks["temperature_c"] = read_temperature(noise_log)
+    for name, path in (("oa1_gain_db", oa1_loop_log), ("oa2_gain_db", oa2_loop_log)):
+        gain = read_figures(path, ("gain_db",))["gain_db"]
+        if gain <= 0:
+            raise NoiseError(f"{path}: gain_db = {gain} leaves no loop")
+        blocks[name] = gain
+    comparator = read_figures(cmp_log, ("offset_mv", "hyst_mv"))
+    for name, value in comparator.items():
+        if abs(value) >= COMPARATOR_LIMIT_MV:
+            raise NoiseError(f"{cmp_log}: {name} = {value} (no trip point found)")
+    blocks["offset_mv"] = comparator["offset_mv"]
+    blocks["hysteresis_mv"] = comparator["hyst_mv"]
+    return blocks
 
 
 def sinc3_taps(decimation):
@@ -162,6 +191,11 @@ def leakages(figures, cx, oa1_gain_db, oa2_gain_db):
     return leak1, leak2
 
 
+def decide(x2, previous, offset, hysteresis):
+    """Comparator levels: +1 above offset - hysteresis after a +1, above offset + hysteresis after a -1."""
+    return np.where(x2 - offset + hysteresis * previous > 0, 1.0, -1.0)
+
+
 def conversions(cx, noise_af, leak1, leak2, offset, hysteresis, count, seed, taps):
     """Codes of repeated conversions of the loop equations, each from reset.
 
@@ -176,8 +210,8 @@ def conversions(cx, noise_af, leak1, leak2, offset, hysteresis, count, seed, tap
     level = -np.ones(count)
     levels = np.empty((count, len(taps)), dtype=np.int64)
     for cycle in range(len(taps)):
-        # comparator at the rise of p1, hysteresis favouring the last decision
-        level = np.where(x2 - offset + hysteresis * level > 0, 1.0, -1.0)
+        # comparator at the rise of p1
+        level = decide(x2, level, offset, hysteresis)
         levels[:, cycle] = level
 
         # int2 takes the X1 that int1 held in p1, both integrate in p2
@@ -189,6 +223,42 @@ def conversions(cx, noise_af, leak1, leak2, offset, hysteresis, count, seed, tap
 
 def code_rms_af(codes):
     return float(np.std(codes)) * LSB * 1e18
+
+
+def point_label(cx):
+    """A figure suffix for a capacitance, such as 1p5 for 1.5 pF."""
+    text = f"{cx * 1e12:.2f}".rstrip("0")
+    if text.endswith("."):
+        text += "0"
+    return text.replace(".", "p")
+
+
+def study(blocks, points, count, seed, taps, code_af=None):
+    """Analog noise, leakage and code rms at each point, seed + index at the index-th point.
+
+    The analog noise is the estimate from the block figures, or code_af per code when given.
+    """
+    offset = blocks["offset_mv"] * 1e-3 / VREF
+    hysteresis = blocks["hysteresis_mv"] * 1e-3 / VREF
+    rows = []
+    for index, cx in enumerate(points):
+        estimate = shares(blocks, blocks["temperature_c"], cx, taps)
+        analog_code = estimate["code_total_af"] if code_af is None else code_af
+        analog_cycle = analog_code / math.sqrt(white_weight(taps))
+        leak1, leak2 = leakages(blocks, cx, blocks["oa1_gain_db"], blocks["oa2_gain_db"])
+        codes = conversions(cx, analog_cycle, leak1, leak2, offset, hysteresis, count, seed + index, taps)
+        rows.append({"cx": cx, "shares": estimate["code_af"], "charges": estimate["charge_ac"],
+                     "reset_ktc_ac": estimate["reset_ktc_ac"], "analog_code_af": analog_code,
+                     "analog_cycle_af": analog_cycle, "leak1": leak1, "leak2": leak2,
+                     "code_af": code_rms_af(codes)})
+    return rows
+
+
+def worst(rows):
+    """The row of the largest code rms."""
+    if not rows:
+        raise NoiseError("no conversions to judge")
+    return max(rows, key=lambda row: row["code_af"])
 
 
 def mirror_response(c_sense, c_mirror, c_int, mirror_switched, cycles):
@@ -222,71 +292,47 @@ def tail_leak(states):
     return float(1 - states[-1] / states[-2])
 
 
-def study(figures, temperature_c, oa1_gain_db, oa2_gain_db, offset_mv, hysteresis_mv, count, seed, taps,
-          code_af=None):
-    """Code rms at each point, with the analog noise of the estimate or code_af per code."""
-    rows = []
-    for index, cx in enumerate(STUDY_POINTS):
-        if code_af is None:
-            analog = shares(figures, temperature_c, cx, taps)["cycle_white_af"]
-        else:
-            analog = code_af / math.sqrt(white_weight(taps))
-        leak1, leak2 = leakages(figures, cx, oa1_gain_db, oa2_gain_db)
-        codes = conversions(cx, analog, leak1, leak2, offset_mv * 1e-3 / VREF, hysteresis_mv * 1e-3 / VREF,
-                            count, seed + index, taps)
-        rows.append((cx, analog, leak1, leak2, code_rms_af(codes)))
-    return rows
-
-
 def main(arguments=None):
-    parser = argparse.ArgumentParser(prog="python3 -m model.noise_plan")
-    parser.add_argument("--noise", required=True, help="run.log of the oa1_noise bench")
-    parser.add_argument("--oa1-loop", required=True, help="run.log of the oa1_loop bench, same corner")
-    parser.add_argument("--oa2-loop", required=True, help="run.log of the oa2_loop bench, same corner")
-    parser.add_argument("--offset-mv", type=float, default=0.0)
-    parser.add_argument("--hysteresis-mv", type=float, default=0.0)
-    parser.add_argument("--conversions", type=int, default=300)
+    parser = argparse.ArgumentParser(prog="python3 -m model.noise",
+                                     description="study the code noise from one corner's block run logs")
+    parser.add_argument("--noise", required=True, help="run.log of the oa1_noise deck")
+    parser.add_argument("--oa1-loop", required=True, help="run.log of the oa1_loop deck, same corner")
+    parser.add_argument("--oa2-loop", required=True, help="run.log of the oa2_loop deck, same corner")
+    parser.add_argument("--cmp", required=True, help="run.log of the cmp deck, same corner")
+    parser.add_argument("--offset-mv", type=float, help="comparator offset instead of the run's")
+    parser.add_argument("--hysteresis-mv", type=float, help="comparator hysteresis instead of the run's")
+    parser.add_argument("--conversions", type=int, default=1000)
     parser.add_argument("--seed", type=int, default=1)
     parser.add_argument("--analog-code-af", type=float, help="study this analog noise per code instead")
+    parser.add_argument("--points", choices=("row", "study"), default="study")
     options = parser.parse_args(arguments)
     try:
-        figures = read_figures(options.noise, NOISE_FIGURES)
-        temperature = read_temperature(options.noise)
-        oa1_gain = read_figures(options.oa1_loop, ("gain_db",))["gain_db"]
-        oa2_gain = read_figures(options.oa2_loop, ("gain_db",))["gain_db"]
-    except (PlanError, OSError) as error:
-        print(f"noise_plan: {error}", file=sys.stderr)
+        blocks = read_blocks(options.noise, options.oa1_loop, options.oa2_loop, options.cmp)
+    except NoiseError as error:
+        print(f"noise: {error}", file=sys.stderr)
         return 1
+    if options.offset_mv is not None:
+        blocks["offset_mv"] = options.offset_mv
+    if options.hysteresis_mv is not None:
+        blocks["hysteresis_mv"] = options.hysteresis_mv
     taps = sinc3_taps(logic.DECIMATION)
-    print(f"temperature_c = {temperature:.6g}")
-    print(f"sinc3_white_weight = {white_weight(taps):.6g}")
-    print(f"sinc3_shaped_weight = {shaped_weight(taps):.6g}")
-
-    # shares at the three capacitances of the specification
-    for cx in ESTIMATE_POINTS:
-        label = f"{cx * 1e12:.2f}".replace(".", "p")
-        result = shares(figures, temperature, cx, taps)
-        for name, value in result["charge_ac"].items():
+    points = ROW_POINTS if options.points == "row" else STUDY_POINTS
+    rows = study(blocks, points, options.conversions, options.seed, taps, options.analog_code_af)
+    for row in rows:
+        label = point_label(row["cx"])
+        for name, value in row["charges"].items():
             print(f"{name}_cycle_ac_{label} = {value:.4g}")
-        for name, value in result["code_af"].items():
+        print(f"reset_ktc_ac_{label} = {row['reset_ktc_ac']:.4g}")
+        for name, value in row["shares"].items():
             print(f"{name}_code_af_{label} = {value:.4g}")
-        print(f"cycle_ac_{label} = {result['cycle_ac']:.4g}")
-        print(f"analog_code_af_{label} = {result['code_total_af']:.4g}")
-        print(f"analog_cycle_white_af_{label} = {result['cycle_white_af']:.4g}")
-        print(f"reset_ktc_ac_{label} = {result['reset_ktc_ac']:.4g}")
-
-    # seeded repeated conversions with the corner's leakage and the comparator's offset
-    for cx, analog, leak1, leak2, rms in study(figures, temperature, oa1_gain, oa2_gain, options.offset_mv,
-                                               options.hysteresis_mv, options.conversions, options.seed, taps,
-                                               options.analog_code_af):
-        label = f"{cx * 1e12:.2f}".replace(".", "p")
-        print(f"study_cycle_af_{label} = {analog:.4g}")
-        print(f"leak1_pct_{label} = {100 * leak1:.4g}")
-        print(f"leak2_pct_{label} = {100 * leak2:.4g}")
-        print(f"code_rms_af_{label} = {rms:.4g}")
+        print(f"analog_code_af_{label} = {row['analog_code_af']:.4g}")
+        print(f"leak1_pct_{label} = {100 * row['leak1']:.4g}")
+        print(f"leak2_pct_{label} = {100 * row['leak2']:.4g}")
+        print(f"code_af_{label} = {row['code_af']:.4g}")
+    print(f"code_af = {worst(rows)['code_af']:.4g}")
 
     # half B's mirror left joined to its summing node
-    caps = capacitances(figures, BENCH_CX)
+    caps = capacitances(blocks, BENCH_CX)
     for switched, name in ((True, "switched"), (False, "joined")):
         states = mirror_response(caps["sense"], caps["mirror"], caps["cint1"], switched, 300)
         print(f"mirror_{name}_leak_pct = {100 * tail_leak(states):.4g}")
