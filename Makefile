@@ -76,3 +76,21 @@ overload: netlists logic extracted
 
 clean:
 	rm -rf build
+
+# long records of the model, outside CI; each corner's parameters come from a model bench run folder
+# (by default CI's) or from a parameter file, for example MODEL_TT=build/work/model_tt
+MODEL_RUNS ?= build/signoff/cdc
+MODEL_TT ?= $(MODEL_RUNS)
+MODEL_SLOW ?= $(MODEL_RUNS)
+MODEL_FAST ?= $(MODEL_RUNS)
+
+.PHONY: model-records model-linearity model-offset-gain
+model-records: model-linearity model-offset-gain
+
+model-linearity:
+	@mkdir -p build/model
+	$(PYTHON) -m model.records linearity $(MODEL_TT) --corner tt --out build/model/linearity_tt.txt
+
+model-offset-gain:
+	@mkdir -p build/model
+	$(PYTHON) -m model.records offset-gain tt=$(MODEL_TT) slow=$(MODEL_SLOW) fast=$(MODEL_FAST) --out build/model/offset_gain.txt
