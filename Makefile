@@ -84,8 +84,8 @@ MODEL_TT ?= $(MODEL_RUNS)
 MODEL_SLOW ?= $(MODEL_RUNS)
 MODEL_FAST ?= $(MODEL_RUNS)
 
-.PHONY: model-records model-linearity model-offset-gain
-model-records: model-linearity model-offset-gain
+.PHONY: model-records model-linearity model-offset-gain model-noise
+model-records: model-linearity model-offset-gain model-noise
 
 model-linearity:
 	@mkdir -p build/model
@@ -94,3 +94,11 @@ model-linearity:
 model-offset-gain:
 	@mkdir -p build/model
 	$(PYTHON) -m model.records offset-gain tt=$(MODEL_TT) slow=$(MODEL_SLOW) fast=$(MODEL_FAST) --out build/model/offset_gain.txt
+
+# the code's noise over repeated conversions at five capacitances, from a noise bench run folder
+NOISE_RUN ?= build/signoff/cdc/spec/noise/tt
+model-noise:
+	@mkdir -p build/model
+	$(PYTHON) -m model.noise --noise $(NOISE_RUN)/oa1_noise/run.log --oa1-loop $(NOISE_RUN)/oa1_loop/run.log \
+	  --oa2-loop $(NOISE_RUN)/oa2_loop/run.log --cmp $(NOISE_RUN)/cmp/run.log --points study --conversions 3000 \
+	  > build/model/noise_tt.txt

@@ -95,3 +95,14 @@ The fault raises code_af by 21 to 46% and leaves oa1_pm above 55 degrees. It has
 ## Not modelled
 
 The noise of vcmi and of the bias currents (ideal sources in the deck), of cmfb1's refresh and of the comparator, flicker below 1 Hz, and any cycle-to-cycle correlation of the flicker noise in the conversions are left out. The figure is an estimate from .noise and kT/C, not a periodic noise analysis, because ngspice has none. OA1 is the schematic, not the extracted int1.
+
+## Record over the input range
+
+`make model-noise` runs the same model from one corner's bench folder (NOISE_RUN, by default CI's tt folder) at five capacitances with 3000 conversions each, outside CI. From the tt run above (`make model-noise NOISE_RUN=build/work/noise_tt/spec/noise/tt`) it gave, in aF rms per code (model):
+
+| Cx | 1.0 pF | 1.25 pF | 1.5 pF | 1.75 pF | 2.0 pF |
+|---|---|---|---|---|---|
+| analog noise | 78.9 | 80.4 | 82.0 | 83.5 | 85.1 |
+| code | 99.9 | 85.0 | 97.0 | 84.9 | 104.4 |
+
+The simple fractions 1.0, 1.5 and 2.0 pF lie 12 to 20 aF above their neighbours, which is the loop's limit cycles at work. With 3000 conversions the figure at 2.0 pF reads 104.4 aF against 102.2 aF from the bench's 1000, so the bench's figure carries about 2% of sampling spread.
