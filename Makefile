@@ -102,3 +102,8 @@ model-noise:
 	$(PYTHON) -m model.noise --noise $(NOISE_RUN)/oa1_noise/run.log --oa1-loop $(NOISE_RUN)/oa1_loop/run.log \
 	  --oa2-loop $(NOISE_RUN)/oa2_loop/run.log --cmp $(NOISE_RUN)/cmp/run.log --points study --conversions 3000 \
 	  > build/model/noise_tt.txt
+
+# the datasheet's curves from CI's run folders and the model's linearity record
+.PHONY: plots
+plots: model-linearity
+	$(PYTHON) -m doc.plots --spec build/signoff/cdc/spec --sweep build/model/linearity_tt.txt --out doc

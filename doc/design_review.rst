@@ -36,7 +36,9 @@ so and stands on the pending list (signoff/pending).
        on S, kT/C is 31 aF and the total 41 aF.
      - Budget at fast, 2.0 pF, with the banks: 38 aF. The 15 aF stretch is not
        planned.
-     - noise bench at tt, slow and fast. Not built yet, listed as pending.
+     - noise bench at tt, slow and fast (row noise), worst of 1.0, 1.5 and
+       2.0 pF with the trim banks on S. The row is missed at every corner and
+       stands on the pending list (doc/failures/noise.md).
    * - R3
      - medium
      - OA1's offset moves C_S Vos each cycle. With 7 pF on S, 3 sigma of 0.5 mV
@@ -64,8 +66,9 @@ so and stands on the pending list (signoff/pending).
      - A model fed only OA1, switch and comparator figures predicts 0.5 at slow
        and fast, where the untrimmed mean moves with the MIM capacitance.
      - The model bench also takes the corner's capacitor values from a short run.
-     - model bench at every corner. Not built yet, listed as pending. The trim
-       bench already measures the corner's unit values in a short run.
+     - model bench at tt, slow and fast (row model_agree). It takes the
+       capacitances from plate to S of the extracted int1 at the corner in a
+       short .ac run (benches/model_caps.sp).
    * - R7
      - medium
      - In the loop benches the summing nodes, S and the CMFB node see only
@@ -126,9 +129,11 @@ so and stands on the pending list (signoff/pending).
        repeated model conversions with the analog noise injected, and the analog
        budget must come down to about 32 aF (for example by counting p2 switch
        noise only within OA1's closed-loop bandwidth).
-     - noise bench. Not built yet, listed as pending with this rule. The
-       estimate made before drawing int1 (oa1_noise at every corner and
-       model/noise_plan.py, see doc/noise_plan.md) found the analog share far
+     - noise bench (rows noise and noise_stretch), whose figure is the code's
+       rms over seeded model conversions with the analog noise injected, so it
+       holds quantization and rounding (doc/noise.md). The row is missed at
+       every corner and stands on the pending list. The estimate made before
+       drawing int1 (oa1_noise at every corner) found the analog share far
        above the plan: 184 aF per code at fast and 2.0 pF, 73% of its low band
        from the flicker noise of OA1's folded-cascode sinks, which enters each
        cycle as C_S times OA1's input noise, as an offset does. The seeded
@@ -151,7 +156,7 @@ so and stands on the pending list (signoff/pending).
        summing-node islands gives a leak of C_S/(2 Cint + C_S + C_mirror) a
        cycle with the mirror joined, 33 to 36% over the corners, against 0.02%
        from OA1's finite gain.
-     - model/noise_plan.py (its mirror model and tests), doc/noise_plan.md.
+     - model/noise.py (its mirror model and tests), doc/noise.md.
    * - M2
      - high
      - R3 budgeted OA1's offset from its input pair alone. The kit's mismatch
@@ -191,9 +196,11 @@ taken and the run that covers each.
      - The analog share is set from a .noise estimate before int1 is drawn, and
        the noise figure comes from seeded model conversions with the circuit's
        own leakage and offset.
-     - The estimate of doc/noise_plan.md (bench oa1_noise at tt, slow and fast,
-       model/noise_plan.py). The noise bench and its row are not built yet and
-       stand on the pending list.
+     - noise bench at tt, slow and fast (row noise). With the circuit's own
+       leakage (int2 0.06 to 0.13%) and a comparator offset of zero, the model
+       gives more than 50 aF per code even for 15 aF of analog noise, so the
+       row is missed and stands on the pending list with three recorded
+       attempts (doc/failures/noise.md).
    * - S2
      - high
      - The trim read its unit values from the netlist, which holds drawn sizes
@@ -202,8 +209,9 @@ taken and the run that covers each.
        and slow.
      - Cref, Coff and each bank unit are measured at the corner in a short run,
        and the codes are computed from those values.
-     - trim at tt, slow and fast (row mean_corners), and the pytest cases of
-       the code computation at cap low and cap high.
+     - trim at tt, slow and fast (row mean_corners), the pytest cases of the
+       code computation at cap low and cap high, and the model bench, which
+       takes the same capacitances at the corner (row model_agree).
    * - S3
      - medium
      - OA1's output common mode was 130 mV from its final level when reset was
@@ -243,5 +251,8 @@ taken and the run that covers each.
        width makes ngspice stop, and a crash is no catch.
      - Faults keep every device at a modelled size, and the model fault aims at
        the noise row.
-     - The model fault is not built yet and stands on the pending list with
-       the noise bench.
+     - The model fault oa1_short_pair (OA1's input pair at the kit's smallest
+       length, every device at a modelled size) runs and raises the noise
+       figure by 21 to 46% at every corner. It has no [[fault]] entry and
+       stands on the pending list, because the noise row it aims at is missed
+       without it.
