@@ -74,6 +74,27 @@ overload: netlists logic extracted
 	signoff sim signoff/cdc.toml overload_abort --corner tt --out build/overload/abort -j 1
 	signoff sim signoff/cdc.toml convert --corner tt --at cx=0.9p,2.1p --out build/overload/range -j 2
 
+# xschem draws a PNG only on a display, so export an SVG in batch and convert it. ImageMagick's SVG
+# reader fails after a few hundred uses of a style class and ignores the style sheet's font, so write
+# each layer's style inline first and name the font.
+XSCHEM_PLOT := xschem -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set dark_colorscheme 0'
+INLINE_STYLES := awk '/^\.l[0-9]+\{/ { name = substr($$1, 2); sub(/\{.*/, "", name); rule = ""; \
+	while ((getline line) > 0 && line !~ /^\}/) { gsub(/^ +/, "", line); rule = rule line }; \
+	style[name] = rule; next } \
+	match($$0, /class="l[0-9]+"/) { name = substr($$0, RSTART + 7, RLENGTH - 8); \
+	if ($$0 ~ / style="/) { sub(/class="l[0-9]+" ?/, ""); sub(/ style="/, " style=\"" style[name]) } \
+	else sub(/class="l[0-9]+"/, "style=\"" style[name] "\"") } { print }'
+
+.PHONY: schematic-images
+schematic-images: doc/oa1_schematic.png
+
+doc/oa1_schematic.png: xschem/oa1.sch xschem/xschemrc
+	@mkdir -p build/images $(HOME)/.xschem
+	$(XSCHEM_PLOT) --command 'xschem print svg build/images/oa1.svg 4200 1400' $< >/dev/null
+	$(INLINE_STYLES) build/images/oa1.svg > build/images/oa1_inline.svg
+	magick -font DejaVu-Sans build/images/oa1_inline.svg -trim +repage -bordercolor white -border 20 \
+	  -define png:exclude-chunks=date,time PNG8:$@
+
 clean:
 	rm -rf build
 

@@ -4,16 +4,201 @@ K {}
 V {}
 S {}
 E {}
-C {devices/iopin.sym} -600 -1200 0 0 {name=p_vdd lab=vdd}
-C {devices/iopin.sym} -600 -1160 0 0 {name=p_vss lab=vss}
-C {devices/ipin.sym} -600 -1120 0 0 {name=p_en lab=en}
-C {devices/ipin.sym} -600 -1080 0 0 {name=p_ib lab=ib}
-C {devices/ipin.sym} -600 -1040 0 0 {name=p_inp lab=inp}
-C {devices/ipin.sym} -600 -1000 0 0 {name=p_inn lab=inn}
-C {devices/opin.sym} -600 -960 0 0 {name=p_outp lab=outp}
-C {devices/opin.sym} -600 -920 0 0 {name=p_outn lab=outn}
-C {devices/ipin.sym} -600 -880 0 0 {name=p_cmfb lab=cmfb}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -800 0 0 {name=Menable_p
+T {L=1 keeps the gate small,
+about 21 uA beside the L=4 loads} 110 -1055 0 0 0.2 0.2 {}
+T {at cmfb = v(ib)
+sinks the 21 uA of the pmos} 110 -545 0 0 0.2 0.2 {}
+T {L=1 keeps the gate small,
+about 21 uA beside the L=4 loads} 3880 -1055 0 0 0.2 0.2 {}
+T {at cmfb = v(ib)
+sinks the 21 uA of the pmos} 3880 -545 0 0 0.2 0.2 {}
+T {L=15 puts the zero
+near the output pole in p1} 690 -840 0 0 0.2 0.2 {}
+T {3.1 pF for the L=4 loads' gate capacitance,
+two units within the 30 um generator limit} 700 -750 0 0 0.2 0.2 {}
+T {L=15 puts the zero
+near the output pole in p1} 3360 -840 0 0 0.2 0.2 {}
+T {3.1 pF for the L=4 loads' gate capacitance,
+two units within the 30 um generator limit} 3300 -750 0 0 0.2 0.2 {}
+T {loads gated by both first-stage outputs cancel in differential mode
+and set the first-stage common mode} 1000 -1250 0 0 0.2 0.2 {}
+T {lvt loads keep the first stage output above the cascodes,
+L=4 for 0.36 mV of offset each} 1575 -1105 0 0 0.2 0.2 {}
+T {L=1 for gain at fast} 1275 -955 0 0 0.2 0.2 {}
+T {W/L=10 for a small vgs} 1275 -765 0 0 0.2 0.2 {}
+T {22.5 uA exceeds the tail for clean slewing,
+L=6 for 0.3 mV of offset} 1275 -595 0 0 0.2 0.2 {}
+T {500 um2 each
+for 0.35 mV offset sigma} 1880 -905 0 0 0.2 0.2 {}
+T {20 uA, lvt mirror
+keeps the tail saturated at slow} 2160 -1175 0 0 0.2 0.2 {}
+T {L=6 mirror unit of W=3 per 2.5 uA,
+matched to the sinks} 640 25 0 0 0.2 0.2 {}
+T {lvt at W/L=4 per 2.5 uA
+for tail headroom at slow} 730 -325 0 0 0.2 0.2 {}
+T {weak diode holds the folding nodes
+near 0.2 V} 1475 20 0 0 0.2 0.2 {}
+T {L=2 diode leaves about 0.3 V
+across the L=4 loads} 80 -325 0 0 0.2 0.2 {}
+T {minimum inverter makes enb} 2660 -330 0 0 0.2 0.2 {}
+T {small switches, en low leaves no current path} 1860 -340 0 0 0.2 0.2 {}
+N 0 -1200 4280 -1200 {lab=vdd}
+N 0 -490 4280 -490 {lab=vss}
+N 420 -1130 420 -1200 {lab=vdd}
+N 420 -1100 320 -1100 {lab=vdd}
+N 3860 -1130 3860 -1200 {lab=vdd}
+N 3860 -1100 3960 -1100 {lab=vdd}
+N 1120 -1130 1120 -1200 {lab=vdd}
+N 1120 -1100 1220 -1100 {lab=vdd}
+N 1420 -1130 1420 -1200 {lab=vdd}
+N 1420 -1100 1520 -1100 {lab=vdd}
+N 3160 -1130 3160 -1200 {lab=vdd}
+N 3160 -1100 3060 -1100 {lab=vdd}
+N 2860 -1130 2860 -1200 {lab=vdd}
+N 2860 -1100 2760 -1100 {lab=vdd}
+N 2140 -1130 2140 -1200 {lab=vdd}
+N 2140 -1100 2240 -1100 {lab=vdd}
+N 420 -560 420 -490 {lab=vss}
+N 420 -590 320 -590 {lab=vss}
+N 3860 -560 3860 -490 {lab=vss}
+N 3860 -590 3960 -590 {lab=vss}
+N 1120 -560 1120 -490 {lab=vss}
+N 1120 -590 1220 -590 {lab=vss}
+N 3160 -560 3160 -490 {lab=vss}
+N 3160 -590 3060 -590 {lab=vss}
+N 1120 -950 1220 -950 {lab=vdd}
+N 3160 -950 3060 -950 {lab=vdd}
+N 1120 -760 1220 -760 {lab=vss}
+N 3160 -760 3060 -760 {lab=vss}
+N 1860 -950 1960 -950 {lab=tail}
+N 2420 -950 2320 -950 {lab=tail}
+N 560 -830 530 -830 {lab=vss}
+N 3720 -830 3750 -830 {lab=vss}
+N 1120 -1070 1120 -980 {lab=topa}
+N 1420 -1070 1420 -1020 {lab=topa}
+N 1420 -1020 1120 -1020 {lab=topa}
+N 1120 -920 1120 -790 {lab=firsta}
+N 1120 -730 1120 -620 {lab=folda}
+N 1860 -920 1860 -680 {lab=folda}
+N 1860 -680 1120 -680 {lab=folda}
+N 1080 -950 1060 -950 {lab=pcas}
+N 1080 -760 1060 -760 {lab=ncas}
+N 1080 -590 1060 -590 {lab=ib}
+N 1080 -1100 1060 -1100 {lab=firsta}
+N 1380 -1100 1360 -1100 {lab=firstb}
+N 3160 -1070 3160 -980 {lab=topb}
+N 2860 -1070 2860 -1020 {lab=topb}
+N 2860 -1020 3160 -1020 {lab=topb}
+N 3160 -920 3160 -790 {lab=firstb}
+N 3160 -730 3160 -620 {lab=foldb}
+N 2420 -920 2420 -680 {lab=foldb}
+N 2420 -680 3160 -680 {lab=foldb}
+N 3200 -950 3220 -950 {lab=pcas}
+N 3200 -760 3220 -760 {lab=ncas}
+N 3200 -590 3220 -590 {lab=ib}
+N 3200 -1100 3220 -1100 {lab=firstb}
+N 2900 -1100 2920 -1100 {lab=firsta}
+N 1860 -980 1860 -1020 {lab=tail}
+N 1860 -1020 2420 -1020 {lab=tail}
+N 2420 -1020 2420 -980 {lab=tail}
+N 2140 -1070 2140 -1020 {lab=tail}
+N 2100 -1100 2080 -1100 {lab=pbias}
+N 1820 -950 1800 -950 {lab=inp}
+N 2460 -950 2480 -950 {lab=inn}
+N 420 -1070 420 -620 {lab=outp}
+N 580 -860 1120 -860 {lab=firsta}
+N 580 -800 580 -770 {lab=zeroa}
+N 580 -710 420 -710 {lab=outp}
+N 660 -860 660 -1100 {lab=firsta}
+N 660 -1100 460 -1100 {lab=firsta}
+N 460 -590 480 -590 {lab=cmfb}
+N 420 -710 260 -710 {lab=outp}
+N 3860 -1070 3860 -620 {lab=outn}
+N 3700 -860 3160 -860 {lab=firstb}
+N 3700 -800 3700 -770 {lab=zerob}
+N 3700 -710 3860 -710 {lab=outn}
+N 3620 -860 3620 -1100 {lab=firstb}
+N 3620 -1100 3820 -1100 {lab=firstb}
+N 3820 -590 3800 -590 {lab=cmfb}
+N 3860 -710 4020 -710 {lab=outn}
+N 0 -360 3500 -360 {lab=vdd}
+N 0 80 3500 80 {lab=vss}
+N 340 -290 340 -360 {lab=vdd}
+N 340 -260 240 -260 {lab=vdd}
+N 980 -290 980 -360 {lab=vdd}
+N 980 -260 880 -260 {lab=vdd}
+N 1280 -290 1280 -360 {lab=vdd}
+N 1280 -260 1380 -260 {lab=vdd}
+N 340 10 340 80 {lab=vss}
+N 340 -20 240 -20 {lab=vss}
+N 620 10 620 80 {lab=vss}
+N 620 -20 720 -20 {lab=vss}
+N 980 10 980 80 {lab=vss}
+N 980 -20 1080 -20 {lab=vss}
+N 1280 10 1280 80 {lab=vss}
+N 1280 -20 1180 -20 {lab=vss}
+N 340 -230 340 -50 {lab=pcas}
+N 340 -200 420 -200 {lab=pcas}
+N 420 -200 420 -260 {lab=pcas}
+N 420 -260 380 -260 {lab=pcas}
+N 380 -20 580 -20 {lab=ib}
+N 620 -50 620 -80 {lab=ib}
+N 620 -80 540 -80 {lab=ib}
+N 540 -80 540 -20 {lab=ib}
+N 620 -80 620 -240 {lab=ib}
+N 540 -240 620 -240 {lab=ib}
+N 620 -80 940 -80 {lab=ib}
+N 940 -80 940 -20 {lab=ib}
+N 980 -230 980 -50 {lab=pbias}
+N 1020 -260 1240 -260 {lab=pbias}
+N 980 -200 1080 -200 {lab=pbias}
+N 1080 -200 1080 -260 {lab=pbias}
+N 1280 -230 1280 -50 {lab=ncas}
+N 1280 -80 1360 -80 {lab=ncas}
+N 1360 -80 1360 -20 {lab=ncas}
+N 1360 -20 1320 -20 {lab=ncas}
+N 1920 -290 1920 -360 {lab=vdd}
+N 1920 -260 2020 -260 {lab=vdd}
+N 2140 -290 2140 -360 {lab=vdd}
+N 2140 -260 2240 -260 {lab=vdd}
+N 2360 -290 2360 -360 {lab=vdd}
+N 2360 -260 2460 -260 {lab=vdd}
+N 2640 -290 2640 -360 {lab=vdd}
+N 2640 -260 2740 -260 {lab=vdd}
+N 2920 10 2920 80 {lab=vss}
+N 2920 -20 3020 -20 {lab=vss}
+N 3140 10 3140 80 {lab=vss}
+N 3140 -20 3240 -20 {lab=vss}
+N 3360 10 3360 80 {lab=vss}
+N 3360 -20 3460 -20 {lab=vss}
+N 2640 10 2640 80 {lab=vss}
+N 2640 -20 2740 -20 {lab=vss}
+N 1920 -230 1920 -210 {lab=pbias}
+N 2140 -230 2140 -210 {lab=firsta}
+N 2360 -230 2360 -210 {lab=firstb}
+N 2920 -50 2920 -70 {lab=ib}
+N 3140 -50 3140 -70 {lab=cmfb}
+N 3360 -50 3360 -70 {lab=ncas}
+N 2600 -260 2600 -20 {lab=en}
+N 1780 -190 2600 -190 {lab=en}
+N 1880 -260 1880 -190 {lab=en}
+N 2100 -260 2100 -190 {lab=en}
+N 2320 -260 2320 -190 {lab=en}
+N 2640 -230 2640 -50 {lab=enb}
+N 2640 -90 3320 -90 {lab=enb}
+N 2880 -20 2880 -90 {lab=enb}
+N 3100 -20 3100 -90 {lab=enb}
+N 3320 -20 3320 -90 {lab=enb}
+C {devices/iopin.sym} 0 -1200 0 1 {name=p_vdd lab=vdd}
+C {devices/iopin.sym} 0 -490 0 1 {name=p_vss lab=vss}
+C {devices/ipin.sym} 1780 -190 0 0 {name=p_en lab=en}
+C {devices/ipin.sym} 540 -240 0 0 {name=p_ib lab=ib}
+C {devices/ipin.sym} 0 -1310 0 0 {name=p_inp lab=inp}
+C {devices/ipin.sym} 0 -1270 0 0 {name=p_inn lab=inn}
+C {devices/opin.sym} 260 -710 0 1 {name=p_outp lab=outp}
+C {devices/opin.sym} 4020 -710 0 0 {name=p_outn lab=outn}
+C {devices/ipin.sym} 0 -510 0 0 {name=p_cmfb lab=cmfb}
+C {sky130_fd_pr/pfet_01v8.sym} 2620 -260 0 0 {name=Menable_p
 L=0.15
 W=1
 nf=1
@@ -27,11 +212,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 -830 2 0 {name=l1 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} -20 -800 0 0 {name=l2 sig_type=std_logic lab=en}
-C {devices/lab_pin.sym} 20 -770 2 0 {name=l3 sig_type=std_logic lab=enb}
-C {devices/lab_pin.sym} 20 -800 2 0 {name=l4 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -700 0 0 {name=Menable_n
+C {sky130_fd_pr/nfet_01v8.sym} 2620 -20 0 0 {name=Menable_n
 L=0.15
 W=0.42
 nf=1
@@ -45,12 +226,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 -730 2 0 {name=l5 sig_type=std_logic lab=enb}
-C {devices/lab_pin.sym} -20 -700 0 0 {name=l6 sig_type=std_logic lab=en}
-C {devices/lab_pin.sym} 20 -670 2 0 {name=l7 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 20 -700 2 0 {name=l8 sig_type=std_logic lab=vss}
-T {minimum inverter makes enb} 60 -710 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -550 0 0 {name=Moff_ib
+C {sky130_fd_pr/nfet_01v8.sym} 2900 -20 0 0 {name=Moff_ib
 L=0.5
 W=0.42
 nf=1
@@ -64,11 +240,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 -580 2 0 {name=l9 sig_type=std_logic lab=ib}
-C {devices/lab_pin.sym} -20 -550 0 0 {name=l10 sig_type=std_logic lab=enb}
-C {devices/lab_pin.sym} 20 -520 2 0 {name=l11 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 20 -550 2 0 {name=l12 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -450 0 0 {name=Moff_cmfb
+C {sky130_fd_pr/nfet_01v8.sym} 3120 -20 0 0 {name=Moff_cmfb
 L=0.5
 W=0.42
 nf=1
@@ -82,11 +254,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 -480 2 0 {name=l13 sig_type=std_logic lab=cmfb}
-C {devices/lab_pin.sym} -20 -450 0 0 {name=l14 sig_type=std_logic lab=enb}
-C {devices/lab_pin.sym} 20 -420 2 0 {name=l15 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 20 -450 2 0 {name=l16 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -350 0 0 {name=Moff_pbias
+C {sky130_fd_pr/pfet_01v8.sym} 1900 -260 0 0 {name=Moff_pbias
 L=0.5
 W=0.42
 nf=1
@@ -100,11 +268,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 -380 2 0 {name=l17 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} -20 -350 0 0 {name=l18 sig_type=std_logic lab=en}
-C {devices/lab_pin.sym} 20 -320 2 0 {name=l19 sig_type=std_logic lab=pbias}
-C {devices/lab_pin.sym} 20 -350 2 0 {name=l20 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -250 0 0 {name=Moff_firsta
+C {sky130_fd_pr/pfet_01v8.sym} 2120 -260 0 0 {name=Moff_firsta
 L=0.5
 W=0.42
 nf=1
@@ -118,11 +282,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 -280 2 0 {name=l21 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} -20 -250 0 0 {name=l22 sig_type=std_logic lab=en}
-C {devices/lab_pin.sym} 20 -220 2 0 {name=l23 sig_type=std_logic lab=firsta}
-C {devices/lab_pin.sym} 20 -250 2 0 {name=l24 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -150 0 0 {name=Moff_firstb
+C {sky130_fd_pr/pfet_01v8.sym} 2340 -260 0 0 {name=Moff_firstb
 L=0.5
 W=0.42
 nf=1
@@ -136,11 +296,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 -180 2 0 {name=l25 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} -20 -150 0 0 {name=l26 sig_type=std_logic lab=en}
-C {devices/lab_pin.sym} 20 -120 2 0 {name=l27 sig_type=std_logic lab=firstb}
-C {devices/lab_pin.sym} 20 -150 2 0 {name=l28 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -50 0 0 {name=Moff_ncas
+C {sky130_fd_pr/nfet_01v8.sym} 3340 -20 0 0 {name=Moff_ncas
 L=0.5
 W=0.42
 nf=1
@@ -154,12 +310,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 -80 2 0 {name=l29 sig_type=std_logic lab=ncas}
-C {devices/lab_pin.sym} -20 -50 0 0 {name=l30 sig_type=std_logic lab=enb}
-C {devices/lab_pin.sym} 20 -20 2 0 {name=l31 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 20 -50 2 0 {name=l32 sig_type=std_logic lab=vss}
-T {small switches, en low leaves no current path} -40 -880 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 250 -200 0 0 {name=Mib
+C {sky130_fd_pr/nfet_01v8.sym} 600 -20 0 0 {name=Mib
 L=6
 W=6
 nf=2
@@ -173,12 +324,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 270 -230 2 0 {name=l33 sig_type=std_logic lab=ib}
-C {devices/lab_pin.sym} 230 -200 0 0 {name=l34 sig_type=std_logic lab=ib}
-C {devices/lab_pin.sym} 270 -170 2 0 {name=l35 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 270 -200 2 0 {name=l36 sig_type=std_logic lab=vss}
-T {L=6 mirror unit of W=3 per 2.5 uA, matched to the sinks} 310 -210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 250 -400 0 0 {name=Mref_p
+C {sky130_fd_pr/nfet_01v8.sym} 960 -20 0 0 {name=Mref_p
 L=6
 W=6
 nf=2
@@ -192,11 +338,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 270 -430 2 0 {name=l37 sig_type=std_logic lab=pbias}
-C {devices/lab_pin.sym} 230 -400 0 0 {name=l38 sig_type=std_logic lab=ib}
-C {devices/lab_pin.sym} 270 -370 2 0 {name=l39 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 270 -400 2 0 {name=l40 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 250 -600 0 0 {name=Mdiode_p
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 -260 0 1 {name=Mdiode_p
 L=2
 W=16
 nf=2
@@ -210,12 +352,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 270 -630 2 0 {name=l41 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 230 -600 0 0 {name=l42 sig_type=std_logic lab=pbias}
-C {devices/lab_pin.sym} 270 -570 2 0 {name=l43 sig_type=std_logic lab=pbias}
-C {devices/lab_pin.sym} 270 -600 2 0 {name=l44 sig_type=std_logic lab=vdd}
-T {lvt at W/L=4 per 2.5 uA for tail headroom at slow} 310 -610 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 -600 0 0 {name=Mref_ncas
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1260 -260 0 0 {name=Mref_ncas
 L=2
 W=8
 nf=1
@@ -229,11 +366,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 520 -630 2 0 {name=l45 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 480 -600 0 0 {name=l46 sig_type=std_logic lab=pbias}
-C {devices/lab_pin.sym} 520 -570 2 0 {name=l47 sig_type=std_logic lab=ncas}
-C {devices/lab_pin.sym} 520 -600 2 0 {name=l48 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 500 -400 0 0 {name=Mdiode_ncas
+C {sky130_fd_pr/nfet_01v8.sym} 1300 -20 0 1 {name=Mdiode_ncas
 L=3
 W=0.42
 nf=1
@@ -247,12 +380,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 520 -430 2 0 {name=l49 sig_type=std_logic lab=ncas}
-C {devices/lab_pin.sym} 480 -400 0 0 {name=l50 sig_type=std_logic lab=ncas}
-C {devices/lab_pin.sym} 520 -370 2 0 {name=l51 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 520 -400 2 0 {name=l52 sig_type=std_logic lab=vss}
-T {weak diode holds the folding nodes near 0.2 V} 560 -410 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 750 -400 0 0 {name=Mref_pcas
+C {sky130_fd_pr/nfet_01v8.sym} 360 -20 0 1 {name=Mref_pcas
 L=6
 W=3
 nf=1
@@ -266,11 +394,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 770 -430 2 0 {name=l53 sig_type=std_logic lab=pcas}
-C {devices/lab_pin.sym} 730 -400 0 0 {name=l54 sig_type=std_logic lab=ib}
-C {devices/lab_pin.sym} 770 -370 2 0 {name=l55 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 770 -400 2 0 {name=l56 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 750 -600 0 0 {name=Mdiode_pcas
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 360 -260 0 1 {name=Mdiode_pcas
 L=2
 W=0.6
 nf=1
@@ -284,12 +408,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 770 -630 2 0 {name=l57 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 730 -600 0 0 {name=l58 sig_type=std_logic lab=pcas}
-C {devices/lab_pin.sym} 770 -570 2 0 {name=l59 sig_type=std_logic lab=pcas}
-C {devices/lab_pin.sym} 770 -600 2 0 {name=l60 sig_type=std_logic lab=vdd}
-T {L=2 diode leaves about 0.3 V across the L=4 loads} 810 -610 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1250 -800 0 0 {name=Mtail
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2120 -1100 0 0 {name=Mtail
 L=2
 W=64
 nf=8
@@ -303,12 +422,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1270 -830 2 0 {name=l61 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1230 -800 0 0 {name=l62 sig_type=std_logic lab=pbias}
-C {devices/lab_pin.sym} 1270 -770 2 0 {name=l63 sig_type=std_logic lab=tail}
-C {devices/lab_pin.sym} 1270 -800 2 0 {name=l64 sig_type=std_logic lab=vdd}
-T {20 uA, lvt mirror keeps the tail saturated at slow} 1310 -810 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 -650 0 0 {name=Mpair_a
+C {sky130_fd_pr/pfet_01v8.sym} 1840 -950 0 0 {name=Mpair_a
 L=2
 W=250
 nf=10
@@ -322,12 +436,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1020 -680 2 0 {name=l65 sig_type=std_logic lab=tail}
-C {devices/lab_pin.sym} 980 -650 0 0 {name=l66 sig_type=std_logic lab=inp}
-C {devices/lab_pin.sym} 1020 -620 2 0 {name=l67 sig_type=std_logic lab=folda}
-C {devices/lab_pin.sym} 1020 -650 2 0 {name=l68 sig_type=std_logic lab=tail}
-T {500 um2 each for 0.35 mV offset sigma} 1060 -660 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 -650 0 0 {name=Mpair_b
+C {sky130_fd_pr/pfet_01v8.sym} 2440 -950 0 1 {name=Mpair_b
 L=2
 W=250
 nf=10
@@ -341,11 +450,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1520 -680 2 0 {name=l69 sig_type=std_logic lab=tail}
-C {devices/lab_pin.sym} 1480 -650 0 0 {name=l70 sig_type=std_logic lab=inn}
-C {devices/lab_pin.sym} 1520 -620 2 0 {name=l71 sig_type=std_logic lab=foldb}
-C {devices/lab_pin.sym} 1520 -650 2 0 {name=l72 sig_type=std_logic lab=tail}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 -1100 0 0 {name=Mload1_a
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 -1100 0 0 {name=Mload1_a
 L=4
 W=10
 nf=1
@@ -359,12 +464,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1020 -1130 2 0 {name=l73 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 980 -1100 0 0 {name=l74 sig_type=std_logic lab=firsta}
-C {devices/lab_pin.sym} 1020 -1070 2 0 {name=l75 sig_type=std_logic lab=topa}
-C {devices/lab_pin.sym} 1020 -1100 2 0 {name=l76 sig_type=std_logic lab=vdd}
-T {lvt loads keep the first stage output above the cascodes, L=4 for 0.36 mV of offset each} 1060 -1110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1120 -1100 0 0 {name=Mload2_a
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 -1100 0 0 {name=Mload2_a
 L=4
 W=10
 nf=1
@@ -378,11 +478,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1140 -1130 2 0 {name=l77 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1100 -1100 0 0 {name=l78 sig_type=std_logic lab=firstb}
-C {devices/lab_pin.sym} 1140 -1070 2 0 {name=l79 sig_type=std_logic lab=topa}
-C {devices/lab_pin.sym} 1140 -1100 2 0 {name=l80 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 -950 0 0 {name=Mpcas_a
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 -950 0 0 {name=Mpcas_a
 L=1
 W=20
 nf=1
@@ -396,12 +492,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1020 -980 2 0 {name=l81 sig_type=std_logic lab=topa}
-C {devices/lab_pin.sym} 980 -950 0 0 {name=l82 sig_type=std_logic lab=pcas}
-C {devices/lab_pin.sym} 1020 -920 2 0 {name=l83 sig_type=std_logic lab=firsta}
-C {devices/lab_pin.sym} 1020 -950 2 0 {name=l84 sig_type=std_logic lab=vdd}
-T {L=1 for gain at fast} 1060 -960 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 -400 0 0 {name=Mncas_a
+C {sky130_fd_pr/nfet_01v8.sym} 1100 -760 0 0 {name=Mncas_a
 L=0.5
 W=5
 nf=1
@@ -415,12 +506,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1020 -430 2 0 {name=l85 sig_type=std_logic lab=firsta}
-C {devices/lab_pin.sym} 980 -400 0 0 {name=l86 sig_type=std_logic lab=ncas}
-C {devices/lab_pin.sym} 1020 -370 2 0 {name=l87 sig_type=std_logic lab=folda}
-C {devices/lab_pin.sym} 1020 -400 2 0 {name=l88 sig_type=std_logic lab=vss}
-T {W/L=10 for a small vgs} 1060 -410 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 -250 0 0 {name=Msink_a
+C {sky130_fd_pr/nfet_01v8.sym} 1100 -590 0 0 {name=Msink_a
 L=6
 W=27
 nf=6
@@ -434,12 +520,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1020 -280 2 0 {name=l89 sig_type=std_logic lab=folda}
-C {devices/lab_pin.sym} 980 -250 0 0 {name=l90 sig_type=std_logic lab=ib}
-C {devices/lab_pin.sym} 1020 -220 2 0 {name=l91 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1020 -250 2 0 {name=l92 sig_type=std_logic lab=vss}
-T {22.5 uA exceeds the tail for clean slewing, L=6 for 0.3 mV of offset} 1060 -260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 -1100 0 0 {name=Mload1_b
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3180 -1100 0 1 {name=Mload1_b
 L=4
 W=10
 nf=1
@@ -453,11 +534,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1520 -1130 2 0 {name=l93 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1480 -1100 0 0 {name=l94 sig_type=std_logic lab=firstb}
-C {devices/lab_pin.sym} 1520 -1070 2 0 {name=l95 sig_type=std_logic lab=topb}
-C {devices/lab_pin.sym} 1520 -1100 2 0 {name=l96 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1620 -1100 0 0 {name=Mload2_b
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2880 -1100 0 1 {name=Mload2_b
 L=4
 W=10
 nf=1
@@ -471,11 +548,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1640 -1130 2 0 {name=l97 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1600 -1100 0 0 {name=l98 sig_type=std_logic lab=firsta}
-C {devices/lab_pin.sym} 1640 -1070 2 0 {name=l99 sig_type=std_logic lab=topb}
-C {devices/lab_pin.sym} 1640 -1100 2 0 {name=l100 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 -950 0 0 {name=Mpcas_b
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3180 -950 0 1 {name=Mpcas_b
 L=1
 W=20
 nf=1
@@ -489,11 +562,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1520 -980 2 0 {name=l101 sig_type=std_logic lab=topb}
-C {devices/lab_pin.sym} 1480 -950 0 0 {name=l102 sig_type=std_logic lab=pcas}
-C {devices/lab_pin.sym} 1520 -920 2 0 {name=l103 sig_type=std_logic lab=firstb}
-C {devices/lab_pin.sym} 1520 -950 2 0 {name=l104 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 -400 0 0 {name=Mncas_b
+C {sky130_fd_pr/nfet_01v8.sym} 3180 -760 0 1 {name=Mncas_b
 L=0.5
 W=5
 nf=1
@@ -507,11 +576,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1520 -430 2 0 {name=l105 sig_type=std_logic lab=firstb}
-C {devices/lab_pin.sym} 1480 -400 0 0 {name=l106 sig_type=std_logic lab=ncas}
-C {devices/lab_pin.sym} 1520 -370 2 0 {name=l107 sig_type=std_logic lab=foldb}
-C {devices/lab_pin.sym} 1520 -400 2 0 {name=l108 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 -250 0 0 {name=Msink_b
+C {sky130_fd_pr/nfet_01v8.sym} 3180 -590 0 1 {name=Msink_b
 L=6
 W=27
 nf=6
@@ -525,12 +590,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1520 -280 2 0 {name=l109 sig_type=std_logic lab=foldb}
-C {devices/lab_pin.sym} 1480 -250 0 0 {name=l110 sig_type=std_logic lab=ib}
-C {devices/lab_pin.sym} 1520 -220 2 0 {name=l111 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1520 -250 2 0 {name=l112 sig_type=std_logic lab=vss}
-T {loads gated by both first-stage outputs cancel in differential mode and set the first-stage common mode} 1000 -1220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 -900 0 0 {name=Mout_a
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 440 -1100 0 1 {name=Mout_a
 L=1
 W=7
 nf=1
@@ -544,12 +604,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2020 -930 2 0 {name=l113 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1980 -900 0 0 {name=l114 sig_type=std_logic lab=firsta}
-C {devices/lab_pin.sym} 2020 -870 2 0 {name=l115 sig_type=std_logic lab=outp}
-C {devices/lab_pin.sym} 2020 -900 2 0 {name=l116 sig_type=std_logic lab=vdd}
-T {L=1 keeps the gate small, about 21 uA beside the L=4 loads} 2060 -910 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 -300 0 0 {name=Msinkout_a
+C {sky130_fd_pr/nfet_01v8.sym} 440 -590 0 1 {name=Msinkout_a
 L=2
 W=8.4
 nf=7
@@ -563,26 +618,14 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2020 -330 2 0 {name=l117 sig_type=std_logic lab=outp}
-C {devices/lab_pin.sym} 1980 -300 0 0 {name=l118 sig_type=std_logic lab=cmfb}
-C {devices/lab_pin.sym} 2020 -270 2 0 {name=l119 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 2020 -300 2 0 {name=l120 sig_type=std_logic lab=vss}
-T {at cmfb = v(ib) sinks the 21 uA of the pmos} 2060 -310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1900 -600 0 0 {name=Rzero_a
+C {sky130_fd_pr/res_high_po.sym} 580 -830 0 0 {name=Rzero_a
 W=0.35
 L=15
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 1900 -630 2 0 {name=l121 sig_type=std_logic lab=firsta}
-C {devices/lab_pin.sym} 1900 -570 2 0 {name=l122 sig_type=std_logic lab=zeroa}
-C {devices/lab_pin.sym} 1880 -600 0 0 {name=l123 sig_type=std_logic lab=vss}
-T {L=15 puts the zero near the output pole in p1} 1940 -610 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 -600 0 0 {name=Cmiller_a model=cap_mim_m3_1 W=27.6 L=27.6 MF=2 spiceprefix=X}
-C {devices/lab_pin.sym} 2100 -630 2 0 {name=l124 sig_type=std_logic lab=zeroa}
-C {devices/lab_pin.sym} 2100 -570 2 0 {name=l125 sig_type=std_logic lab=outp}
-T {3.1 pF for the L=4 loads' gate capacitance, two units within the 30 um generator limit} 2140 -610 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2500 -900 0 0 {name=Mout_b
+C {sky130_fd_pr/cap_mim_m3_1.sym} 580 -740 0 0 {name=Cmiller_a model=cap_mim_m3_1 W=27.6 L=27.6 MF=2 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3840 -1100 0 0 {name=Mout_b
 L=1
 W=7
 nf=1
@@ -596,12 +639,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2520 -930 2 0 {name=l126 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 2480 -900 0 0 {name=l127 sig_type=std_logic lab=firstb}
-C {devices/lab_pin.sym} 2520 -870 2 0 {name=l128 sig_type=std_logic lab=outn}
-C {devices/lab_pin.sym} 2520 -900 2 0 {name=l129 sig_type=std_logic lab=vdd}
-T {L=1 keeps the gate small, about 21 uA beside the L=4 loads} 2560 -910 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2500 -300 0 0 {name=Msinkout_b
+C {sky130_fd_pr/nfet_01v8.sym} 3840 -590 0 0 {name=Msinkout_b
 L=2
 W=8.4
 nf=7
@@ -615,22 +653,80 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2520 -330 2 0 {name=l130 sig_type=std_logic lab=outn}
-C {devices/lab_pin.sym} 2480 -300 0 0 {name=l131 sig_type=std_logic lab=cmfb}
-C {devices/lab_pin.sym} 2520 -270 2 0 {name=l132 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 2520 -300 2 0 {name=l133 sig_type=std_logic lab=vss}
-T {at cmfb = v(ib) sinks the 21 uA of the pmos} 2560 -310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2400 -600 0 0 {name=Rzero_b
+C {sky130_fd_pr/res_high_po.sym} 3700 -830 0 1 {name=Rzero_b
 W=0.35
 L=15
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 2400 -630 2 0 {name=l134 sig_type=std_logic lab=firstb}
-C {devices/lab_pin.sym} 2400 -570 2 0 {name=l135 sig_type=std_logic lab=zerob}
-C {devices/lab_pin.sym} 2380 -600 0 0 {name=l136 sig_type=std_logic lab=vss}
-T {L=15 puts the zero near the output pole in p1} 2440 -610 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2600 -600 0 0 {name=Cmiller_b model=cap_mim_m3_1 W=27.6 L=27.6 MF=2 spiceprefix=X}
-C {devices/lab_pin.sym} 2600 -630 2 0 {name=l137 sig_type=std_logic lab=zerob}
-C {devices/lab_pin.sym} 2600 -570 2 0 {name=l138 sig_type=std_logic lab=outn}
-T {3.1 pF for the L=4 loads' gate capacitance, two units within the 30 um generator limit} 2640 -610 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3700 -740 0 1 {name=Cmiller_b model=cap_mim_m3_1 W=27.6 L=27.6 MF=2 spiceprefix=X}
+C {devices/lab_pin.sym} 320 -1100 0 0 {name=l1 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 3960 -1100 2 0 {name=l2 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1220 -1100 2 0 {name=l3 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1520 -1100 2 0 {name=l4 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 3060 -1100 0 0 {name=l5 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2760 -1100 0 0 {name=l6 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2240 -1100 2 0 {name=l7 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 320 -590 0 0 {name=l8 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 3960 -590 2 0 {name=l9 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1220 -590 2 0 {name=l10 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 3060 -590 0 0 {name=l11 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1220 -950 2 0 {name=l12 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 3060 -950 0 0 {name=l13 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1220 -760 2 0 {name=l14 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 3060 -760 0 0 {name=l15 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1960 -950 2 0 {name=l16 sig_type=std_logic lab=tail}
+C {devices/lab_pin.sym} 2320 -950 0 0 {name=l17 sig_type=std_logic lab=tail}
+C {devices/lab_pin.sym} 530 -830 0 0 {name=l18 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 3750 -830 2 0 {name=l19 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1060 -950 0 0 {name=l20 sig_type=std_logic lab=pcas}
+C {devices/lab_pin.sym} 1060 -760 0 0 {name=l21 sig_type=std_logic lab=ncas}
+C {devices/lab_pin.sym} 1060 -590 0 0 {name=l22 sig_type=std_logic lab=ib}
+C {devices/lab_pin.sym} 1060 -1100 0 0 {name=l23 sig_type=std_logic lab=firsta}
+C {devices/lab_pin.sym} 1360 -1100 0 0 {name=l24 sig_type=std_logic lab=firstb}
+C {devices/lab_wire.sym} 1270 -1020 0 1 {name=l25 sig_type=std_logic lab=topa}
+C {devices/lab_wire.sym} 1490 -680 0 1 {name=l26 sig_type=std_logic lab=folda}
+C {devices/lab_pin.sym} 3220 -950 2 0 {name=l27 sig_type=std_logic lab=pcas}
+C {devices/lab_pin.sym} 3220 -760 2 0 {name=l28 sig_type=std_logic lab=ncas}
+C {devices/lab_pin.sym} 3220 -590 2 0 {name=l29 sig_type=std_logic lab=ib}
+C {devices/lab_pin.sym} 3220 -1100 2 0 {name=l30 sig_type=std_logic lab=firstb}
+C {devices/lab_pin.sym} 2920 -1100 2 0 {name=l31 sig_type=std_logic lab=firsta}
+C {devices/lab_wire.sym} 3010 -1020 0 0 {name=l32 sig_type=std_logic lab=topb}
+C {devices/lab_wire.sym} 2790 -680 0 0 {name=l33 sig_type=std_logic lab=foldb}
+C {devices/lab_wire.sym} 2020 -1020 0 1 {name=l34 sig_type=std_logic lab=tail}
+C {devices/lab_pin.sym} 2080 -1100 0 0 {name=l35 sig_type=std_logic lab=pbias}
+C {devices/lab_pin.sym} 1800 -950 0 0 {name=l36 sig_type=std_logic lab=inp}
+C {devices/lab_pin.sym} 2480 -950 2 0 {name=l37 sig_type=std_logic lab=inn}
+C {devices/lab_wire.sym} 580 -785 0 0 {name=l38 sig_type=std_logic lab=zeroa}
+C {devices/lab_wire.sym} 890 -860 0 1 {name=l39 sig_type=std_logic lab=firsta}
+C {devices/lab_pin.sym} 480 -590 2 0 {name=l40 sig_type=std_logic lab=cmfb}
+C {devices/lab_wire.sym} 3700 -785 0 1 {name=l41 sig_type=std_logic lab=zerob}
+C {devices/lab_wire.sym} 3390 -860 0 0 {name=l42 sig_type=std_logic lab=firstb}
+C {devices/lab_pin.sym} 3800 -590 0 0 {name=l43 sig_type=std_logic lab=cmfb}
+C {devices/lab_pin.sym} 0 -360 0 0 {name=l44 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 0 80 0 0 {name=l45 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 240 -260 0 0 {name=l46 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 880 -260 0 0 {name=l47 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1380 -260 2 0 {name=l48 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 240 -20 0 0 {name=l49 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 720 -20 2 0 {name=l50 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1080 -20 2 0 {name=l51 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1180 -20 0 0 {name=l52 sig_type=std_logic lab=vss}
+C {devices/lab_wire.sym} 340 -100 0 0 {name=l53 sig_type=std_logic lab=pcas}
+C {devices/lab_wire.sym} 980 -100 0 0 {name=l54 sig_type=std_logic lab=pbias}
+C {devices/lab_wire.sym} 1280 -100 0 0 {name=l55 sig_type=std_logic lab=ncas}
+C {devices/lab_pin.sym} 2020 -260 2 0 {name=l56 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2240 -260 2 0 {name=l57 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2460 -260 2 0 {name=l58 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2740 -260 2 0 {name=l59 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 3020 -20 2 0 {name=l60 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 3240 -20 2 0 {name=l61 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 3460 -20 2 0 {name=l62 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2740 -20 2 0 {name=l63 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1920 -210 2 0 {name=l64 sig_type=std_logic lab=pbias}
+C {devices/lab_pin.sym} 2140 -210 2 0 {name=l65 sig_type=std_logic lab=firsta}
+C {devices/lab_pin.sym} 2360 -210 2 0 {name=l66 sig_type=std_logic lab=firstb}
+C {devices/lab_pin.sym} 2920 -70 2 0 {name=l67 sig_type=std_logic lab=ib}
+C {devices/lab_pin.sym} 3140 -70 2 0 {name=l68 sig_type=std_logic lab=cmfb}
+C {devices/lab_pin.sym} 3360 -70 2 0 {name=l69 sig_type=std_logic lab=ncas}
+C {devices/lab_wire.sym} 2760 -90 0 0 {name=l70 sig_type=std_logic lab=enb}

@@ -4,16 +4,140 @@ K {}
 V {}
 S {}
 E {}
-C {devices/iopin.sym} -400 -600 0 0 {name=p1 lab=vdd}
-C {devices/iopin.sym} -400 -560 0 0 {name=p2 lab=vss}
-C {devices/ipin.sym} -400 -520 0 0 {name=p3 lab=en}
-C {devices/iopin.sym} -400 -480 0 0 {name=p4 lab=ib}
-C {devices/ipin.sym} -400 -440 0 0 {name=p5 lab=inp}
-C {devices/ipin.sym} -400 -400 0 0 {name=p6 lab=inn}
-C {devices/opin.sym} -400 -360 0 0 {name=p7 lab=outp}
-C {devices/opin.sym} -400 -320 0 0 {name=p8 lab=outn}
-C {devices/ipin.sym} -400 -280 0 0 {name=p9 lab=cmfb}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1
+T {3.75 uA per side} 675 -1025 0 0 0.2 0.2 {}
+T {density of the p diode} 675 -865 0 0 0.2 0.2 {}
+T {short L for the folding pole} 675 -685 0 0 0.2 0.2 {}
+T {fixed part of the sink} 675 -525 0 0 0.2 0.2 {}
+T {cmfb part of the sink} 220 -475 0 0 0.2 0.2 {}
+T {wide and short for headroom at vcmi,
+bulk on tail} 1040 -815 0 0 0.2 0.2 {}
+T {tail 10 uA} 1320 -1095 0 0 0.2 0.2 {}
+T {ib diode, 1.25 uA per unit} -60 135 0 0 0.2 0.2 {}
+T {2.5 uA into the p diode} 620 140 0 0 0.2 0.2 {}
+T {I R sets the source Vsd
+under the p cascode} 710 -50 0 0 0.2 0.2 {}
+T {pmos mirror diode} 350 -280 0 0 0.2 0.2 {}
+T {1.25 uA for the n cascode bias} 1000 -290 0 0 0.2 0.2 {}
+T {I R sets the sink Vds
+under the n cascode} 1090 -50 0 0 0.2 0.2 {}
+T {cascode current density} 1060 140 0 0 0.2 0.2 {}
+T {enable inverter} 1700 -290 0 0 0.2 0.2 {}
+T {off state pulls every bias to its rail} 1980 145 0 0 0.2 0.2 {}
+N 0 -1120 2600 -1120 {lab=vdd}
+N 0 -420 2600 -420 {lab=vss}
+N 520 -1050 520 -1120 {lab=vdd}
+N 520 -1020 620 -1020 {lab=vdd}
+N 2080 -1050 2080 -1120 {lab=vdd}
+N 2080 -1020 1980 -1020 {lab=vdd}
+N 1300 -1050 1300 -1120 {lab=vdd}
+N 1300 -1020 1400 -1020 {lab=vdd}
+N 520 -860 620 -860 {lab=vdd}
+N 2080 -860 1980 -860 {lab=vdd}
+N 520 -490 520 -420 {lab=vss}
+N 520 -520 620 -520 {lab=vss}
+N 2080 -490 2080 -420 {lab=vss}
+N 2080 -520 1980 -520 {lab=vss}
+N 200 -490 200 -420 {lab=vss}
+N 200 -520 300 -520 {lab=vss}
+N 2400 -490 2400 -420 {lab=vss}
+N 2400 -520 2300 -520 {lab=vss}
+N 520 -680 620 -680 {lab=vss}
+N 2080 -680 1980 -680 {lab=vss}
+N 1020 -860 1120 -860 {lab=tail}
+N 1580 -860 1480 -860 {lab=tail}
+N 520 -990 520 -890 {lab=sn}
+N 520 -830 520 -710 {lab=outn}
+N 520 -650 520 -550 {lab=fn}
+N 200 -550 200 -600 {lab=fn}
+N 200 -600 520 -600 {lab=fn}
+N 520 -600 1020 -600 {lab=fn}
+N 1020 -600 1020 -830 {lab=fn}
+N 480 -1020 460 -1020 {lab=pb}
+N 480 -860 460 -860 {lab=vbpc}
+N 480 -680 460 -680 {lab=vbnc}
+N 480 -520 460 -520 {lab=ib}
+N 160 -520 140 -520 {lab=cmfb}
+N 520 -770 0 -770 {lab=outn}
+N 2080 -990 2080 -890 {lab=sp}
+N 2080 -830 2080 -710 {lab=outp}
+N 2080 -650 2080 -550 {lab=fp}
+N 2400 -550 2400 -600 {lab=fp}
+N 2400 -600 2080 -600 {lab=fp}
+N 2080 -600 1580 -600 {lab=fp}
+N 1580 -600 1580 -830 {lab=fp}
+N 2120 -1020 2140 -1020 {lab=pb}
+N 2120 -860 2140 -860 {lab=vbpc}
+N 2120 -680 2140 -680 {lab=vbnc}
+N 2120 -520 2140 -520 {lab=ib}
+N 2440 -520 2460 -520 {lab=cmfb}
+N 2080 -770 2600 -770 {lab=outp}
+N 1020 -890 1020 -935 {lab=tail}
+N 1020 -935 1580 -935 {lab=tail}
+N 1580 -935 1580 -890 {lab=tail}
+N 1300 -990 1300 -935 {lab=tail}
+N 1260 -1020 1240 -1020 {lab=pb}
+N 980 -860 960 -860 {lab=inp}
+N 1620 -860 1640 -860 {lab=inn}
+N 0 -320 2600 -320 {lab=vdd}
+N 0 200 2600 200 {lab=vss}
+N 600 -250 600 -320 {lab=vdd}
+N 600 -220 500 -220 {lab=vdd}
+N 980 -250 980 -320 {lab=vdd}
+N 980 -220 1080 -220 {lab=vdd}
+N 220 130 220 200 {lab=vss}
+N 220 100 120 100 {lab=vss}
+N 600 130 600 200 {lab=vss}
+N 600 100 700 100 {lab=vss}
+N 980 130 980 200 {lab=vss}
+N 980 100 880 100 {lab=vss}
+N 580 -40 540 -40 {lab=vss}
+N 960 -40 920 -40 {lab=vss}
+N 260 100 560 100 {lab=ib}
+N 220 70 220 40 {lab=ib}
+N 220 40 320 40 {lab=ib}
+N 320 40 320 100 {lab=ib}
+N 220 40 220 -100 {lab=ib}
+N 120 -100 220 -100 {lab=ib}
+N 640 -220 940 -220 {lab=pb}
+N 600 -190 600 -70 {lab=pb}
+N 600 -160 700 -160 {lab=pb}
+N 700 -160 700 -220 {lab=pb}
+N 600 -10 600 70 {lab=vbpc}
+N 980 -190 980 -70 {lab=vbnc}
+N 980 -10 980 70 {lab=nd}
+N 980 60 1060 60 {lab=nd}
+N 1060 60 1060 100 {lab=nd}
+N 1060 100 1020 100 {lab=nd}
+N 1420 -250 1420 -320 {lab=vdd}
+N 1420 -220 1520 -220 {lab=vdd}
+N 1680 -250 1680 -320 {lab=vdd}
+N 1680 -220 1780 -220 {lab=vdd}
+N 1680 130 1680 200 {lab=vss}
+N 1680 100 1780 100 {lab=vss}
+N 1960 130 1960 200 {lab=vss}
+N 1960 100 2060 100 {lab=vss}
+N 2180 130 2180 200 {lab=vss}
+N 2180 100 2280 100 {lab=vss}
+N 1420 -190 1420 -170 {lab=pb}
+N 1960 70 1960 50 {lab=ib}
+N 2180 70 2180 50 {lab=cmfb}
+N 1640 -220 1640 100 {lab=en}
+N 1280 -140 1640 -140 {lab=en}
+N 1380 -220 1380 -140 {lab=en}
+N 1680 -190 1680 70 {lab=enb}
+N 1680 30 2140 30 {lab=enb}
+N 1920 100 1920 30 {lab=enb}
+N 2140 100 2140 30 {lab=enb}
+C {devices/iopin.sym} 0 -1120 0 1 {name=p1 lab=vdd}
+C {devices/iopin.sym} 0 -420 0 1 {name=p2 lab=vss}
+C {devices/ipin.sym} 1280 -140 0 0 {name=p3 lab=en}
+C {devices/iopin.sym} 120 -100 0 0 {name=p4 lab=ib}
+C {devices/ipin.sym} 0 -1230 0 0 {name=p5 lab=inp}
+C {devices/ipin.sym} 0 -1190 0 0 {name=p6 lab=inn}
+C {devices/opin.sym} 2600 -770 0 0 {name=p7 lab=outp}
+C {devices/opin.sym} 0 -770 0 1 {name=p8 lab=outn}
+C {devices/ipin.sym} 0 -460 0 0 {name=p9 lab=cmfb}
+C {sky130_fd_pr/nfet_01v8.sym} 240 100 0 1 {name=M1
 L=1
 W=2
 nf=2
@@ -27,12 +151,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=ib}
-C {devices/lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=ib}
-C {devices/lab_pin.sym} 20 30 0 0 {name=l3 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=vss}
-T {ib diode, 1.25 uA per unit} 60 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 0 {name=M2
+C {sky130_fd_pr/nfet_01v8.sym} 580 100 0 0 {name=M2
 L=1
 W=2
 nf=2
@@ -46,22 +165,13 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 320 -30 0 0 {name=l5 sig_type=std_logic lab=vbpc}
-C {devices/lab_pin.sym} 280 0 0 0 {name=l6 sig_type=std_logic lab=ib}
-C {devices/lab_pin.sym} 320 30 0 0 {name=l7 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 320 0 0 0 {name=l8 sig_type=std_logic lab=vss}
-T {2.5 uA into the p diode} 360 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 600 0 0 0 {name=R1
+C {sky130_fd_pr/res_high_po.sym} 600 -40 0 0 {name=R1
 W=0.35
 L=80
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 600 -30 0 0 {name=l9 sig_type=std_logic lab=pb}
-C {devices/lab_pin.sym} 600 30 0 0 {name=l10 sig_type=std_logic lab=vbpc}
-C {devices/lab_pin.sym} 580 0 0 0 {name=l11 sig_type=std_logic lab=vss}
-T {I R sets the source Vsd under the p cascode} 640 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 900 0 0 0 {name=M3
+C {sky130_fd_pr/pfet_01v8.sym} 620 -220 0 1 {name=M3
 L=1
 W=8
 nf=2
@@ -75,12 +185,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 920 30 0 0 {name=l12 sig_type=std_logic lab=pb}
-C {devices/lab_pin.sym} 880 0 0 0 {name=l13 sig_type=std_logic lab=pb}
-C {devices/lab_pin.sym} 920 -30 0 0 {name=l14 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 920 0 0 0 {name=l15 sig_type=std_logic lab=vdd}
-T {pmos mirror diode} 960 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 0 0 0 {name=M4
+C {sky130_fd_pr/pfet_01v8.sym} 960 -220 0 0 {name=M4
 L=1
 W=4
 nf=1
@@ -94,22 +199,13 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1220 30 0 0 {name=l16 sig_type=std_logic lab=vbnc}
-C {devices/lab_pin.sym} 1180 0 0 0 {name=l17 sig_type=std_logic lab=pb}
-C {devices/lab_pin.sym} 1220 -30 0 0 {name=l18 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1220 0 0 0 {name=l19 sig_type=std_logic lab=vdd}
-T {1.25 uA for the n cascode bias} 1260 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1500 0 0 0 {name=R2
+C {sky130_fd_pr/res_high_po.sym} 980 -40 0 0 {name=R2
 W=0.35
 L=160
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 1500 -30 0 0 {name=l20 sig_type=std_logic lab=vbnc}
-C {devices/lab_pin.sym} 1500 30 0 0 {name=l21 sig_type=std_logic lab=nd}
-C {devices/lab_pin.sym} 1480 0 0 0 {name=l22 sig_type=std_logic lab=vss}
-T {I R sets the sink Vds under the n cascode} 1540 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 260 0 0 {name=M5
+C {sky130_fd_pr/nfet_01v8.sym} 1000 100 0 1 {name=M5
 L=0.5
 W=1.0
 nf=1
@@ -123,12 +219,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 230 0 0 {name=l23 sig_type=std_logic lab=nd}
-C {devices/lab_pin.sym} -20 260 0 0 {name=l24 sig_type=std_logic lab=nd}
-C {devices/lab_pin.sym} 20 290 0 0 {name=l25 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 20 260 0 0 {name=l26 sig_type=std_logic lab=vss}
-T {cascode current density} 60 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 260 0 0 {name=M6
+C {sky130_fd_pr/pfet_01v8.sym} 1280 -1020 0 0 {name=M6
 L=1
 W=32
 nf=8
@@ -142,12 +233,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 320 290 0 0 {name=l27 sig_type=std_logic lab=tail}
-C {devices/lab_pin.sym} 280 260 0 0 {name=l28 sig_type=std_logic lab=pb}
-C {devices/lab_pin.sym} 320 230 0 0 {name=l29 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 320 260 0 0 {name=l30 sig_type=std_logic lab=vdd}
-T {tail 10 uA} 360 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 260 0 0 {name=M7
+C {sky130_fd_pr/pfet_01v8.sym} 1000 -860 0 0 {name=M7
 L=0.35
 W=24
 nf=4
@@ -161,12 +247,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 620 290 0 0 {name=l31 sig_type=std_logic lab=fn}
-C {devices/lab_pin.sym} 580 260 0 0 {name=l32 sig_type=std_logic lab=inp}
-C {devices/lab_pin.sym} 620 230 0 0 {name=l33 sig_type=std_logic lab=tail}
-C {devices/lab_pin.sym} 620 260 0 0 {name=l34 sig_type=std_logic lab=tail}
-T {wide and short for headroom at vcmi, bulk on tail} 660 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 900 260 0 0 {name=M8
+C {sky130_fd_pr/pfet_01v8.sym} 1600 -860 0 1 {name=M8
 L=0.35
 W=24
 nf=4
@@ -180,11 +261,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 920 290 0 0 {name=l35 sig_type=std_logic lab=fp}
-C {devices/lab_pin.sym} 880 260 0 0 {name=l36 sig_type=std_logic lab=inn}
-C {devices/lab_pin.sym} 920 230 0 0 {name=l37 sig_type=std_logic lab=tail}
-C {devices/lab_pin.sym} 920 260 0 0 {name=l38 sig_type=std_logic lab=tail}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 260 0 0 {name=M9
+C {sky130_fd_pr/nfet_01v8.sym} 500 -520 0 0 {name=M9
 L=1
 W=4
 nf=4
@@ -198,12 +275,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1220 230 0 0 {name=l39 sig_type=std_logic lab=fn}
-C {devices/lab_pin.sym} 1180 260 0 0 {name=l40 sig_type=std_logic lab=ib}
-C {devices/lab_pin.sym} 1220 290 0 0 {name=l41 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1220 260 0 0 {name=l42 sig_type=std_logic lab=vss}
-T {fixed part of the sink} 1260 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 260 0 0 {name=M10
+C {sky130_fd_pr/nfet_01v8.sym} 2100 -520 0 1 {name=M10
 L=1
 W=4
 nf=4
@@ -217,11 +289,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1520 230 0 0 {name=l43 sig_type=std_logic lab=fp}
-C {devices/lab_pin.sym} 1480 260 0 0 {name=l44 sig_type=std_logic lab=ib}
-C {devices/lab_pin.sym} 1520 290 0 0 {name=l45 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1520 260 0 0 {name=l46 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 0 520 0 0 {name=M11
+C {sky130_fd_pr/nfet_01v8.sym} 180 -520 0 0 {name=M11
 L=1
 W=3
 nf=3
@@ -235,12 +303,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 490 0 0 {name=l47 sig_type=std_logic lab=fn}
-C {devices/lab_pin.sym} -20 520 0 0 {name=l48 sig_type=std_logic lab=cmfb}
-C {devices/lab_pin.sym} 20 550 0 0 {name=l49 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 20 520 0 0 {name=l50 sig_type=std_logic lab=vss}
-T {cmfb part of the sink} 60 500 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 520 0 0 {name=M12
+C {sky130_fd_pr/nfet_01v8.sym} 2420 -520 0 1 {name=M12
 L=1
 W=3
 nf=3
@@ -254,11 +317,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 320 490 0 0 {name=l51 sig_type=std_logic lab=fp}
-C {devices/lab_pin.sym} 280 520 0 0 {name=l52 sig_type=std_logic lab=cmfb}
-C {devices/lab_pin.sym} 320 550 0 0 {name=l53 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 320 520 0 0 {name=l54 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 600 520 0 0 {name=M13
+C {sky130_fd_pr/nfet_01v8.sym} 500 -680 0 0 {name=M13
 L=0.5
 W=3
 nf=1
@@ -272,12 +331,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 620 490 0 0 {name=l55 sig_type=std_logic lab=outn}
-C {devices/lab_pin.sym} 580 520 0 0 {name=l56 sig_type=std_logic lab=vbnc}
-C {devices/lab_pin.sym} 620 550 0 0 {name=l57 sig_type=std_logic lab=fn}
-C {devices/lab_pin.sym} 620 520 0 0 {name=l58 sig_type=std_logic lab=vss}
-T {short L for the folding pole} 660 500 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 520 0 0 {name=M14
+C {sky130_fd_pr/nfet_01v8.sym} 2100 -680 0 1 {name=M14
 L=0.5
 W=3
 nf=1
@@ -291,11 +345,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 920 490 0 0 {name=l59 sig_type=std_logic lab=outp}
-C {devices/lab_pin.sym} 880 520 0 0 {name=l60 sig_type=std_logic lab=vbnc}
-C {devices/lab_pin.sym} 920 550 0 0 {name=l61 sig_type=std_logic lab=fp}
-C {devices/lab_pin.sym} 920 520 0 0 {name=l62 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 520 0 0 {name=M15
+C {sky130_fd_pr/pfet_01v8.sym} 500 -1020 0 0 {name=M15
 L=1
 W=12
 nf=3
@@ -309,12 +359,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1220 550 0 0 {name=l63 sig_type=std_logic lab=sn}
-C {devices/lab_pin.sym} 1180 520 0 0 {name=l64 sig_type=std_logic lab=pb}
-C {devices/lab_pin.sym} 1220 490 0 0 {name=l65 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1220 520 0 0 {name=l66 sig_type=std_logic lab=vdd}
-T {3.75 uA per side} 1260 500 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 520 0 0 {name=M16
+C {sky130_fd_pr/pfet_01v8.sym} 2100 -1020 0 1 {name=M16
 L=1
 W=12
 nf=3
@@ -328,11 +373,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1520 550 0 0 {name=l67 sig_type=std_logic lab=sp}
-C {devices/lab_pin.sym} 1480 520 0 0 {name=l68 sig_type=std_logic lab=pb}
-C {devices/lab_pin.sym} 1520 490 0 0 {name=l69 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1520 520 0 0 {name=l70 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 0 780 0 0 {name=M17
+C {sky130_fd_pr/pfet_01v8.sym} 500 -860 0 0 {name=M17
 L=1
 W=12
 nf=3
@@ -346,12 +387,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 810 0 0 {name=l71 sig_type=std_logic lab=outn}
-C {devices/lab_pin.sym} -20 780 0 0 {name=l72 sig_type=std_logic lab=vbpc}
-C {devices/lab_pin.sym} 20 750 0 0 {name=l73 sig_type=std_logic lab=sn}
-C {devices/lab_pin.sym} 20 780 0 0 {name=l74 sig_type=std_logic lab=vdd}
-T {density of the p diode} 60 760 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 780 0 0 {name=M18
+C {sky130_fd_pr/pfet_01v8.sym} 2100 -860 0 1 {name=M18
 L=1
 W=12
 nf=3
@@ -365,11 +401,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 320 810 0 0 {name=l75 sig_type=std_logic lab=outp}
-C {devices/lab_pin.sym} 280 780 0 0 {name=l76 sig_type=std_logic lab=vbpc}
-C {devices/lab_pin.sym} 320 750 0 0 {name=l77 sig_type=std_logic lab=sp}
-C {devices/lab_pin.sym} 320 780 0 0 {name=l78 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 600 780 0 0 {name=M19
+C {sky130_fd_pr/pfet_01v8.sym} 1660 -220 0 0 {name=M19
 L=0.15
 W=0.42
 nf=1
@@ -383,12 +415,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 620 810 0 0 {name=l79 sig_type=std_logic lab=enb}
-C {devices/lab_pin.sym} 580 780 0 0 {name=l80 sig_type=std_logic lab=en}
-C {devices/lab_pin.sym} 620 750 0 0 {name=l81 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 620 780 0 0 {name=l82 sig_type=std_logic lab=vdd}
-T {enable inverter} 660 760 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 780 0 0 {name=M20
+C {sky130_fd_pr/nfet_01v8.sym} 1660 100 0 0 {name=M20
 L=0.15
 W=0.42
 nf=1
@@ -402,11 +429,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 920 750 0 0 {name=l83 sig_type=std_logic lab=enb}
-C {devices/lab_pin.sym} 880 780 0 0 {name=l84 sig_type=std_logic lab=en}
-C {devices/lab_pin.sym} 920 810 0 0 {name=l85 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 920 780 0 0 {name=l86 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 780 0 0 {name=M21
+C {sky130_fd_pr/nfet_01v8.sym} 1940 100 0 0 {name=M21
 L=0.15
 W=0.42
 nf=1
@@ -420,12 +443,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1220 750 0 0 {name=l87 sig_type=std_logic lab=ib}
-C {devices/lab_pin.sym} 1180 780 0 0 {name=l88 sig_type=std_logic lab=enb}
-C {devices/lab_pin.sym} 1220 810 0 0 {name=l89 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1220 780 0 0 {name=l90 sig_type=std_logic lab=vss}
-T {off state pulls every bias to its rail} 1260 760 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 780 0 0 {name=M22
+C {sky130_fd_pr/nfet_01v8.sym} 2160 100 0 0 {name=M22
 L=0.15
 W=0.42
 nf=1
@@ -439,11 +457,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1520 750 0 0 {name=l91 sig_type=std_logic lab=cmfb}
-C {devices/lab_pin.sym} 1480 780 0 0 {name=l92 sig_type=std_logic lab=enb}
-C {devices/lab_pin.sym} 1520 810 0 0 {name=l93 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1520 780 0 0 {name=l94 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1040 0 0 {name=M23
+C {sky130_fd_pr/pfet_01v8.sym} 1400 -220 0 0 {name=M23
 L=0.15
 W=0.42
 nf=1
@@ -457,7 +471,56 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 1070 0 0 {name=l95 sig_type=std_logic lab=pb}
-C {devices/lab_pin.sym} -20 1040 0 0 {name=l96 sig_type=std_logic lab=en}
-C {devices/lab_pin.sym} 20 1010 0 0 {name=l97 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 20 1040 0 0 {name=l98 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 620 -1020 2 0 {name=l1 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1980 -1020 0 0 {name=l2 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1400 -1020 2 0 {name=l3 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 620 -860 2 0 {name=l4 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1980 -860 0 0 {name=l5 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 620 -520 2 0 {name=l6 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1980 -520 0 0 {name=l7 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 300 -520 2 0 {name=l8 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2300 -520 0 0 {name=l9 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 620 -680 2 0 {name=l10 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1980 -680 0 0 {name=l11 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1120 -860 2 0 {name=l12 sig_type=std_logic lab=tail}
+C {devices/lab_pin.sym} 1480 -860 0 0 {name=l13 sig_type=std_logic lab=tail}
+C {devices/lab_wire.sym} 520 -935 0 1 {name=l14 sig_type=std_logic lab=sn}
+C {devices/lab_wire.sym} 770 -600 0 1 {name=l15 sig_type=std_logic lab=fn}
+C {devices/lab_pin.sym} 460 -1020 0 0 {name=l16 sig_type=std_logic lab=pb}
+C {devices/lab_pin.sym} 460 -860 0 0 {name=l17 sig_type=std_logic lab=vbpc}
+C {devices/lab_pin.sym} 460 -680 0 0 {name=l18 sig_type=std_logic lab=vbnc}
+C {devices/lab_pin.sym} 460 -520 0 0 {name=l19 sig_type=std_logic lab=ib}
+C {devices/lab_pin.sym} 140 -520 0 0 {name=l20 sig_type=std_logic lab=cmfb}
+C {devices/lab_wire.sym} 2080 -935 0 0 {name=l21 sig_type=std_logic lab=sp}
+C {devices/lab_wire.sym} 1830 -600 0 0 {name=l22 sig_type=std_logic lab=fp}
+C {devices/lab_pin.sym} 2140 -1020 2 0 {name=l23 sig_type=std_logic lab=pb}
+C {devices/lab_pin.sym} 2140 -860 2 0 {name=l24 sig_type=std_logic lab=vbpc}
+C {devices/lab_pin.sym} 2140 -680 2 0 {name=l25 sig_type=std_logic lab=vbnc}
+C {devices/lab_pin.sym} 2140 -520 2 0 {name=l26 sig_type=std_logic lab=ib}
+C {devices/lab_pin.sym} 2460 -520 2 0 {name=l27 sig_type=std_logic lab=cmfb}
+C {devices/lab_wire.sym} 1180 -935 0 1 {name=l28 sig_type=std_logic lab=tail}
+C {devices/lab_pin.sym} 1240 -1020 0 0 {name=l29 sig_type=std_logic lab=pb}
+C {devices/lab_pin.sym} 960 -860 0 0 {name=l30 sig_type=std_logic lab=inp}
+C {devices/lab_pin.sym} 1640 -860 2 0 {name=l31 sig_type=std_logic lab=inn}
+C {devices/lab_pin.sym} 0 -320 0 0 {name=l32 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 0 200 0 0 {name=l33 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 500 -220 0 0 {name=l34 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1080 -220 2 0 {name=l35 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 120 100 0 0 {name=l36 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 700 100 2 0 {name=l37 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 880 100 0 0 {name=l38 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 540 -40 0 0 {name=l39 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 920 -40 0 0 {name=l40 sig_type=std_logic lab=vss}
+C {devices/lab_wire.sym} 600 -130 0 0 {name=l41 sig_type=std_logic lab=pb}
+C {devices/lab_wire.sym} 600 55 0 0 {name=l42 sig_type=std_logic lab=vbpc}
+C {devices/lab_wire.sym} 980 -165 0 0 {name=l43 sig_type=std_logic lab=vbnc}
+C {devices/lab_wire.sym} 980 55 0 0 {name=l44 sig_type=std_logic lab=nd}
+C {devices/lab_pin.sym} 1520 -220 2 0 {name=l45 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1780 -220 2 0 {name=l46 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1780 100 2 0 {name=l47 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2060 100 2 0 {name=l48 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2280 100 2 0 {name=l49 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1420 -170 2 0 {name=l50 sig_type=std_logic lab=pb}
+C {devices/lab_pin.sym} 1960 50 2 0 {name=l51 sig_type=std_logic lab=ib}
+C {devices/lab_pin.sym} 2180 50 2 0 {name=l52 sig_type=std_logic lab=cmfb}
+C {devices/lab_wire.sym} 1800 30 0 0 {name=l53 sig_type=std_logic lab=enb}
