@@ -251,8 +251,10 @@ taken and the run that covers each.
        width makes ngspice stop, and a crash is no catch.
      - Faults keep every device at a modelled size, and the model fault aims at
        the noise row.
-     - The model fault oa1_short_pair (OA1's input pair at the kit's smallest
+     - The fault oa1_short_pair (OA1's input pair at the kit's smallest
        length, every device at a modelled size) runs and raises the noise
        figure by 21 to 46% at every corner. It has no [[fault]] entry and
        stands on the pending list, because the noise row it aims at is missed
-       without it.
+       without it. The fault bank_plates_on_level, a wiring slip in the offset
+       bank, moves the transistors' mean by 3% of full scale and not the
+       model's, and row model_agree catches it in CI.

@@ -96,3 +96,7 @@ The offset and gain record takes the line through corrected means of 1024 cycles
 | fast | 19.65 | 12.91 | -12064 / 6438 / 24941 |
 
 The trim bench in the CI run of the README's results gives an offset of -16.25 to 19.84% and a gain error of -11.06 to 12.55% over the corners on the transistors, 0.217% and -0.204% at tt.
+
+## Planted fault
+
+The fault bank_plates_on_level (tests/faults/bank_plates_on_level.patch) joins the plates of the offset bank's bit-2 units, four units of 8 fF, to the bank's offset level instead of their own driver, a wiring slip in xschem/trimdac.sch. The four units then move with the offset plate in every cycle whatever the code. The model bench's capacitance run holds the bank's logic still, so the model keeps an idle bank, while the transistors' mean falls by about 3% of full scale. In a copy with the patch, `signoff sim signoff/cdc.toml model --corner tt` gave agree_pct_fs = 2.99 against the limit of 1 (transistors at 1.0 pF -0.52862, model -0.49882), and CI runs the row with the fault at every corner.
