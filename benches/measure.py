@@ -1,4 +1,6 @@
+import math
 import os
+import re
 import sys
 
 import numpy as np
@@ -46,6 +48,38 @@ def read_facts(path):
     except ValueError as error:
         raise MeasurementError(f"{path} has a line that is not a name and a number") from error
     return facts
+
+
+FIGURE_LINE = re.compile(r"^\s*([a-z][a-z0-9_]*)\s*=\s*(.*?)\s*$")
+
+
+def read_figures(path, names):
+    """The named figures of a run log's "name = number" lines, each printed at least once with one value."""
+    try:
+        with open(path) as handle:
+            lines = handle.read().splitlines()
+    except OSError as error:
+        raise MeasurementError(f"cannot read {path}: {error}") from error
+    figures = {}
+    for line in lines:
+        match = FIGURE_LINE.match(line)
+        if not match or match.group(1) not in names:
+            continue
+        name, text = match.groups()
+        try:
+            value = float(text)
+        except ValueError:
+            raise MeasurementError(f"{path}: {name} is not a number: {text!r}") from None
+        if not math.isfinite(value):
+            raise MeasurementError(f"{path}: {name} is {text}")
+        # a .meas line and its echo print the same figure to different digits
+        if name in figures and not math.isclose(figures[name], value, rel_tol=1e-4, abs_tol=1e-12):
+            raise MeasurementError(f"{path}: {name} is printed twice with different values")
+        figures[name] = value
+    missing = [name for name in names if name not in figures]
+    if missing:
+        raise MeasurementError(f"{path} lacks {', '.join(missing)}")
+    return figures
 
 
 def crossings(time, values, level, rising):

@@ -22,8 +22,6 @@ COMPARATOR_UNTRIPPED_MV = 1000
 # the drift at rest is fitted past the cycles in which OA1's common mode settles from the release
 REST_SETTLING_CYCLES = 6
 
-FIGURE_LINE = re.compile(r"^\s*([a-z][a-z0-9_]*)\s*=\s*(.*?)\s*$")
-
 BLOCK_FIGURES = {
     "caps": ("cref_pf", "coff_pf", "cint_pf", "c_sense_pf", "c_mirror_pf", "c_summing_pf"),
     "oa1_loop": ("gain_db", "ugf_p1_mhz", "ugf_p2_mhz", "slew_v_per_us"),
@@ -59,32 +57,10 @@ def deck_text(name, header, netlist, changes=None, root=ROOT):
 
 
 def read_figures(path, names):
-    """The named figures of a run log, each printed at least once and always with one value."""
     try:
-        with open(path) as handle:
-            lines = handle.read().splitlines()
-    except OSError as error:
-        raise ModelBenchError(f"cannot read {path}: {error}") from error
-    figures = {}
-    for line in lines:
-        match = FIGURE_LINE.match(line)
-        if not match or match.group(1) not in names:
-            continue
-        name, text = match.groups()
-        try:
-            value = float(text)
-        except ValueError:
-            raise ModelBenchError(f"{path}: {name} is not a number: {text!r}") from None
-        if not math.isfinite(value):
-            raise ModelBenchError(f"{path}: {name} is {text}")
-        # a .meas line and its echo print the same figure to different digits
-        if name in figures and not math.isclose(figures[name], value, rel_tol=1e-4, abs_tol=1e-12):
-            raise ModelBenchError(f"{path}: {name} is printed twice with different values")
-        figures[name] = value
-    missing = [name for name in names if name not in figures]
-    if missing:
-        raise ModelBenchError(f"{path} lacks {', '.join(missing)}")
-    return figures
+        return measure.read_figures(path, names)
+    except measure.MeasurementError as error:
+        raise ModelBenchError(str(error)) from error
 
 
 def drift_at_rest(folder):

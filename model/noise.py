@@ -5,6 +5,7 @@ import sys
 
 import numpy as np
 
+from benches import measure
 from model import logic
 
 BOLTZMANN = 1.380649e-23
@@ -30,7 +31,6 @@ NOISE_FIGURES = ("c_s_pf", "c_trim_pf", "c_unit_pf", "c_mirror_pf", "q_p2_ac", "
                  "q_p2_low_code_ac", "q_p1_ac", "oa1_out_noise_uv", "oa1_out_noise_p1_uv")
 SHARE_NAMES = ("s_reset", "trim_reset", "mirror_reset", "join_low_band", "join_high_band",
                "int2_sampling", "oa1_hold")
-FIGURE_LINE = re.compile(r"^\s*([a-z][a-z0-9_]*)\s*=\s*(.*?)\s*$")
 TEMPERATURE_LINE = re.compile(r"Doing analysis at TEMP = ([-+0-9.eE]+)")
 
 # the comparator bench prints 1000 mV where it finds no trip point
@@ -42,32 +42,10 @@ class NoiseError(Exception):
 
 
 def read_figures(path, names):
-    """The named figures from a bench log of "name = number" lines, each exactly once."""
     try:
-        with open(path) as handle:
-            lines = handle.read().splitlines()
-    except OSError as error:
-        raise NoiseError(f"cannot read {path}: {error}") from error
-    figures = {}
-    for line in lines:
-        match = FIGURE_LINE.match(line)
-        if not match or match.group(1) not in names:
-            continue
-        name, text = match.groups()
-        try:
-            value = float(text)
-        except ValueError:
-            raise NoiseError(f"{path}: {name} is not a number: {text!r}") from None
-        if not math.isfinite(value):
-            raise NoiseError(f"{path}: {name} is {text}")
-        # a .meas line and its echo print the same figure to different digits
-        if name in figures and not math.isclose(figures[name], value, rel_tol=1e-4):
-            raise NoiseError(f"{path}: {name} is printed twice with different values")
-        figures[name] = value
-    missing = [name for name in names if name not in figures]
-    if missing:
-        raise NoiseError(f"{path} lacks {', '.join(missing)}")
-    return figures
+        return measure.read_figures(path, names)
+    except measure.MeasurementError as error:
+        raise NoiseError(str(error)) from error
 
 
 def read_temperature(path):
