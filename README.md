@@ -31,6 +31,9 @@ finite gain and common-mode errors scale input and reference alike.
               Coff, Cref, trim banks on S             DAC2
 ```
 
+The datasheet (doc/datasheet.md) gives the pins, operating conditions, electrical
+characteristics over the corners, conversion timing, trim procedure and known limits.
+
 ## Results
 
 Every figure below comes from one run of `.ci/run` in a fresh clone with an empty HOME,
@@ -122,12 +125,21 @@ The short benches at the corners' crossings (also part of `make check`):
 
     make crossings
 
+The records kept outside CI: the overload cases (doc/overload.md), the model's
+linearity, offset and gain before trim and code noise (doc/model.md, doc/noise.md),
+and the datasheet's plots and OA1's schematic picture:
+
+    make overload
+    make model-records
+    make plots schematic-images
+
 The project needs these tools on PATH: `signoff` (the sign-off command, which runs the
 benches at each corner, checks the drawn block's DRC, LVS and extraction, and holds
 every figure to the specification), ngspice with XSPICE's d_cosim, xschem, Magic,
 Netgen and KLayout (which signoff drives for the drawn block), Icarus Verilog, Yosys and
 OpenROAD with its flow scripts under $FLOW_HOME, and the sky130A PDK under $PDK_ROOT.
-Python needs NumPy and pytest. Only a last line of `SIGNOFF PASS` from `signoff run` is
+Python needs NumPy and pytest, and the plots need Matplotlib. OA1's schematic picture needs
+ImageMagick (magick) to turn xschem's SVG into a PNG. Only a last line of `SIGNOFF PASS` from `signoff run` is
 signed off. `SIGNOFF OPEN` means that every failing item stands on the pending list,
 signoff/pending, which CI prints.
 
@@ -139,12 +151,12 @@ signoff/pending, which CI prints.
 | spice/ | hand-written levels above them: int1 (the drawn block), int2, mod, cdc_a |
 | layout/ | int1 drawn in Magic Tcl, the picture's script, and the step that joins the extracted fingers |
 | rtl/ | the logic (cdc_logic.sv) and its d_cosim wrapper |
-| benches/ | ngspice decks, each run by signoff at every corner, with the measurement code and the drivers of the command benches (trim, logic, flow) |
-| model/ | the noise estimate and the logic's reference model |
+| benches/ | ngspice decks, each run by signoff at every corner, with the measurement code and the drivers of the command benches (trim, model, noise, logic, flow) |
+| model/ | the Python model of errors (loop.py, parameters.py, records.py), of noise (noise.py), and of the logic (logic.py) |
 | flow/ | the logic's settings for the stock OpenROAD flow |
 | signoff/ | cdc.toml and int1.toml with their locked limits, crossings.toml, and the pending list |
-| tests/ | pytest, the logic's SystemVerilog benches (tests/logic) and planted faults (tests/faults) |
-| doc/ | the design review table, the noise estimate, the layout of int1, the crossings, and notes on design failures met on the way |
+| tests/ | pytest, its input files (tests/cases), the logic's SystemVerilog benches (tests/logic) and planted faults (tests/faults) |
+| doc/ | the datasheet and its plot script, the design review table, the model, the noise bench, the overload cases, the layout of int1, the crossings, and notes on design failures met on the way |
 
 ## Run time
 
