@@ -13,16 +13,6 @@ L=0.35 for leakage} 2120 -590 0 0 0.2 0.2 {}
 T {nor latch holds through precharge} 2560 -590 0 0 0.2 0.2 {}
 T {skewed so the hold state is
 never balanced} 2900 -60 0 0 0.2 0.2 {}
-T {set and reset pass only while clk and
-window are high, window in the middle so
-that a late decision shares no charge with q} 2580 30 0 0 0.2 0.2 {}
-T {weak, holds q after the window} 2880 -600 0 0 0.2 0.2 {}
-T {window: high through precharge, falls
-about 9 ns after the rise of clk} 2460 190 0 0 0.2 0.2 {}
-T {slow reset keeps the window shut
-through the fall of clk} 2460 280 0 0 0.2 0.2 {}
-T {L=0.5 for leakage while asleep} 2460 470 0 0 0.2 0.2 {}
-T {L=16 with C1 sets the window} 2460 570 0 0 0.2 0.2 {}
 N 0 -620 4240 -620 {lab=vdd}
 N 0 160 4240 160 {lab=vss}
 N 840 -530 840 -620 {lab=vdd}
@@ -37,18 +27,10 @@ N 3280 -530 3280 -620 {lab=vdd}
 N 3720 -530 3720 -620 {lab=vdd}
 N 1000 90 1000 160 {lab=vss}
 N 2100 -70 2100 160 {lab=vss}
-N 2540 -70 2540 -30 {lab=qa}
-N 2540 30 2540 70 {lab=qc}
-N 2540 130 2540 160 {lab=vss}
-N 2540 0 2640 0 {lab=vss}
-N 2540 100 2640 100 {lab=vss}
+N 2540 -70 2540 160 {lab=vss}
 N 2860 -70 2860 160 {lab=vss}
 N 3280 -70 3280 160 {lab=vss}
-N 3720 -70 3720 -30 {lab=qba}
-N 3720 30 3720 70 {lab=qbc}
-N 3720 130 3720 160 {lab=vss}
-N 3720 0 3820 0 {lab=vss}
-N 3720 100 3820 100 {lab=vss}
+N 3720 -70 3720 160 {lab=vss}
 N 4040 -70 4040 160 {lab=vss}
 N 840 -500 740 -500 {lab=vdd}
 N 1160 -500 1260 -500 {lab=vdd}
@@ -128,34 +110,6 @@ N 4040 -200 3720 -200 {lab=qb}
 N 4040 -200 4240 -200 {lab=qb}
 N 3760 -340 3780 -340 {lab=q}
 N 4080 -100 4100 -100 {lab=q}
-N 2780 -530 2780 -620 {lab=vdd}
-N 2780 -500 2840 -500 {lab=vdd}
-N 2780 -470 2780 -420 {lab=sq}
-N 2540 -420 2780 -420 {lab=sq}
-N 3060 -530 3060 -620 {lab=vdd}
-N 3060 -500 3110 -500 {lab=vdd}
-N 3060 -470 3060 -420 {lab=sq}
-N 2780 -420 3060 -420 {lab=sq}
-N 3980 -530 3980 -620 {lab=vdd}
-N 3980 -500 4040 -500 {lab=vdd}
-N 3980 -470 3980 -420 {lab=sqb}
-N 3720 -420 3980 -420 {lab=sqb}
-N 4240 -530 4240 -620 {lab=vdd}
-N 4240 -500 4290 -500 {lab=vdd}
-N 4240 -470 4240 -420 {lab=sqb}
-N 3980 -420 4240 -420 {lab=sqb}
-N 2140 310 2140 350 {lab=m2}
-N 2140 220 2140 250 {lab=vdd}
-N 2140 610 2140 640 {lab=vss}
-N 2140 410 2140 430 {lab=window}
-N 2140 430 2140 450 {lab=window}
-N 2140 430 2340 430 {lab=window}
-N 2340 430 2340 460 {lab=window}
-N 2140 510 2140 550 {lab=m1}
-N 2140 280 2240 280 {lab=vdd}
-N 2140 380 2240 380 {lab=vdd}
-N 2140 480 2240 480 {lab=vss}
-N 2140 580 2240 580 {lab=vss}
 C {devices/iopin.sym} 0 -620 0 1 {name=p1 lab=vdd}
 C {devices/iopin.sym} 0 160 0 1 {name=p2 lab=vss}
 C {devices/ipin.sym} 0 60 0 0 {name=p3 lab=clk}
@@ -528,206 +482,3 @@ C {devices/lab_wire.sym} 2200 -300 0 1 {name=l40 sig_type=std_logic lab=dnb}
 C {devices/lab_wire.sym} 3380 -300 0 1 {name=l41 sig_type=std_logic lab=dpb}
 C {devices/lab_wire.sym} 2540 -400 0 1 {name=l42 sig_type=std_logic lab=sq}
 C {devices/lab_wire.sym} 3720 -400 0 1 {name=l43 sig_type=std_logic lab=sqb}
-C {sky130_fd_pr/nfet_01v8.sym} 2520 0 0 0 {name=M24
-L=0.35
-W=1
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {sky130_fd_pr/nfet_01v8.sym} 2520 100 0 0 {name=M25
-L=0.35
-W=1
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {sky130_fd_pr/pfet_01v8.sym} 2760 -500 0 0 {name=M26
-L=0.35
-W=1
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {sky130_fd_pr/pfet_01v8.sym} 3040 -500 0 0 {name=M27
-L=1
-W=0.42
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {sky130_fd_pr/nfet_01v8.sym} 3700 0 0 0 {name=M28
-L=0.35
-W=1
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {sky130_fd_pr/nfet_01v8.sym} 3700 100 0 0 {name=M29
-L=0.35
-W=1
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {sky130_fd_pr/pfet_01v8.sym} 3960 -500 0 0 {name=M30
-L=0.35
-W=1
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {sky130_fd_pr/pfet_01v8.sym} 4220 -500 0 0 {name=M31
-L=1
-W=0.42
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {sky130_fd_pr/pfet_01v8.sym} 2120 280 0 0 {name=M35
-L=2
-W=0.42
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {sky130_fd_pr/pfet_01v8.sym} 2120 380 0 0 {name=M34
-L=0.35
-W=0.42
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {sky130_fd_pr/nfet_01v8.sym} 2120 480 0 0 {name=M32
-L=0.5
-W=0.42
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {sky130_fd_pr/nfet_01v8.sym} 2120 580 0 0 {name=M33
-L=16
-W=0.42
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2340 490 0 0 {name=C1 model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 2500 0 0 0 {name=l44 sig_type=std_logic lab=window}
-C {devices/lab_pin.sym} 2500 100 0 0 {name=l45 sig_type=std_logic lab=clk}
-C {devices/lab_pin.sym} 2640 0 2 0 {name=l46 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 2640 100 2 0 {name=l47 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 3680 0 0 0 {name=l48 sig_type=std_logic lab=window}
-C {devices/lab_pin.sym} 3680 100 0 0 {name=l49 sig_type=std_logic lab=clk}
-C {devices/lab_pin.sym} 3820 0 2 0 {name=l50 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 3820 100 2 0 {name=l51 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 2740 -500 0 0 {name=l52 sig_type=std_logic lab=clk}
-C {devices/lab_pin.sym} 2840 -500 2 0 {name=l53 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 3020 -500 0 0 {name=l54 sig_type=std_logic lab=window}
-C {devices/lab_pin.sym} 3110 -500 2 0 {name=l55 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 3940 -500 0 0 {name=l56 sig_type=std_logic lab=clk}
-C {devices/lab_pin.sym} 4040 -500 2 0 {name=l57 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 4200 -500 0 0 {name=l58 sig_type=std_logic lab=window}
-C {devices/lab_pin.sym} 4290 -500 2 0 {name=l59 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 2140 220 0 0 {name=l60 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 2100 280 0 0 {name=l61 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 2240 280 2 0 {name=l62 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 2100 380 0 0 {name=l63 sig_type=std_logic lab=clk}
-C {devices/lab_pin.sym} 2240 380 2 0 {name=l64 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 2100 480 0 0 {name=l65 sig_type=std_logic lab=clk}
-C {devices/lab_pin.sym} 2240 480 2 0 {name=l66 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 2100 580 0 0 {name=l67 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 2240 580 2 0 {name=l68 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 2140 640 0 0 {name=l69 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 2340 520 0 0 {name=l70 sig_type=std_logic lab=vss}
-C {devices/lab_wire.sym} 2540 50 0 1 {name=l71 sig_type=std_logic lab=qc}
-C {devices/lab_wire.sym} 3720 50 0 1 {name=l72 sig_type=std_logic lab=qbc}
-C {devices/lab_wire.sym} 2540 -50 0 1 {name=l73 sig_type=std_logic lab=qa}
-C {devices/lab_wire.sym} 3720 -50 0 1 {name=l74 sig_type=std_logic lab=qba}
-C {devices/lab_wire.sym} 2240 430 0 1 {name=l75 sig_type=std_logic lab=window}
-C {devices/lab_wire.sym} 2140 330 0 1 {name=l76 sig_type=std_logic lab=m2}
-C {devices/lab_wire.sym} 2140 530 0 1 {name=l77 sig_type=std_logic lab=m1}
