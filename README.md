@@ -36,18 +36,19 @@ characteristics over the corners, conversion timing, trim procedure and known li
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` in a fresh clone with an empty HOME,
-the run that recorded the CI time below. The first table is signoff's own for
+Every figure below comes from the run of `.ci/run` described under Run time. The first table is signoff's own for
 `signoff run signoff/cdc.toml` at the typical, slow and fast corners (tt, 1.8 V, 27 C;
 ss, 1.62 V, -40 C with resistors and capacitors high; ff, 1.98 V, 85 C with resistors and
 capacitors low). In every bench of the whole circuit the first integrator int1 is its
 extracted layout (capacitance only) and every other block its schematic, which signoff's
 status column reports as "on the schematic". oa1_loop and oa2_loop simulate OA1 and OA2
-from their schematics. No figure comes from the model, which is not built yet. The
-logic's rows come from Icarus and from the routed block of the stock flow. Worst is the
-figure nearest to or furthest past its limit over the corners, capacitances and mismatch
-samples, and Least and Greatest give its range. The last ten rows are the project's own,
-from the block budgets.
+from their schematics. The noise rows come from the model (benches/noise.py), fed by
+.noise and block runs of the schematics at each corner. The model's agreement row compares
+the model, fed by block runs and by the extracted int1's capacitances, with short
+transistor runs of the whole circuit. The logic's rows come from Icarus and from the
+routed block of the stock flow. Worst is the figure nearest to or furthest past its limit
+over the corners, capacitances and mismatch samples, and Least and Greatest give its range.
+The last ten rows are the project's own, from the block budgets.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -56,10 +57,10 @@ from the block budgets.
 | corrected 128-cycle mean at 1.0 and 2.0 pF after the two-point trim, extracted first integrator | at most 4 | 1.0684 | % FS | fast | 0.301 | 1.0684 | met on the schematic |
 | offset at 1.5 pF before any trim (reported) | no limit | 0.21733 | % FS | tt | -16.252 | 19.84 | measured on the schematic (stretch) |
 | gain error before any trim (reported) | no limit | -0.20388 | % | tt | -11.06 | 12.551 | measured on the schematic (stretch) |
-| 16-bit code against 32768*(Cx - 1.5 pF)/1 pF, whole circuit with its logic, no trim | at most 2 |  | % FS |  |  |  | not measured |
+| 16-bit code against 32768*(Cx - 1.5 pF)/1 pF, whole circuit with its logic, no trim | at most 2 | 0.29907 | % FS | tt cx=1.0p | 0.26245 | 0.29907 | met on the schematic |
 | 16-bit code at 1.0 and 2.0 pF after the two-point trim, whole circuit with its logic | at most 4 | 0.65918 | % FS | fast | 0.29907 | 0.65918 | met on the schematic |
-| data-ready after enable (enable raised just before a clock edge) | at most 261 |  | us |  |  |  | not measured |
-| analog supply current 10 us after data-ready | at most 0.5 |  | uA |  |  |  | not measured |
+| data-ready after enable (enable raised just before a clock edge) | at most 261 | 260.06 | us | tt cx=1.0p | 260.06 | 260.06 | met on the schematic |
+| analog supply current 10 us after data-ready | at most 0.5 | 0.0011227 | uA | tt cx=1.5p | 0.0010769 | 0.0011227 | met on the schematic |
 | active analog supply current, mean over the counted cycles | at most 160 | 151.77 | uA | tt cx=2.0p | 151.63 | 151.77 | met on the schematic |
 | powered-down analog supply current at fast, 1.98 V, 85 C | at most 0.5 | 0.015639 | uA | fast | 0.015639 | 0.015639 | met on the schematic |
 | logic leakage from the routed netlist at the kit's hottest fast Liberty corner, ff 1.95 V 100 C (reported) | no limit | 28200 | nW | tt | 28200 | 28200 | measured (stretch) |
@@ -67,9 +68,9 @@ from the block budgets.
 | stretch: settling within 1.5 us | at most 1.5 | 3.365 | us | slow | 2.645 | 3.365 | missed on the schematic (stretch) |
 | OA1 phase margin with its switched-capacitor load, worse of the two phases | at least 55 | 65.056 | deg | slow | 65.056 | 75.796 | met on the schematic |
 | OA2 phase margin with its switched-capacitor load, worse of the two phases | at least 55 | 78.744 | deg | fast | 78.744 | 79.195 | met on the schematic |
-| noise per code (model: OA1 .noise and switch kT/C, with quantization and rounding) | at most 40 |  | aF rms |  |  |  | not measured |
-| stretch: noise per code | at most 15 |  | aF rms |  |  |  | not measured (stretch) |
-| model's corrected mean against the transistors at 1.0, 1.5 and 2.0 pF | at most 1 |  | % FS |  |  |  | not measured |
+| noise per code (model: OA1 .noise and switch kT/C, with quantization and rounding) | at most 40 | 102.16 | aF rms | tt | 98.948 | 102.16 | missed on the schematic |
+| stretch: noise per code | at most 15 | 102.16 | aF rms | tt | 98.948 | 102.16 | missed on the schematic (stretch) |
+| model's corrected mean against the transistors at 1.0, 1.5 and 2.0 pF | at most 1 | 0.5672 | % FS | fast | 0.13567 | 0.5672 | met on the schematic |
 | self-checking bench around the model and reset test in Icarus | at most 0 | 0 | failures | tt | 0 | 0 | met |
 | routed with the kit's stock OpenROAD flow: DRC and routing violations | at most 0 | 0 | violations | tt | 0 | 0 | met |
 | worst setup slack at the slow and fast corners with a 5% derate | at least 0 | 766.26 | ns | tt | 766.26 | 766.26 | met |
@@ -85,13 +86,25 @@ from the block budgets.
 | OA2's common-mode loop through cmfb2, worse of the two phases | at least 55 | 77.488 | deg | fast | 77.488 | 79.036 | met on the schematic |
 | clock to output for a 1 mV input of either sign | at most 20 | 3.074 | ns | slow | 1.4468 | 3.074 | met on the schematic |
 
-A row that is not met stands in signoff/pending with its reason. Row mean_mismatch is
-met since OA1's first-stage current sources were enlarged, which set its offset rather
-than its input pair (see the note on OA1's offset in doc/failures and finding M2 of the
-review table). The trimmed 16-bit codes of row convert_corners come from the trim bench's
-full conversions.
+A row that is not met stands in signoff/pending with its reason. The noise row is missed
+at every corner, at 98.9 to 102.2 aF per code against 40 aF, after three recorded attempts
+on OA1 that reached about 74 aF on the schematic (doc/failures/noise.md). Most of the
+analog share is OA1's sink noise, and the loop's limit cycles alone keep the code's rms
+above 50 aF at this leakage, so meeting the row needs a change of the architecture. The
+trimmed 16-bit codes of row convert_corners come from the trim bench's full conversions,
+and the untrimmed ones of row convert_typ from the convert bench, which runs a whole
+conversion from enable with the logic in d_cosim and reads the code and data-ready from
+its outputs.
 
-The drawn int1 is judged on its own by `signoff run signoff/int1.toml`, in the same CI run:
+The planted faults of this configuration were each caught in the CI run of 51e5129:
+oa1_small_miller (OA1's Miller capacitors a tenth of their size) by row oa1_pm,
+bank_plates_on_level (a wiring slip in the offset bank, which moves the transistors' mean
+and not the model's) by row model_agree, and logic_wrap (a code that wraps instead of
+saturating) by row logic_bench. The fault oa1_short_pair, aimed at the noise row, waits
+on the pending list until that row is met.
+
+The drawn int1 is judged on its own by `signoff run signoff/int1.toml`. Its figures below come from
+the CI run of commit cac79bd, since when the block's layout and netlists are unchanged:
 zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS match, a
 capacitance extraction with 4167 fF of wiring, and an area of 59,728 um2. Its locked row
 and the project's common-mode row, on the extracted netlist:
@@ -102,8 +115,8 @@ and the project's common-mode row, on the extracted netlist:
 | common-mode loop phase margin through cmfb1 on the drawn and extracted first integrator, worse of the two phases | at least 55 | 121.52 | deg | slow | 121.52 | 127.97 | met |
 
 The planted layout fault int1_swapped_cint_unit is caught by LVS. The crossings of the
-corners (doc/crossings.md) ran as `signoff run signoff/crossings.toml` in the same CI run
-and met all 13 of their rows at all six crossings.
+corners (doc/crossings.md) met all 13 of their rows at all six crossings in the CI run of
+cac79bd, with the same comparator as now.
 
 ## Use
 
@@ -190,26 +203,38 @@ device of its own and ngspice would then evaluate the 22-finger input pair 22 ti
 joined netlist holds 70 transistors where Magic's holds 131, and keeps every extracted
 capacitor.
 
-The whole of `.ci/run` in a fresh clone took 1336 s (22.3 minutes) on 8 cores, with
-nothing else running beside it. The table gives
-each bench's runs in that CI run, with the wall time of one run while the others ran beside
-it. The trim bench prints its own CPU times.
+The tables above come from the run of `.ci/run` in a fresh clone of commit bd368cd with an
+empty HOME, on 8 cores with nothing else running beside it. Its cdc rows took 2049 s. The
+run before it (commit 51e5129, with the comparator window that was then taken out) took
+2533 s (42.2 minutes) as a whole, 1990 s of it for the cdc rows and 426 s for the cdc
+faults, against the 30 minutes that CI aims at, so that aim is missed. The table gives each
+bench's runs in the run of bd368cd, with the wall time of one run while the others ran
+beside it. The trim, model and noise benches each run two ngspice processes at a time, so
+the machine held up to 12 simulations on its 8 cores, and a run's CPU time under that load
+came to about twice its time alone (the convert bench at 1.0 pF took 526 s of CPU with four
+other runs beside it and about 1050 s in CI).
 
 | Configuration | Bench | Runs | Wall time of one run |
 |---|---|---|---|
-| cdc | mean128 (3 capacitances, 4 mismatch samples at 2) | 11 | 302 to 426 s |
-| cdc | trim (units, calibration pair, conversion pair) | 3 | 822 to 854 s, of which 90 to 95 s of CPU a calibration run and 594 to 615 s a conversion |
-| cdc | flow (the stock OpenROAD flow, once) | 1 | 633 s |
-| cdc | startup | 3 | 37 to 54 s |
-| cdc | noc, cmp | 3 each | 60 to 81 s |
-| cdc | oa1_loop, oa2_loop, bias_start, switch_ron, sleep, logic | 1 to 3 each | 1 to 22 s |
-| crossings | seven short benches | 6 each | 0 to 51 s, 709 s in all |
-| int1 | DRC, LVS, extraction, int1_loop, the layout fault | 3 loop runs | 7 s a loop run, 38 s for the checks |
+| cdc | mean128 (3 capacitances, 4 mismatch samples at 2) | 11 | 286 to 554 s |
+| cdc | trim (units, calibration pair, conversion pair) | 3 | 1440 to 1506 s |
+| cdc | convert (3 capacitances) | 3 | 1144 to 1339 s |
+| cdc | model (block runs, three 32-cycle transistor runs) | 3 | 313 to 350 s |
+| cdc | noise (four block runs, model conversions) | 3 | 109 to 167 s |
+| cdc | flow (the stock OpenROAD flow, once) | 1 | 876 s |
+| cdc | startup | 3 | 69 to 81 s |
+| cdc | noc | 3 | 51 to 57 s |
+| cdc | cmp | 3 | 46 to 65 s |
+| cdc | bias_start, logic, oa1_loop, oa2_loop, sleep, switch_ron | 1 to 3 each | 1 to 26 s |
+| crossings | seven short benches | 6 each | 101 s in all (run of 51e5129) |
+| int1 | DRC, LVS, extraction, int1_loop, the layout fault | 3 loop runs | about 45 s in all (earlier runs) |
 
-No run was made on 2 cores. The runs above add up to about 8,100 s of wall time, and a
-run alone on a core takes about two thirds as long as with seven others beside it (224 s
-against 302 to 426 s for one 128-cycle run), so a 2-core machine should need about
-45 minutes, inside CI's 120-minute stop.
+Most of the time goes to the whole-circuit transients: the eleven 128-cycle runs of
+mean128, the three conversions of the convert bench and the six trimmed conversions of the
+trim bench, all of which the locked rows need. No run was made on 2 cores. The runs above
+add up to about 15,400 s of wall time under full load, and a run with few others beside it
+takes about half as long, so a 2-core machine should need roughly 70 to 80 minutes,
+inside CI's 120-minute stop.
 
 ## Design notes
 
@@ -225,9 +250,8 @@ inside it. doc/failures/ holds the cause of each, and of every other design fail
 met on the way.
 
 doc/design_review.rst is the review table of the architecture, with the bench or run
-that covers each finding. doc/noise_plan.md is the noise estimate, made before int1 was
-drawn and again after OA1's sinks were enlarged for its offset: on the schematic at every
-corner it comes to 83 to 104 aF per code against the 40 aF row, most of it the flicker
-noise of OA1's folded-cascode sinks, so the noise row stays open (estimate from .noise and kT/C, since ngspice has no periodic noise
-analysis). doc/int1_layout.md describes the drawn block, and doc/crossings.md the
-crossing corners.
+that covers each finding. doc/model.md describes the model of errors and its bench,
+doc/noise.md the noise bench, whose row is missed at every corner (an estimate from
+.noise and kT/C, since ngspice has no periodic noise analysis), and doc/overload.md the
+overload cases run outside CI. doc/int1_layout.md describes the drawn block, and
+doc/crossings.md the crossing corners.

@@ -20,9 +20,9 @@ The comparator alone reproduces this with the loop benches' numerics. X2 was swe
 
 In silicon the balance point diverges with a time constant of about 0.06 ns at fast, 0.1 ns at tt and 0.9 ns at slow, read from the bisections. Even at slow, a hold through a 480 ns phase would need X2 within exp(-500) volts of the trip point, which noise alone excludes. The output stage nevertheless passes a decision whenever it comes, so nothing bounds when q may change within p1.
 
-## Fix
+## An output window, tried and taken out
 
-The fix passes the NOR latch's set and reset paths only inside a window that opens at the rise of clk. Each pull-down stack runs from the output through the set device, a device gated by the window and a device gated by clk to vss. A node named window, loaded by a 3 by 3 um MIM capacitor, is reset high through precharge and discharges through a 16 um long nfet after the rise of clk. It falls below vdd/2 2.0, 3.3 and 5.7 ns after the rise of p1 at fast, tt and slow, and below 0.6 V after 7.0, 7.4 and 8.7 ns. A slow reset through a 2 um long pfet keeps it below 0.6 V for 2.4, 4.2 and 8.4 ns after p1 falls, so the window cannot reopen while clk is still above threshold. Two pfets gated by clk complete the pull-up networks while clk is low, and two weak pfets gated by the window hold q and qb once it has shut.
+The window passed the NOR latch's set and reset paths only inside a window that opens at the rise of clk. Each pull-down stack runs from the output through the set device, a device gated by the window and a device gated by clk to vss. A node named window, loaded by a 3 by 3 um MIM capacitor, is reset high through precharge and discharges through a 16 um long nfet after the rise of clk. It falls below vdd/2 2.0, 3.3 and 5.7 ns after the rise of p1 at fast, tt and slow, and below 0.6 V after 7.0, 7.4 and 8.7 ns. A slow reset through a 2 um long pfet keeps it below 0.6 V for 2.4, 4.2 and 8.4 ns after p1 falls, so the window cannot reopen while clk is still above threshold. Two pfets gated by clk complete the pull-up networks while clk is low, and two weak pfets gated by the window hold q and qb once it has shut.
 
 The window device sits in the middle of the stack. With it at the bottom, a late decision joined q to both internal nodes of the stack, and one evaluation at fast with the loop benches' numerics still moved q. With it at the top, the set path slowed until the cmp bench missed its 1 mV decision at slow.
 
@@ -42,4 +42,8 @@ The current figures come from the cmp bench and the clock-stopped figure from a 
 
 The cmp_hold bench holds the case. It runs the comparator alone with the loop benches' numerics, sweeps X2 in 0.25 uV steps over 5 uV either side of zero after a decision of each sign, and counts as late_changes every evaluation in which q leaves its rail later than 30 ns after the rise of p1 or differs at the start of p2 from its level at the end of p1. It also prints unresolved, the evaluations in which the latch was still unresolved 30 ns after the rise, which is expected and not judged. A measure that finds nothing sets late_changes to 1000. Each corner takes about 1.5 minutes.
 
-The loop benches were not rerun with the window. No layout of the comparator exists, so every figure here comes from the schematic.
+No layout of the comparator exists, so every figure here comes from the schematic.
+
+## Outcome
+
+The window was adopted for one CI run, on a fresh clone of the commit that added it. signoff/cdc.toml then met every row it met before, with cmp_hold's late_changes at 0 at every corner. The trimmed mean at fast read 0.300% of full scale against 1.068% in the CI run before the window, a change that was not examined. The crossings (signoff/crossings.toml) missed two rows. At slow_passives_low, where the window's MIM capacitor is low and the latch slow, the cmp bench's shortened ramp (8 steps of 0.25 mV) found no decision at all, so comparator_delay gave no value. At fast_low_supply the startup figure rose to 4.065 us against 4 us, where int1's output common mode had already been within 0.2 mV of its 10 mV band at the release of reset. The window was therefore taken out again, the comparator is the one before it, and the case stands on the pending list. A window whose width tracks the latch rather than an RC of the kit's passives would be the next attempt.

@@ -1,0 +1,227 @@
+# meirin-cap datasheet
+
+meirin-cap is a capacitance-to-digital front end for humidity and touch sensors in a
+SKY130 microcontroller. A timer raises enable, the IP converts a 1.0 to 2.0 pF sensor
+into a 16-bit two's-complement code, raises data-ready 260 us later and powers its
+analog part down. The code is
+
+    code = round(32768 (Cx - 1.5 pF) / 1 pF), one LSB = 30.5 aF
+
+so 1.5 pF reads 0, 1.0 pF reads -16384 and 2.0 pF reads 16384.
+
+The converter is a fully differential second-order switched-capacitor sigma-delta
+modulator, the first stage of the published 2-1-1 cascade (the paper on a 14-bit
+4 MS/s fourth-order 2-1-1 cascade multi-bit sigma-delta modulator for xDSL, sections 3
+and 5), with weights g1 = g1' = 0.25, g2 = 1 and g2' = 0.5 and the noise transfer
+(1 - z^-1)^2. The sensor's sense plate sits at the first integrator's summing node. Its
+drive plate, a 1.5 pF offset capacitor driven in antiphase and the 1 pF feedback
+capacitor all charge that one node, so settling, finite gain and common-mode errors
+scale input and reference alike. A wake counter and a sinc3 decimator (D = 86, 256
+taps) in SystemVerilog form the code from the bitstream.
+
+```
+ vref   clk     en                                code[15:0], drdy
+  |      |       |                                       ^
+  |   +--v--+  +-v--------------------------------------+--+
+  |   | noc |  | logic: wake 5 cycles, count 256, sinc3 D=86  |
+  |   +--+--+  +--+---------+----------------------^---------+
+  |      | phases | en_a    | rst_i                | bit
+  |   +--v--------v--+                             |
+  |   |     bias     | ib, vcmi, vocm              |
+  |   +--------------+                             |
+ drv <-[refdrv]                                    |
+ sense -> S -> [ int1: OA1, cmfb1, switches, MIM ] -> [ int2: OA2 ] -> [ cmp ]
+              Coff, Cref, trim banks on S             DAC2
+```
+
+| Block | Design |
+|---|---|
+| int1 | OA1, a folded cascode with a pfet_01v8 input pair and a Miller second stage, its dynamic common-mode feedback cmfb1, the sense, reset and join switches and a common-centroid array of 0.5 pF MIM units (Cint 4 pF, Cref 1 pF, Coff 1.5 pF a half). Drawn in Magic and simulated from its extraction. |
+| int2 | OA2, a single-stage folded cascode, with cmfb2, Cint2 = Cs2 = 0.5 pF and Cref2 = 0.25 pF a half |
+| cmp | a regenerative latch without preamplifier, with a set-reset output latch |
+| bias | a beta multiplier on res_high_po with start-up, which also gives vcmi (about 0.25 V) and vocm (about vdd/2) |
+| noc | a gate chain that makes the two non-overlapping phases p1 and p2, their early copies and complements, and stops while the IP sleeps |
+| refdrv | the plate drivers, lvt PMOS with their well on vref and NMOS to ground |
+| trimdac | the offset bank (sign and 6 bits) and the gain bank (sign and 4 bits) on the sense node |
+| logic | wake counter, control and sinc3 decimator with rounding and saturation |
+
+OA1 as drawn in xschem:
+
+![OA1](oa1_schematic.png)
+
+## Pins
+
+The analog part is the subcircuit cdc_a (spice/cdc_a.sp). The logic is the module
+cdc_logic (rtl/cdc_logic.sv), which goes through the stock sky130_fd_sc_hd flow.
+
+| Pin | Block | Direction | Function |
+|---|---|---|---|
+| vdd, vss | cdc_a | supply | analog supply and ground |
+| vref | cdc_a | input | 0.9 V reference, which also supplies the plates' charge |
+| clk | both | input | 1 MHz clock |
+| drv | cdc_a | output | the sensor's drive plate, switched between vref and vss |
+| sense | cdc_a | inout | the sensor's sense plate, held at the first integrator's summing-node level |
+| trim_off[6:0] | cdc_a | input | offset trim, bit 6 the sign, bits 5 to 0 the magnitude |
+| trim_gain[4:0] | cdc_a | input | gain trim, bit 4 the sign, bits 3 to 0 the magnitude |
+| en | cdc_logic | input | starts a conversion while high, from a timer on clk |
+| code[15:0] | cdc_logic | output | the result, two's complement, held while drdy is high |
+| drdy | cdc_logic | output | data-ready, high from clock edge 261 until en falls |
+| en_a | cdc_logic to cdc_a | internal | powers the analog part |
+| rst_i | cdc_logic to cdc_a | internal | holds both integrators in reset |
+| bit | cdc_a to cdc_logic | internal | the comparator's decision |
+
+## Operating conditions
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| Supply vdd | 1.62 | 1.8 | 1.98 | V |
+| Temperature | -40 | 27 | 85 | C |
+| Reference vref | | 0.9 | | V |
+| Clock | | 1 | | MHz |
+| Sensor capacitance Cx | 1.0 | | 2.0 | pF |
+| Sensor series resistance | | 1 | | kOhm |
+| Pad capacitance on sense | | 2 | | pF |
+
+## Electrical characteristics
+
+The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, resistors and capacitors high)
+and fast (ff, 1.98 V, 85 C, resistors and capacitors low). Min and Max are the least and
+greatest figure over the corners and capacitances where the row is run, and Typ the
+figure at tt (at 1.5 pF where a row runs three capacitances). Source says whether a
+figure comes from the whole circuit on transistors with the extracted first integrator
+and every other block from its schematic (extracted), from a block's schematic alone
+(schematic), from the Python model (model), or from the logic's routed block (routed).
+Every figure comes from the CI run named in the README's results, with the trim codes at
+zero unless the row says trimmed, except the linearity, which comes from
+`make model-linearity` on the parameters of a model bench run at tt (doc/model.md).
+
+| Parameter | Conditions | Min | Typ | Max | Unit | Source | Limit |
+|---|---|---|---|---|---|---|---|
+| Code error against 32768 (Cx - 1.5 pF) / 1 pF | tt, Cx = 1.0, 1.5, 2.0 pF | 0.262 | 0.284 | 0.299 | % FS | extracted | at most 2 |
+| Code error, trimmed | every corner, Cx = 1.0, 2.0 pF | 0.299 | 0.299 | 0.659 (fast) | % FS | extracted | at most 4 |
+| Corrected 128-cycle mean error | tt, Cx = 1.0, 1.5, 2.0 pF | 0.219 | 0.245 | 0.318 | % FS | extracted | at most 2 |
+| Corrected mean error with mismatch | tt, 4 seeds at 1.0 and 2.0 pF | 0.089 | | 0.587 | % FS | extracted | at most 2 |
+| Corrected mean error, trimmed | every corner, Cx = 1.0, 2.0 pF | 0.301 | 0.301 | 1.068 (fast) | % FS | extracted | at most 4 |
+| Offset at 1.5 pF before trim | every corner | -16.25 (slow) | 0.217 | 19.84 (fast) | % FS | extracted | reported |
+| Gain error before trim | every corner | -11.06 (slow) | -0.204 | 12.55 (fast) | % | extracted | reported |
+| Integral nonlinearity, best line | tt, 101 steps from 1.0 to 2.0 pF | | 3.0 | | LSB | model | |
+| Noise per code, rms | every corner, worst of 1.0, 1.5, 2.0 pF | 98.9 (fast) | 102.2 | 102.2 (tt) | aF | model | at most 40, missed |
+| Data-ready after enable | tt, enable 50 ns before a clock edge | | 260.06 | | us | extracted | at most 261 |
+| Start-up, bias within 2% and integrators reset | every corner, every node at 0 V | 2.645 (fast) | 3.045 | 3.365 (slow) | us | extracted | at most 4 |
+| Active analog supply current | tt, over the counted cycles | 151.6 | 151.7 | 151.8 | uA | extracted | at most 160 |
+| Analog supply current 10 us after data-ready | tt | 0.00108 | 0.00112 | 0.00112 | uA | extracted | at most 0.5 |
+| Powered-down analog supply current | fast, 1.98 V, 85 C, enable low | | | 0.0156 | uA | extracted | at most 0.5 |
+| Logic leakage | ff, 1.95 V, 100 C (the kit's hottest fast Liberty corner) | | | 28.2 | uW | routed | reported |
+| Logic leakage | ff, 1.95 V, -40 C | | | 0.018 | uW | routed | |
+| OA1 phase margin, worse phase | every corner | 65.1 (slow) | 75.8 | | deg | schematic | at least 55 |
+| OA1 phase margin on the drawn int1 | every corner | 62.6 (fast) | | | deg | extracted | at least 55 |
+| OA2 phase margin, worse phase | every corner | 78.7 (fast) | 79.2 | | deg | schematic | at least 55 |
+| Comparator delay, 1 mV of either sign | every corner | | 1.89 | 3.07 (slow) | ns | schematic | at most 20 |
+| Model against transistors, corrected 32-cycle mean | every corner, Cx = 1.0, 1.5, 2.0 pF | 0.136 | 0.219 | 0.567 (fast) | % FS | model and extracted | at most 1 |
+| Logic setup slack, hold slack | slow and fast Liberty corners, 5% derate | 766, 0.223 | | | ns | routed | at least 0 |
+
+Powered down, the analog part and the logic are side by side: the analog part draws
+0.0156 uA at fast, 1.98 V and 85 C, while the logic's cells leak 28.2 uW at 1.95 V and
+100 C, about 14.5 uA, and 0.018 uW at -40 C. At the hot end the logic's leakage therefore
+sets the IP's sleep current, which the integrator should count with the rest of its
+always-on logic.
+
+![code error against Cx at tt, model and transistors](code_error.png)
+
+![noise budget per code at each corner](noise_budget.png)
+
+![start-up at slow from every node at 0 V](startup.png)
+
+![int1 as drawn](int1_layout.png)
+
+## Conversion
+
+Enable is sampled at clock edge 1. Edges 1 to 5 wake the analog part: en_a rises at
+once, the bias starts, and rst_i holds both integrators with their summing nodes at vcmi
+and their outputs shorted together. The logic samples the comparator's bits at edges 6
+to 261 and feeds them to the sinc3 decimator. Data-ready rises at edge 261 with the code, and both hold until enable falls.
+en_a falls with data-ready, so the analog part sleeps once the code is ready, and the
+clock phases stop.
+
+| Event | Clock edge | Time from enable |
+|---|---|---|
+| enable sampled, en_a and rst_i rise | 1 | 0.05 us (enable raised 50 ns before the edge) |
+| reset released, first counted cycle | 5 | 4.05 us |
+| last counted cycle | 260 | 259.05 us |
+| data-ready and code, en_a falls | 261 | 260.06 us (measured) |
+
+Enable must come from a timer on the same clock, since the logic has no synchronizer.
+Enable dropped in the middle of a conversion stops it: data-ready stays low, the analog
+part sleeps, and the next rise of enable starts a whole new conversion
+(doc/overload.md).
+
+## Trim
+
+The absolute value of the MIM capacitors moves about 12% over the corners, and the offset
+and gain before trim move with it (the rows offset_error and gain_error). Two signed banks
+on the sense node correct this. A positive offset code adds offset units to Coff and a
+positive gain code adds gain units to Cref. Each code saturates at its bank's range.
+
+| Bank | Code | Unit at tt | Range at tt |
+|---|---|---|---|
+| offset | trim_off[6] sign, trim_off[5:0] magnitude, 0 to 63 | 8 fF | 0.5 pF either way |
+| gain | trim_gain[4] sign, trim_gain[3:0] magnitude, 0 to 15 | 16 fF | 0.24 pF either way |
+
+The trim takes two conversions with known capacitances, 1.25 and 1.75 pF, with both
+codes at zero. Their results m1 and m2, as fractions of full scale, give the effective
+feedback and offset capacitances
+
+    Cref_eff = (1.75 pF - 1.25 pF) / (m2 - m1)
+    Coff_eff = 1.25 pF - m1 Cref_eff
+
+and the codes are the nearest integers to (1.5 pF - Coff_eff) / offset unit and
+(1 pF - Cref_eff) / gain unit. The trim bench does exactly this at every corner from
+32-cycle corrected means and the units' values at that corner, then converts at 1.0 and
+2.0 pF with the codes it found (rows mean_corners and convert_corners). The codes it
+found in the CI run are 0 and 0 at tt, -19 and -6 at slow, and 27 and 9 at fast
+(offset, gain).
+
+## Departures from the published stage
+
+| | Departure | Reason |
+|---|---|---|
+| D1 | the sensor, the offset capacitor and DAC1 on one half, the other half a replica | the sensor is single-ended |
+| D2 | one comparator, no cascade | the specification asks for the first stage alone |
+| D3 | OA2 a single-stage folded cascode of about 65 dB | a lone second-order loop shapes int2's leakage |
+| D4 | OA1 a folded cascode with a Miller stage | a telescopic stage lacks headroom at 1.62 V |
+| D5 | trim banks on the sense node | an off-chip sensor exposes the absolute MIM capacitance |
+
+Some details also differ from the architecture as first reviewed. During reset the
+integrators short their outputs together rather than clamping each to vocm. cmfb1 takes
+its reference from a replica diode fed by the bias block's third output. Both common-mode
+loops are preset during reset from a stiffer vocm. The plate drivers sit beside the drawn
+int1 rather than inside it. doc/failures/ holds the cause of each.
+
+## Known limits
+
+The noise per code misses its limit. The noise bench gives about 100 aF rms per code at
+every corner against 40 aF (model, from OA1's .noise and kT/C, since ngspice has no
+periodic noise analysis). Most of the analog share is the flicker and thermal noise of
+OA1's folded-cascode sinks, which enter every cycle through the whole capacitance of the
+sense node, and the loop's limit cycles at simple fractions of full scale add a code
+spread above 50 aF for any analog share. Three attempts on OA1 reached about 74 aF on the
+schematic, and meeting the row needs a change of the architecture (doc/noise.md,
+doc/failures/noise.md). A chopped first integrator, which the specification foresees,
+would remove the flicker share.
+
+The offset and gain before trim follow the absolute MIM capacitance, about 16 to 20% of
+full scale and 11 to 13% over the corners, so every part needs the two-point trim.
+
+The model agrees with the transistors within its row, but reads 0.1 to 0.6% of full scale
+below them, most at fast, for a reason not yet found (doc/model.md).
+
+Under the loop benches' numerics (xtrtol 7 and 20 ns steps) the comparator can hold its
+balance point through p1 when X2 lies within a few microvolts of its trip point, and its
+output can then change at the start of p2. A real latch resolves within nanoseconds, so
+this is a limit of the simulation, but nothing in the comparator bounds when its output
+may change within p1. An output window that bounds it missed a crossing corner and was
+taken out (doc/failures/cmp-output-glitch.md).
+
+What was not run: mismatch on OA1's loop, density and antenna rules on int1, and CI on a
+machine with 2 cores. int1 measures 283.9 by 210.4 um, larger than the planned 200 by
+200 um.
