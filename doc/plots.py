@@ -1,6 +1,5 @@
 import argparse
 import os
-import re
 import sys
 
 import matplotlib
@@ -12,7 +11,6 @@ import numpy as np  # noqa: E402
 from benches import measure  # noqa: E402
 
 CORNERS = ("tt", "slow", "fast")
-FIGURE_LINE = re.compile(r"^\s*([a-z][a-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
 SHARES = (
     ("s_reset_code_af", "S reset"),
     ("trim_reset_code_af", "bank reset"),
@@ -26,23 +24,11 @@ NOISE_LIMIT_AF = 40
 SIZE = (6.4, 3.6)
 
 
-def read_figures(path):
-    figures = {}
+def read_figures(path, names):
     try:
-        with open(path) as handle:
-            for line in handle:
-                match = FIGURE_LINE.match(line)
-                if match:
-                    figures[match.group(1)] = float(match.group(2))
-    except OSError as error:
-        sys.exit(f"plots: cannot read {path}: {error}")
-    return figures
-
-
-def need(figures, names, path):
-    missing = [name for name in names if name not in figures]
-    if missing:
-        sys.exit(f"plots: {path} lacks {', '.join(missing)}")
+        return measure.read_figures(path, names)
+    except measure.MeasurementError as error:
+        sys.exit(f"plots: {error}")
 
 
 def read_sweep(path):
@@ -69,8 +55,7 @@ def code_error(spec, sweep_path, output):
     points = []
     for cx in ("1.0p", "1.5p", "2.0p"):
         path = os.path.join(spec, "convert", f"tt_cx_{cx}", "post.log")
-        figures = read_figures(path)
-        need(figures, ["code"], path)
+        figures = read_figures(path, ["code"])
         value = float(cx.rstrip("p"))
         points.append((value, 100 * (figures["code"] / measure.CODE_SCALE - (value - 1.5))))
     points = np.array(points)
@@ -89,9 +74,8 @@ def noise_budget(spec, output):
     height = 0.8 / len(CORNERS)
     for index, corner in enumerate(CORNERS):
         path = os.path.join(spec, "noise", corner, "command.log")
-        figures = read_figures(path)
         names = [name for name, _ in SHARES] + ["code_af"]
-        need(figures, names, path)
+        figures = read_figures(path, names)
         values = [figures[name] for name in names]
         axes.barh(positions + (index - 1) * height, values, height, label=corner)
     axes.axvline(NOISE_LIMIT_AF, color="black", linestyle="--", linewidth=1, label="row noise, 40 aF")
