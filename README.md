@@ -96,7 +96,7 @@ and the untrimmed ones of row convert_typ from the convert bench, which runs a w
 conversion from enable with the logic in d_cosim and reads the code and data-ready from
 its outputs.
 
-The planted faults of this configuration were each caught in the CI run of 51e5129:
+The planted faults of this configuration were each caught in the CI run of bd368cd:
 oa1_small_miller (OA1's Miller capacitors a tenth of their size) by row oa1_pm,
 bank_plates_on_level (a wiring slip in the offset bank, which moves the transistors' mean
 and not the model's) by row model_agree, and logic_wrap (a code that wraps instead of
@@ -104,7 +104,7 @@ saturating) by row logic_bench. The fault oa1_short_pair, aimed at the noise row
 on the pending list until that row is met.
 
 The drawn int1 is judged on its own by `signoff run signoff/int1.toml`. Its figures below come from
-the CI run of commit cac79bd, since when the block's layout and netlists are unchanged:
+the same CI run:
 zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS match, a
 capacitance extraction with 4167 fF of wiring, and an area of 59,728 um2. Its locked row
 and the project's common-mode row, on the extracted netlist:
@@ -115,8 +115,7 @@ and the project's common-mode row, on the extracted netlist:
 | common-mode loop phase margin through cmfb1 on the drawn and extracted first integrator, worse of the two phases | at least 55 | 121.52 | deg | slow | 121.52 | 127.97 | met |
 
 The planted layout fault int1_swapped_cint_unit is caught by LVS. The crossings of the
-corners (doc/crossings.md) met all 13 of their rows at all six crossings in the CI run of
-cac79bd, with the same comparator as now.
+corners (doc/crossings.md) met all 13 of their rows at all six crossings in the same CI run.
 
 ## Use
 
@@ -204,15 +203,13 @@ joined netlist holds 70 transistors where Magic's holds 131, and keeps every ext
 capacitor.
 
 The tables above come from the run of `.ci/run` in a fresh clone of commit bd368cd with an
-empty HOME, on 8 cores with nothing else running beside it. Its cdc rows took 2049 s. The
-run before it (commit 51e5129, with the comparator window that was then taken out) took
-2533 s (42.2 minutes) as a whole, 1990 s of it for the cdc rows and 426 s for the cdc
-faults, against the 30 minutes that CI aims at, so that aim is missed. The table gives each
-bench's runs in the run of bd368cd, with the wall time of one run while the others ran
-beside it. The trim, model and noise benches each run two ngspice processes at a time, so
-the machine held up to 12 simulations on its 8 cores, and a run's CPU time under that load
-came to about twice its time alone (the convert bench at 1.0 pF took 526 s of CPU with four
-other runs beside it and about 1050 s in CI).
+empty HOME, on 8 cores with nothing else running beside it. It exited 0 in 2713 s
+(45.2 minutes), against the 30 minutes that CI aims at, so that aim is missed. Its cdc rows
+took 2049 s and the cdc faults 498 s. The table gives each bench's runs in that run, with
+the wall time of one run while the others ran beside it. The trim, model and noise benches
+each run two ngspice processes at a time, so the machine held up to 12 simulations on its 8
+cores, and a run's CPU time under that load came to about twice its time alone (the convert
+bench at 1.0 pF took 526 s of CPU with four other runs beside it and about 1050 s in CI).
 
 | Configuration | Bench | Runs | Wall time of one run |
 |---|---|---|---|
@@ -226,8 +223,8 @@ other runs beside it and about 1050 s in CI).
 | cdc | noc | 3 | 51 to 57 s |
 | cdc | cmp | 3 | 46 to 65 s |
 | cdc | bias_start, logic, oa1_loop, oa2_loop, sleep, switch_ron | 1 to 3 each | 1 to 26 s |
-| crossings | seven short benches | 6 each | 101 s in all (run of 51e5129) |
-| int1 | DRC, LVS, extraction, int1_loop, the layout fault | 3 loop runs | about 45 s in all (earlier runs) |
+| crossings | seven short benches | 6 each | 115 s in all |
+| int1 | DRC, LVS, extraction, int1_loop, the layout fault | 3 loop runs | 53 s in all |
 
 Most of the time goes to the whole-circuit transients: the eleven 128-cycle runs of
 mean128, the three conversions of the convert bench and the six trimmed conversions of the
