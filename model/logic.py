@@ -15,6 +15,8 @@ RST_I_RISE = 1
 RST_I_FALL = WAKE
 EN_A_FALL = READY
 DRDY_RISE = READY
+# chop is high after the odd edges of a conversion, the first being edge 1
+CHOP_RISE = EN_A_RISE
 
 
 def sinc3_taps(decimation=DECIMATION):
@@ -95,6 +97,38 @@ def expected(en, bits):
     return rows
 
 
+def cycles(en):
+    """Wake counter after each edge, None before the first edge with en low."""
+    counts = []
+    cycle = None
+    for level in en:
+        if not level:
+            cycle = 0
+        elif cycle is not None and cycle < READY:
+            cycle += 1
+        counts.append(cycle)
+    return counts
+
+
+def chop(cycle, chop_en):
+    """chop after the edge that leaves the counter at cycle, with chop_en as sampled there.
+
+    With chop_en high it toggles at every edge from CHOP_RISE while en_a is high. It is low
+    with chop_en low, after data-ready and in sleep.
+    """
+    if not 0 <= cycle <= READY:
+        raise ValueError(f"the wake counter runs from 0 to {READY}, not {cycle}")
+    if not chop_en or not EN_A_RISE <= cycle < EN_A_FALL:
+        return 0
+    return 1 if (cycle - CHOP_RISE) % 2 == 0 else 0
+
+
+def chops(en, chop_en):
+    """chop after each edge for per-edge en and chop_en levels, None before the reset."""
+    return [None if cycle is None else chop(cycle, setting)
+            for cycle, setting in zip(cycles(en), chop_en, strict=True)]
+
+
 def sigma_delta(level, count, state=0.0):
     """First-order sigma-delta bits whose mean (as +1 and -1) is level."""
     bits = []
@@ -148,35 +182,54 @@ def aborted(bits, stop):
 
 
 def vectors(seed=20240):
-    """Per-edge en, bit and expected outputs over every case, with their names."""
-    en, stream, names = [], [], []
-    for position, (name, bits) in enumerate(cases(seed).items()):
+    """Per-edge en, bit, chop_en and expected outputs over every case, with their names.
+
+    Cases take chop_en high and low two at a time, and one takes chop_en written at random
+    edges, so that its phase must follow the count.
+    """
+    en, stream, chop_en, names = [], [], [], []
+    named = cases(seed)
+    for position, (name, bits) in enumerate(named.items()):
         more_en, more_stream = conversion(bits, gap=1 + position % 2, stray=position % 2)
         en += more_en
         stream += more_stream
+        chop_en += [(position // 2 + 1) % 2] * len(more_en)
         names += [name] * len(more_en)
-    random_bits = cases(seed)["random_0"]
     for stop in (3, 100, READY - 1):
-        more_en, more_stream = aborted(random_bits, stop)
+        more_en, more_stream = aborted(named["random_0"], stop)
         en += more_en
         stream += more_stream
+        chop_en += [1] * len(more_en)
         names += [f"aborted_{stop}"] * len(more_en)
+    generator = random.Random(seed + 1)
+    more_en, more_stream = conversion(named["random_1"], hold=8)
+    en += more_en
+    stream += more_stream
+    chop_en += [generator.randint(0, 1) for _ in more_en]
+    names += ["chop_written"] * len(more_en)
     en.append(0)
     stream.append(0)
+    chop_en.append(1)
     names.append("end")
-    return en, stream, expected(en, stream), names
+    inverted = [1 - setting for setting in chop_en]
+    return en, stream, chop_en, expected(en, stream), chops(en, chop_en), chops(en, inverted), names
 
 
 def write_vectors(path, seed=20240):
-    """One line per edge: en, bit, en_a, rst_i, drdy, code valid, code as 4 hex digits."""
-    en, stream, rows, _ = vectors(seed)
+    """One line per edge, read by the logic bench.
+
+    The fields are en, bit, chop_en, en_a, rst_i, drdy, chop, chop with chop_en inverted,
+    outputs known, code valid, and the code as 4 hex digits.
+    """
+    en, stream, chop_en, rows, chopped, inverted, _ = vectors(seed)
     with open(path, "w") as handle:
-        for level, bit, (en_a, rst_i, drdy, result) in zip(en, stream, rows):
+        for index, (en_a, rst_i, drdy, result) in enumerate(rows):
             known = en_a is not None
             valid = result is not None
             word = (result & 0xFFFF) if valid else 0
-            fields = [level, bit,
-                      en_a if known else 0, rst_i if known else 0, drdy if known else 0,
-                      int(known), int(valid)]
+            outputs = [en_a, rst_i, drdy, chopped[index], inverted[index]]
+            fields = [en[index], stream[index], chop_en[index]]
+            fields += [value if known else 0 for value in outputs]
+            fields += [int(known), int(valid)]
             handle.write(" ".join(str(field) for field in fields) + f" {word:04x}\n")
     return len(en)

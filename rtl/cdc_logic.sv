@@ -4,9 +4,11 @@ module cdc_logic (
     input  logic        clk,
     input  logic        en,
     input  logic        bitstream,
+    input  logic        chop_en,
     output logic        en_a,
     output logic        rst_i,
     output logic        drdy,
+    output logic        chop,
     output logic [15:0] code
 );
 
@@ -39,6 +41,7 @@ module cdc_logic (
             en_a <= 0;
             rst_i <= 0;
             drdy <= 0;
+            chop <= 0;
             stage1 <= 0;
             stage2 <= 0;
             stage3 <= 0;
@@ -48,8 +51,11 @@ module cdc_logic (
             cycle <= 1;
             en_a <= 1;
             rst_i <= 1;
+            chop <= chop_en;
         end else if (cycle < LAST) begin
             cycle <= cycle + 1;
+            // take the phase from the count, high after odd edges, so that writing chop_en cannot shift it
+            chop <= chop_en && !cycle[0];
             if (cycle == WAKE - 1)
                 rst_i <= 0;
             if (counting) begin
@@ -64,6 +70,7 @@ module cdc_logic (
             if (cycle == LAST - 1) begin
                 drdy <= 1;
                 en_a <= 0;
+                chop <= 0;
             end
         end
     end

@@ -126,6 +126,80 @@ def test_vectors(tmp_path):
     count = logic.write_vectors(str(path))
     lines = path.read_text().splitlines()
     assert len(lines) == count
-    ready = [line for line in lines if line.split()[6] == "1"]
-    assert "7fff" in {line.split()[7] for line in ready}
-    assert "8000" in {line.split()[7] for line in ready}
+    fields = [line.split() for line in lines]
+    assert {len(row) for row in fields} == {11}
+    ready = [row for row in fields if row[9] == "1"]
+    assert "7fff" in {row[10] for row in ready}
+    assert "8000" in {row[10] for row in ready}
+    # chop_en both ways while converting, and chop toggling in both instances
+    converting = [row for row in fields if row[3] == "1"]
+    assert {row[2] for row in converting} == {"0", "1"}
+    assert any(row[6] == "1" for row in converting)
+    assert any(row[7] == "1" for row in converting)
+    assert not any(row[6] == "1" and row[7] == "1" for row in fields)
+    assert not any(row[6] == "1" or row[7] == "1" for row in fields if row[3] == "0")
+
+
+def test_chop_by_cycle():
+    assert [logic.chop(cycle, 1) for cycle in range(8)] == [0, 1, 0, 1, 0, 1, 0, 1]
+    assert logic.chop(259, 1) == 1
+    assert logic.chop(260, 1) == 0
+    assert logic.chop(261, 1) == 0
+    assert not any(logic.chop(cycle, 0) for cycle in range(262))
+
+
+def test_chop_out_of_range():
+    with pytest.raises(ValueError):
+        logic.chop(262, 1)
+    with pytest.raises(ValueError):
+        logic.chop(-1, 1)
+
+
+def test_chop_over_a_conversion():
+    en, _ = logic.conversion([1] * 256, hold=4)
+    levels = logic.chops(en, [1] * len(en))
+    # levels[n] is chop after edge n
+    assert levels[0] == 0
+    assert levels[1:7] == [1, 0, 1, 0, 1, 0]
+    assert all(levels[n] != levels[n + 1] for n in range(260))
+    assert levels[259:] == [1, 0] + [0] * 5
+    assert sum(levels) == 130
+    assert logic.chops(en, [0] * len(en)) == [0] * len(en)
+
+
+def test_chop_balanced_over_counted_cycles():
+    # the bit used at edge n + 1 was decided in cycle n, so cycles 5 to 260 are counted
+    en, _ = logic.conversion([1] * 256)
+    levels = logic.chops(en, [1] * len(en))
+    assert sum(levels[5:261]) == 128
+    assert levels[5] == 1 and levels[260] == 0
+
+
+def test_chop_in_sleep_and_after_reset():
+    en = [1, 1, 0, 1, 1, 1, 0, 0, 1]
+    chop_en = [1] * len(en)
+    assert logic.chops(en, chop_en) == [None, None, 0, 1, 0, 1, 0, 0, 1]
+
+
+def test_chop_phase_follows_the_count():
+    # chop_en written at edge 10 takes effect at the next odd edge
+    en = [0] + [1] * 14
+    chop_en = [1] + [0] * 9 + [1] * 5
+    levels = logic.chops(en, chop_en)
+    assert levels[1:10] == [0] * 9
+    assert levels[10:] == [0, 1, 0, 1, 0]
+    # and written low it clears chop at once
+    chop_en = [1] * 5 + [0] + [1] * 9
+    assert logic.chops(en, chop_en)[3:8] == [1, 0, 0, 0, 1]
+
+
+def test_chop_levels_must_match_edges():
+    with pytest.raises(ValueError):
+        logic.chops([0, 1, 1], [1, 1])
+
+
+def test_sinc3_triple_zero_at_half_rate():
+    taps = logic.TAP_WEIGHTS
+    for power in range(3):
+        assert sum((-1) ** k * k ** power * weight for k, weight in enumerate(taps)) == 0
+    assert sum((-1) ** k * k ** 3 * weight for k, weight in enumerate(taps)) != 0

@@ -5,15 +5,33 @@ module logic_bench;
     logic clk = 0;
     logic en = 0;
     logic bitstream = 0;
-    logic en_a, rst_i, drdy;
+    logic chop_en = 1;
+    logic en_a, rst_i, drdy, chop;
     logic [15:0] code;
 
     cdc_logic dut (.*);
 
+    // the same stream with chop_en inverted, whose code and timing must not differ
+    logic twin_en_a, twin_rst_i, twin_drdy, twin_chop;
+    logic [15:0] twin_code;
+
+    cdc_logic twin (
+        .clk(clk),
+        .en(en),
+        .bitstream(bitstream),
+        .chop_en(!chop_en),
+        .en_a(twin_en_a),
+        .rst_i(twin_rst_i),
+        .drdy(twin_drdy),
+        .chop(twin_chop),
+        .code(twin_code)
+    );
+
     always #500 clk = ~clk;
 
     int file, status, edges, mismatches, reported;
-    int want_en, want_bit, want_en_a, want_rst_i, want_drdy, known, valid;
+    int want_en, want_bit, want_chop_en, want_en_a, want_rst_i, want_drdy, want_chop, want_twin_chop;
+    int known, valid;
     logic [15:0] want_code;
     string path;
 
@@ -24,6 +42,12 @@ module logic_bench;
             $display("edge %0d: %s is %h, model %h", edges, what, seen, wanted);
         end
     endtask
+
+    function automatic int read_edge();
+        return $fscanf(file, "%d %d %d %d %d %d %d %d %d %d %h\n", want_en, want_bit, want_chop_en,
+                       want_en_a, want_rst_i, want_drdy, want_chop, want_twin_chop, known, valid,
+                       want_code);
+    endfunction
 
     initial begin
         if (!$value$plusargs("vectors=%s", path)) begin
@@ -38,12 +62,12 @@ module logic_bench;
         edges = 0;
         mismatches = 0;
         reported = 0;
-        status = $fscanf(file, "%d %d %d %d %d %d %d %h\n", want_en, want_bit,
-                         want_en_a, want_rst_i, want_drdy, known, valid, want_code);
-        while (status == 8) begin
+        status = read_edge();
+        while (status == 11) begin
             @(negedge clk);
             en = want_en[0];
             bitstream = want_bit[0];
+            chop_en = want_chop_en[0];
             @(posedge clk);
             #1;
             edges++;
@@ -51,11 +75,17 @@ module logic_bench;
                 if (en_a !== want_en_a[0]) miss("en_a", 16'(en_a), 16'(want_en_a));
                 if (rst_i !== want_rst_i[0]) miss("rst_i", 16'(rst_i), 16'(want_rst_i));
                 if (drdy !== want_drdy[0]) miss("drdy", 16'(drdy), 16'(want_drdy));
+                if (chop !== want_chop[0]) miss("chop", 16'(chop), 16'(want_chop));
+                if (twin_chop !== want_twin_chop[0])
+                    miss("chop with chop_en inverted", 16'(twin_chop), 16'(want_twin_chop));
                 if (valid ? code !== want_code : $isunknown(code))
                     miss("code", code, want_code);
             end
-            status = $fscanf(file, "%d %d %d %d %d %d %d %h\n", want_en, want_bit,
-                             want_en_a, want_rst_i, want_drdy, known, valid, want_code);
+            if ({twin_en_a, twin_rst_i, twin_drdy} !== {en_a, rst_i, drdy})
+                miss("en_a rst_i drdy with chop_en inverted", 16'({twin_en_a, twin_rst_i, twin_drdy}),
+                     16'({en_a, rst_i, drdy}));
+            if (twin_code !== code) miss("code with chop_en inverted", twin_code, code);
+            status = read_edge();
         end
         // end of file reads as -1
         if (status != -1) begin

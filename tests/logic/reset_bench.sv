@@ -5,37 +5,40 @@ module reset_bench;
     logic clk = 0;
     logic en = 0;
     logic bitstream = 1'bx;
-    logic en_a, rst_i, drdy;
+    logic chop_en = 1'bx;
+    logic en_a, rst_i, drdy, chop;
     logic [15:0] code;
 
     cdc_logic dut (.*);
 
     always #500 clk = ~clk;
 
-    int edges, unknowns, seed;
+    int edges, unknowns, seed, chop_seed;
 
     task automatic check_edge;
         @(posedge clk);
         #1;
         edges++;
-        if ($isunknown({en_a, rst_i, drdy, code})) begin
+        if ($isunknown({en_a, rst_i, drdy, chop, code})) begin
             unknowns++;
             if (unknowns <= 20)
-                $display("edge %0d: unknown output en_a %b rst_i %b drdy %b code %h",
-                         edges, en_a, rst_i, drdy, code);
+                $display("edge %0d: unknown output en_a %b rst_i %b drdy %b chop %b code %h",
+                         edges, en_a, rst_i, drdy, chop, code);
         end
     endtask
 
-    // registers start unknown and bitstream too, so one edge with en low must clear all
+    // registers start unknown and the inputs too, so one edge with en low must clear all
     initial begin
         edges = 0;
         unknowns = 0;
         seed = 7;
+        chop_seed = 11;
         check_edge();
         @(negedge clk);
         en = 1;
         repeat (270) begin
             bitstream = $random(seed) & 1;
+            chop_en = $random(chop_seed) & 1;
             check_edge();
             @(negedge clk);
         end
