@@ -34,21 +34,28 @@ def parse_device(line):
             **parameters}
 
 
-def group_key(device):
-    # fingers of one device share gate, bulk, model and size; drain and source may swap
+def group_key(subcircuit, device):
+    # fingers of one device share subcircuit, gate, bulk, model and size; drain and source may swap
     ends = tuple(sorted((device["drain"], device["source"])))
-    return (device["model"], device["gate"], device["bulk"], ends, device["l"], device["w"])
+    return (subcircuit, device["model"], device["gate"], device["bulk"], ends, device["l"], device["w"])
 
 
 def merged_line(name, fingers):
-    """One device with nf fingers, its diffusion shared out evenly between drain and source."""
+    """One device with nf fingers, each finger's diffusion counted on the net it sits on."""
     first = fingers[0]
     count = len(fingers)
-    area = sum(finger["ad"] + finger["as"] for finger in fingers) / 2
-    perimeter = sum(finger["pd"] + finger["ps"] for finger in fingers) / 2
+    drain = {"a": 0.0, "p": 0.0}
+    source = {"a": 0.0, "p": 0.0}
+    for finger in fingers:
+        straight = finger["drain"] == first["drain"]
+        near, far = (drain, source) if straight else (source, drain)
+        near["a"] += finger["ad"]
+        near["p"] += finger["pd"]
+        far["a"] += finger["as"]
+        far["p"] += finger["ps"]
     return (f"{name} {first['drain']} {first['gate']} {first['source']} {first['bulk']} "
             f"{first['model']} l={first['l']:.6g} w={first['w'] * count:.6g} nf={count} "
-            f"ad={area:.6g} as={area:.6g} pd={perimeter:.6g} ps={perimeter:.6g}")
+            f"ad={drain['a']:.6g} as={source['a']:.6g} pd={drain['p']:.6g} ps={source['p']:.6g}")
 
 
 def merge(text):
@@ -60,12 +67,24 @@ def merge(text):
     lines = text.splitlines()
     groups = OrderedDict()
     kept = []
+    subcircuit = None
     for line in lines:
+        words = line.split()
+        if words and words[0].lower() == ".subckt":
+            if len(words) < 2:
+                raise MergeError(f"a .subckt without a name: {line}")
+            subcircuit = words[1]
+        elif words and words[0].lower() == ".ends":
+            subcircuit = None
         device = parse_device(line) if line[:1] in "Xx" else None
         if device is None:
             kept.append(line)
             continue
-        key = group_key(device)
+        # a count already on the line would be lost or multiplied again by the joined nf
+        for count in ("nf", "m", "mult"):
+            if count in device:
+                raise MergeError(f"{count} is already set, cannot join its fingers: {line}")
+        key = group_key(subcircuit, device)
         if key not in groups:
             groups[key] = []
             kept.append(key)

@@ -30,9 +30,52 @@ def test_fingers_of_one_device_join_with_drain_and_source_swapped():
     side_a = [device for device in merged if device["gate"] == "a" and device["w"] == 50]
     assert len(side_a) == 1
     assert side_a[0]["nf"] == 2
-    # diffusion totals are kept, split evenly between drain and source
-    assert side_a[0]["ad"] + side_a[0]["as"] == pytest.approx(3.625 * 2 + 1 + 3)
-    assert side_a[0]["pd"] + side_a[0]["ps"] == pytest.approx(25.29 * 2 + 2 + 4)
+    assert (side_a[0]["drain"], side_a[0]["source"]) == ("tail", "da")
+
+
+def test_diffusion_stays_on_its_own_net():
+    # X1 is drawn with drain and source swapped: its drain (1, 2) sits on da, its source (3, 4) on tail
+    side_a = [device for device in devices(merge_fingers.merge(PAIR)) if device["w"] == 50][0]
+    assert side_a["ad"] == pytest.approx(3.625 + 3)
+    assert side_a["as"] == pytest.approx(3.625 + 1)
+    assert side_a["pd"] == pytest.approx(25.29 + 4)
+    assert side_a["ps"] == pytest.approx(25.29 + 2)
+
+
+def test_uneven_fingers_keep_drain_and_source_apart():
+    text = """.subckt sink d g s b
+X0 d g s b sky130_fd_pr__nfet_01v8 ad=1 pd=10 as=2 ps=20 w=1 l=2
+X1 d g s b sky130_fd_pr__nfet_01v8 ad=1 pd=10 as=2 ps=20 w=1 l=2
+X2 s g d b sky130_fd_pr__nfet_01v8 ad=4 pd=40 as=8 ps=80 w=1 l=2
+.ends
+"""
+    merged = devices(merge_fingers.merge(text))
+    assert len(merged) == 1
+    assert (merged[0]["drain"], merged[0]["source"]) == ("d", "s")
+    assert (merged[0]["ad"], merged[0]["as"]) == (pytest.approx(10), pytest.approx(8))
+    assert (merged[0]["pd"], merged[0]["ps"]) == (pytest.approx(100), pytest.approx(80))
+
+
+def test_same_nets_in_two_subcircuits_stay_apart():
+    finger = "X{0} d g s b sky130_fd_pr__nfet_01v8 ad=0.29 pd=2.58 as=0.29 ps=2.58 w=1 l=2"
+    text = "\n".join([".subckt left d g s b", finger.format(0), finger.format(1), ".ends",
+                      ".SUBCKT right d g s b", finger.format(2), ".ENDS", ""])
+    merged = merge_fingers.merge(text)
+    assert sorted(device["nf"] for device in devices(merged)) == [1, 2]
+    lines = merged.splitlines()
+    assert lines.index(".ends") < next(index for index, line in enumerate(lines) if "nf=1" in line)
+
+
+@pytest.mark.parametrize("count", ["nf=2", "m=2", "M=1", "mult=3"])
+def test_a_device_already_counted_is_refused(count, tmp_path):
+    line = f"X0 d g s b sky130_fd_pr__nfet_01v8 ad=0.29 pd=2.58 as=0.29 ps=2.58 w=1 l=2 {count}"
+    text = f".subckt sink d g s b\n{line}\n.ends\n"
+    with pytest.raises(merge_fingers.MergeError, match=count.split("=")[0].lower()):
+        merge_fingers.merge(text)
+    source = tmp_path / "counted.spice"
+    source.write_text(text)
+    assert merge_fingers.main([str(source), str(tmp_path / "out.spice")]) == 1
+    assert not (tmp_path / "out.spice").exists()
 
 
 def test_other_widths_gates_and_lines_stay_apart():
