@@ -1,3 +1,4 @@
+import argparse
 import math
 import os
 import sys
@@ -27,8 +28,11 @@ def deck_text(name, header, netlist, root=ROOT):
     return "\n".join([lines[0], f".include {header}", f".include {netlist}"] + lines[1:]) + "\n"
 
 
-def run_blocks(folder, header, netlist, root=ROOT):
-    """Runs every block deck and returns the model's inputs and the CPU seconds of the runs."""
+def run_blocks(folder, header, netlist, root=ROOT, chop_log=None):
+    """Runs every block deck and returns the model's inputs and the CPU seconds of the runs.
+
+    chop_log names a chopper run's log that prints chop_alternating, none for a chopper at rest.
+    """
     cpu = 0.0
     for pair in PAIRS:
         decks = {os.path.join(folder, name): deck_text(name, header, netlist, root) for name in pair}
@@ -37,7 +41,7 @@ def run_blocks(folder, header, netlist, root=ROOT):
         except trim.TrimError as error:
             raise noise.NoiseError(str(error)) from error
     logs = {name: os.path.join(folder, name, "run.log") for pair in PAIRS for name in pair}
-    blocks = noise.read_blocks(logs["oa1_noise"], logs["oa1_loop"], logs["oa2_loop"], logs["cmp"])
+    blocks = noise.read_blocks(logs["oa1_noise"], logs["oa1_loop"], logs["oa2_loop"], logs["cmp"], chop_log)
     return blocks, cpu
 
 
@@ -51,6 +55,14 @@ def figures(blocks, count=CONVERSIONS, seed=FIRST_SEED):
         label = noise.point_label(row["cx"])
         result[f"code_af_{label}"] = row["code_af"]
         result[f"analog_code_af_{label}"] = row["analog_code_af"]
+    result["analog_code_af"] = max(row["analog_code_af"] for row in rows)
+
+    # the same seeds with chop_en low
+    if blocks[noise.CHOP_FIGURE] > 0:
+        unchopped = noise.study(blocks, noise.ROW_POINTS, count, seed, taps, alternating=0.0)
+    else:
+        unchopped = rows
+    result["code_af_unchopped"] = noise.worst(unchopped)["code_af"]
     for name, value in worst["shares"].items():
         result[f"{name}_code_af"] = value
     result |= {
@@ -61,6 +73,8 @@ def figures(blocks, count=CONVERSIONS, seed=FIRST_SEED):
         "cmp_offset_mv": blocks["offset_mv"],
         "cmp_hyst_mv": blocks["hysteresis_mv"],
         "temperature_c": blocks["temperature_c"],
+        "chop_alternating": blocks[noise.CHOP_FIGURE],
+        "c_gate_pf": blocks["c_gate_pf"],
     }
     for name, value in result.items():
         if not math.isfinite(value):
@@ -68,7 +82,11 @@ def figures(blocks, count=CONVERSIONS, seed=FIRST_SEED):
     return result
 
 
-def main():
+def main(arguments=()):
+    parser = argparse.ArgumentParser(prog="python3 -m benches.noise",
+                                     description="code noise of the corner from its block runs")
+    parser.add_argument("--chop", help="run.log that prints chop_alternating (0 without)")
+    options = parser.parse_args(arguments)
     try:
         folder = os.environ["SIGNOFF_DIR"]
         header = os.environ["SIGNOFF_HEADER"]
@@ -77,7 +95,7 @@ def main():
         print(f"noise: {missing} is not set", file=sys.stderr)
         return 2
     try:
-        blocks, spice_cpu = run_blocks(folder, header, netlist)
+        blocks, spice_cpu = run_blocks(folder, header, netlist, chop_log=options.chop)
         start = time.process_time()
         result = figures(blocks)
         model_cpu = time.process_time() - start
@@ -92,4 +110,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv[1:]))

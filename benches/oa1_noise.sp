@@ -17,6 +17,13 @@ Vocm vocm 0 {vdd/2}
 Ibias2 vdda ib2 5u
 Ibias1 vdda ib1 5u
 
+* OA1 with its chopper held in the straight state of p2. Until OA1 has the chopper's four
+* ports, the wrapper passes the nine it has; with them, its instance line becomes
+* x1 vdd vss en ib inp inn outp outn cmfb vdda vss vss vdda oa1
+.subckt oa1static vdd vss en ib inp inn outp outn cmfb vdda
+x1 vdd vss en ib inp inn outp outn cmfb oa1
+.ends
+
 * .noise asks for an input source; this one reaches nothing
 Vnoise noisein 0 dc 0 ac 1
 Rnoise noisein 0 1k noisy=0
@@ -72,7 +79,7 @@ xunit8 top bottom sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 mult=1
 .ends
 
 * integrate configuration, p2 high: S joined to half A's summing node, the mirror to half B's
-Xamp2 vdd 0 vdda ib2 suma2 sumb2 outp2 outn2 cm2 oa1
+Xamp2 vdd 0 vdda ib2 suma2 sumb2 outp2 outn2 cm2 vdda oa1static
 Xcmfb2 vdda 0 0 vdda 0 outp2 outn2 vocm ib2 cm2 cmfb1
 Xlevel2 cm2 ib2 outp2 outn2 vocm cmlevel
 Xcinta2 suma2 outn2 cint
@@ -109,7 +116,7 @@ Ccharge2 charge2 0 1p
 Rcharge2 charge2 0 1e13 noisy=0
 
 * reset configuration, p1 high: S and the mirror reset to vcmi, OA1 holding with int2's sampling load
-Xamp1 vdd 0 vdda ib1 suma1 sumb1 outp1 outn1 cm1 oa1
+Xamp1 vdd 0 vdda ib1 suma1 sumb1 outp1 outn1 cm1 vdda oa1static
 Xcmfb1 vdda 0 vdda 0 0 outp1 outn1 vocm ib1 cm1 cmfb1
 Xlevel1 cm1 ib1 outp1 outn1 vocm cmlevel
 Xcinta1 suma1 outn1 cint
@@ -164,6 +171,18 @@ Rmetertrim metertrim vcmi 1g noisy=0
 Rmeterunit meterunit vcmi 1g noisy=0
 Rmetermirror metermirror vcmi 1g noisy=0
 
+* gate capacitance of OA1's input pair from one input through its closed chopper switch,
+* OA1 at p2's bias (inputs at vcmi, outputs on the Cint loads) with its loop left open at ac
+Ibias3 vdda ib3 5u
+Xamp3 vdd 0 vdda ib3 metergate gate3 outp3 outn3 cm3 vdda oa1static
+Xcmfb3 vdda 0 0 vdda 0 outp3 outn3 vocm ib3 cm3 cmfb1
+Xlevel3 cm3 ib3 outp3 outn3 vocm cmlevel
+Xcinta3 vcmi outn3 cint
+Xcintb3 vcmi outp3 cint
+Vgate3 gate3 vcmi 0
+Imetergate 0 metergate dc 0 ac 1
+Rmetergate metergate vcmi 1g noisy=0
+
 .control
 save all
 op
@@ -175,14 +194,17 @@ let c_s = -1 / (omega * imag(v(metersense)))
 let c_trim = -1 / (omega * imag(v(metertrim)))
 let c_unit = -1 / (omega * imag(v(meterunit)))
 let c_mirror = -1 / (omega * imag(v(metermirror)))
+let c_gate = -1 / (omega * imag(v(metergate)))
 let c_s_pf = 1e12 * c_s
 let c_trim_pf = 1e12 * c_trim
 let c_unit_pf = 1e12 * c_unit
 let c_mirror_pf = 1e12 * c_mirror
+let c_gate_pf = 1e12 * c_gate
 echo "c_s_pf = $&c_s_pf"
 echo "c_trim_pf = $&c_trim_pf"
 echo "c_unit_pf = $&c_unit_pf"
 echo "c_mirror_pf = $&c_mirror_pf"
+echo "c_gate_pf = $&c_gate_pf"
 
 * integrate configuration, wide band: charge at S per sampling and OA1's output noise
 noise v(charge2) vnoise dec 40 1 10g
@@ -208,13 +230,33 @@ let q_p2_low_code_ac = sqrt(weighted[length(weighted) - 1])
 echo "q_p2_low_ac = $&q_p2_low_ac"
 echo "q_p2_low_code_ac = $&q_p2_low_code_ac"
 
+* the same band turned by the chopper, which sinc3 weights at fs/2 - f; written from fs/2,
+* |sin(D pi f T) / (D cos(pi f T))| of even D stays finite there. Its main lobe, 11.6 kHz
+* wide, is too narrow for the log sweep and takes a linear one over the last 40 kHz. A
+* picoradian off fs/2 keeps 0/0 away
+let nyquist = 0.5 / tclk_value
+let chop_start = nyquist - 40e3
+let away = pi * tclk_value * (nyquist - frequency) + 1e-12
+let chopped = (sin(decimation_value * away) / (decimation_value * sin(away)))^6
+let chop_far = integ(density * chopped * (frequency lt chop_start))
+let chop_far_end = chop_far[length(chop_far) - 1]
+noise v(charge2) vnoise lin 401 $&chop_start $&nyquist
+setplot noise7
+let density = (1e18 * 1e-12 * onoise_spectrum)^2
+let nyquist = 0.5 / tclk_value
+let away = pi * tclk_value * (nyquist - frequency) + 1e-12
+let chopped = (sin(decimation_value * away) / (decimation_value * sin(away)))^6
+let chop_near = integ(density * chopped)
+let q_p2_low_chop_code_ac = sqrt(noise5.chop_far_end + chop_near[length(chop_near) - 1])
+echo "q_p2_low_chop_code_ac = $&q_p2_low_chop_code_ac"
+
 * reset configuration: charge at S and the mirror per reset, OA1's hold noise seen by int2
 noise v(charge1) vnoise dec 40 1 10g
-setplot noise8
+setplot noise10
 let q_p1_ac = 1e18 * 1e-12 * onoise_total
 echo "q_p1_ac = $&q_p1_ac"
 noise v(outp1,outn1) vnoise dec 40 1 10g
-setplot noise10
+setplot noise12
 let oa1_out_noise_p1_uv = 1e6 * onoise_total
 echo "oa1_out_noise_p1_uv = $&oa1_out_noise_p1_uv"
 .endc

@@ -27,10 +27,12 @@ CINT2_UNITS = 1
 CS2_UNITS = 1
 CREF2_UNITS = (11.03 / 15.66) ** 2
 
-NOISE_FIGURES = ("c_s_pf", "c_trim_pf", "c_unit_pf", "c_mirror_pf", "q_p2_ac", "q_p2_low_ac",
-                 "q_p2_low_code_ac", "q_p1_ac", "oa1_out_noise_uv", "oa1_out_noise_p1_uv")
+NOISE_FIGURES = ("c_s_pf", "c_trim_pf", "c_unit_pf", "c_mirror_pf", "c_gate_pf", "q_p2_ac", "q_p2_low_ac",
+                 "q_p2_low_code_ac", "q_p2_low_chop_code_ac", "q_p1_ac", "oa1_out_noise_uv",
+                 "oa1_out_noise_p1_uv")
 SHARE_NAMES = ("s_reset", "trim_reset", "mirror_reset", "join_low_band", "join_high_band",
-               "int2_sampling", "oa1_hold")
+               "int2_sampling", "oa1_hold", "chopper")
+CHOP_FIGURE = "chop_alternating"
 TEMPERATURE_LINE = re.compile(r"Doing analysis at TEMP = ([-+0-9.eE]+)")
 
 # the comparator bench prints 1000 mV where it finds no trip point
@@ -59,7 +61,17 @@ def read_temperature(path):
     return float(found.pop())
 
 
-def read_blocks(noise_log, oa1_loop_log, oa2_loop_log, cmp_log):
+def read_chop(path):
+    """The alternating fraction of OA1's error charge from a chopper run's log, 0 without one."""
+    if path is None:
+        return 0.0
+    fraction = read_figures(path, (CHOP_FIGURE,))[CHOP_FIGURE]
+    if not 0.0 <= fraction <= 1.0:
+        raise NoiseError(f"{path}: {CHOP_FIGURE} = {fraction} is outside 0 to 1")
+    return fraction
+
+
+def read_blocks(noise_log, oa1_loop_log, oa2_loop_log, cmp_log, chop_log=None):
     """Everything the model takes from the block runs of one corner, checked for sense."""
     blocks = read_figures(noise_log, NOISE_FIGURES)
     for name in NOISE_FIGURES:
@@ -77,6 +89,7 @@ def read_blocks(noise_log, oa1_loop_log, oa2_loop_log, cmp_log):
             raise NoiseError(f"{cmp_log}: {name} = {value} (no trip point found)")
     blocks["offset_mv"] = comparator["offset_mv"]
     blocks["hysteresis_mv"] = comparator["hyst_mv"]
+    blocks[CHOP_FIGURE] = read_chop(chop_log)
     return blocks
 
 
@@ -96,6 +109,30 @@ def shaped_weight(taps):
     return float(np.sum(difference ** 2) / float(np.sum(taps)) ** 2)
 
 
+def sinc3_response(frequency, period, decimation):
+    """|H(f)| of sinc3 at unit gain, the form the oa1_noise deck weights the band below fs/2 with."""
+    angle = np.pi * np.asarray(frequency, dtype=float) * period
+    return np.abs(np.sin(decimation * angle) / (decimation * np.sin(angle))) ** 3
+
+
+def chopped_response(frequency, period, decimation):
+    """|H(fs/2 - f)|, what sinc3 makes of noise at f that the chopper moves to fs/2 - f.
+
+    For even D this is |sin(D pi f T) / (D cos(pi f T))|^3. Written from fs/2, as the deck
+    does, so that it stays finite at fs/2 itself.
+    """
+    # a picoradian off fs/2 keeps 0/0 away and moves nothing else
+    away = np.pi * (0.5 / period - np.asarray(frequency, dtype=float)) * period + 1e-12
+    return np.abs(np.sin(decimation * away) / (decimation * np.sin(away))) ** 3
+
+
+def band_integral(frequency, density, weight):
+    """Trapezoidal integral of density times weight, as ngspice's integ takes it."""
+    values = np.asarray(density, dtype=float) * np.asarray(weight, dtype=float)
+    steps = np.diff(np.asarray(frequency, dtype=float))
+    return float(np.sum(0.5 * steps * (values[1:] + values[:-1])))
+
+
 def ktc_charge(capacitance, temperature_c):
     return math.sqrt(BOLTZMANN * (temperature_c + 273.15) * capacitance)
 
@@ -110,18 +147,28 @@ def capacitances(figures, cx):
         "cint2": CINT2_UNITS * unit,
         "cs2": CS2_UNITS * unit,
         "cref2": CREF2_UNITS * unit,
+        "gate": figures["c_gate_pf"] * 1e-12,
     }
 
 
-def shares(figures, temperature_c, cx, taps):
+def chopper_capacitance(caps):
+    """C_eq of one chopper switch: the gate in series with its summing-node island, Cint with S apart."""
+    return caps["gate"] * caps["cint1"] / (caps["gate"] + caps["cint1"])
+
+
+def shares(figures, temperature_c, cx, taps, alternating=0.0):
     """Per-cycle charge (aC rms) and per-code noise (aF rms) of each source at one capacitance.
 
     The resets of S and of the mirror are kT/C of the corner's capacitances. The sample
     that the join switches leave at the end of p2 is taken whole from .noise, which holds
     OA1, the switches and the plate drivers; its band below fs/2 reaches the code through
-    the exact sinc3 response and the rest as white noise. int2's shares enter as an error
-    on X1, which refers to int1's input through (1 - z^-1) / g1.
+    the exact sinc3 response and the rest as white noise. The alternating fraction of it,
+    which the chopper turns, reaches the code through sinc3 at fs/2 - f instead, and each
+    toggle adds 8 kT C_eq of white charge. int2's shares enter as an error on X1, which
+    refers to int1's input through (1 - z^-1) / g1.
     """
+    if not 0.0 <= alternating <= 1.0:
+        raise NoiseError(f"{CHOP_FIGURE} = {alternating} is outside 0 to 1")
     caps = capacitances(figures, cx)
     white = white_weight(taps)
     shaped = shaped_weight(taps)
@@ -140,7 +187,9 @@ def shares(figures, temperature_c, cx, taps):
     scale = (caps["sense"] + caps["mirror"]) / (bench["sense"] + bench["mirror"])
     high = max(figures["q_p2_ac"] ** 2 - figures["q_p2_low_ac"] ** 2, 0.0)
     charge["join_sample"] = scale * figures["q_p2_ac"] * 1e-18
-    code["join_low_band"] = scale * figures["q_p2_low_code_ac"] * 1e-18 / VREF
+    low_band = math.hypot(alternating * figures["q_p2_low_chop_code_ac"],
+                          (1 - alternating) * figures["q_p2_low_code_ac"])
+    code["join_low_band"] = scale * low_band * 1e-18 / VREF
     code["join_high_band"] = scale * math.sqrt(white * high) * 1e-18 / VREF
 
     # int2's sampling kT/C and OA1's hold noise, both as errors on X1
@@ -148,6 +197,11 @@ def shares(figures, temperature_c, cx, taps):
     hold_x1 = figures["oa1_out_noise_p1_uv"] * 1e-6 / VREF
     for name, error in (("int2_sampling", int2_x1), ("oa1_hold", hold_x1)):
         code[name] = error / G1 * FULL_SCALE * math.sqrt(shaped)
+
+    # two switches open at each toggle and each gate carries its charge to the other island
+    toggle = math.sqrt(8 * BOLTZMANN * (temperature_c + 273.15) * chopper_capacitance(caps))
+    charge["chopper"] = alternating * toggle
+    code["chopper"] = charge["chopper"] * math.sqrt(white) / VREF
 
     total_code = math.sqrt(sum(value ** 2 for value in code.values()))
     return {
@@ -160,13 +214,27 @@ def shares(figures, temperature_c, cx, taps):
     }
 
 
-def leakages(figures, cx, oa1_gain_db, oa2_gain_db):
-    """Fraction of each integrator's state lost a cycle through finite gain."""
+def leakages(figures, cx, oa1_gain_db, oa2_gain_db, alternating=0.0):
+    """Fraction of each integrator's state lost a cycle through finite gain.
+
+    With the chopper toggling, the pair's gates carry 2 C_gate X1/A to the other island at
+    each toggle, a charge that keeps its sign and so adds to int1's leak.
+    """
     caps = capacitances(figures, cx)
+    gain1 = 10 ** (oa1_gain_db / 20)
     sense = 0.5 * (caps["sense"] + caps["mirror"])
-    leak1 = sense / caps["cint1"] / 10 ** (oa1_gain_db / 20)
+    leak1 = sense / caps["cint1"] / gain1
+    if alternating > 0:
+        leak1 += 2 * caps["gate"] / (gain1 * caps["cint1"])
     leak2 = (caps["cs2"] + caps["cref2"]) / caps["cint2"] / 10 ** (oa2_gain_db / 20)
     return leak1, leak2
+
+
+def alternate(sequence):
+    """A per-cycle sequence multiplied by (-1)^n at cycle n, as the chopper turns OA1's error."""
+    values = np.asarray(sequence)
+    signs = np.where(np.arange(len(values)) % 2 == 0, 1, -1).astype(values.dtype)
+    return values * signs
 
 
 def decide(x2, previous, offset, hysteresis):
@@ -174,15 +242,25 @@ def decide(x2, previous, offset, hysteresis):
     return np.where(x2 - offset + hysteresis * previous > 0, 1.0, -1.0)
 
 
-def conversions(cx, noise_af, leak1, leak2, offset, hysteresis, count, seed, taps):
+def conversions(cx, noise_af, leak1, leak2, offset, hysteresis, count, seed, taps,
+                injected_ac=None, chopped=False):
     """Codes of repeated conversions of the loop equations, each from reset.
 
     X1, X2, offset and hysteresis are in units of vref differential, noise_af is the
-    analog noise per cycle referred to the input.
+    analog noise per cycle referred to the input. injected_ac is a charge per cycle (aC)
+    that enters int1 beside the input in every conversion, multiplied by (-1)^n at cycle n
+    when chopped, as OA1's error charge is by the chopper.
     """
     generator = np.random.default_rng(seed)
     u = (cx - OFFSET_CAPACITANCE) / FULL_SCALE
     noise = noise_af * 1e-18 / FULL_SCALE
+    injected = np.zeros(len(taps))
+    if injected_ac is not None:
+        injected = np.asarray(injected_ac, dtype=float) * 1e-18 / VREF / FULL_SCALE
+        if injected.shape != (len(taps),) or not np.all(np.isfinite(injected)):
+            raise NoiseError(f"the injected charge needs {len(taps)} finite values, one a cycle")
+        if chopped:
+            injected = alternate(injected)
     x1 = np.zeros(count)
     x2 = np.zeros(count)
     level = -np.ones(count)
@@ -194,7 +272,7 @@ def conversions(cx, noise_af, leak1, leak2, offset, hysteresis, count, seed, tap
 
         # int2 takes the X1 that int1 held in p1, both integrate in p2
         x2 = (1 - leak2) * x2 + G2 * x1 - G2_FEEDBACK * level
-        x1 = (1 - leak1) * x1 + G1 * (u + noise * generator.standard_normal(count) - level)
+        x1 = (1 - leak1) * x1 + G1 * (u + injected[cycle] + noise * generator.standard_normal(count) - level)
     filtered = levels @ taps[::-1]
     return np.array([logic.scale(int(value)) for value in filtered])
 
@@ -211,19 +289,22 @@ def point_label(cx):
     return text.replace(".", "p")
 
 
-def study(blocks, points, count, seed, taps, code_af=None):
+def study(blocks, points, count, seed, taps, code_af=None, alternating=None):
     """Analog noise, leakage and code rms at each point, seed + index at the index-th point.
 
     The analog noise is the estimate from the block figures, or code_af per code when given.
+    The chopper's alternating fraction is the blocks' unless given.
     """
     offset = blocks["offset_mv"] * 1e-3 / VREF
     hysteresis = blocks["hysteresis_mv"] * 1e-3 / VREF
+    if alternating is None:
+        alternating = blocks[CHOP_FIGURE]
     rows = []
     for index, cx in enumerate(points):
-        estimate = shares(blocks, blocks["temperature_c"], cx, taps)
+        estimate = shares(blocks, blocks["temperature_c"], cx, taps, alternating)
         analog_code = estimate["code_total_af"] if code_af is None else code_af
         analog_cycle = analog_code / math.sqrt(white_weight(taps))
-        leak1, leak2 = leakages(blocks, cx, blocks["oa1_gain_db"], blocks["oa2_gain_db"])
+        leak1, leak2 = leakages(blocks, cx, blocks["oa1_gain_db"], blocks["oa2_gain_db"], alternating)
         codes = conversions(cx, analog_cycle, leak1, leak2, offset, hysteresis, count, seed + index, taps)
         rows.append({"cx": cx, "shares": estimate["code_af"], "charges": estimate["charge_ac"],
                      "reset_ktc_ac": estimate["reset_ktc_ac"], "analog_code_af": analog_code,
@@ -277,6 +358,7 @@ def main(arguments=None):
     parser.add_argument("--oa1-loop", required=True, help="run.log of the oa1_loop deck, same corner")
     parser.add_argument("--oa2-loop", required=True, help="run.log of the oa2_loop deck, same corner")
     parser.add_argument("--cmp", required=True, help="run.log of the cmp deck, same corner")
+    parser.add_argument("--chop", help="run.log that prints chop_alternating, same corner (0 without)")
     parser.add_argument("--offset-mv", type=float, help="comparator offset instead of the run's")
     parser.add_argument("--hysteresis-mv", type=float, help="comparator hysteresis instead of the run's")
     parser.add_argument("--conversions", type=int, default=1000)
@@ -285,7 +367,7 @@ def main(arguments=None):
     parser.add_argument("--points", choices=("row", "study"), default="study")
     options = parser.parse_args(arguments)
     try:
-        blocks = read_blocks(options.noise, options.oa1_loop, options.oa2_loop, options.cmp)
+        blocks = read_blocks(options.noise, options.oa1_loop, options.oa2_loop, options.cmp, options.chop)
     except NoiseError as error:
         print(f"noise: {error}", file=sys.stderr)
         return 1
@@ -308,6 +390,7 @@ def main(arguments=None):
         print(f"leak2_pct_{label} = {100 * row['leak2']:.4g}")
         print(f"code_af_{label} = {row['code_af']:.4g}")
     print(f"code_af = {worst(rows)['code_af']:.4g}")
+    print(f"{CHOP_FIGURE} = {blocks[CHOP_FIGURE]:.4g}")
 
     # half B's mirror left joined to its summing node
     caps = capacitances(blocks, BENCH_CX)
