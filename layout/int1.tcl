@@ -35,8 +35,8 @@ set switchB [list \
 # the replica diode ends the pmos row, its tap ring reaching vss through the substrate
 set rowA [concat $ampA $switchA [lrange $cmA 0 3] $ampTail [lrange $cmA 4 end] $replica]
 set rowB [concat $ampB $switchB $cmB]
-# cmfb1's small capacitors sit between the Miller capacitors, above the input pair, whose
-# wide fingers leave free slots for their stubs
+# cmfb1's small capacitors sit between the Miller capacitors, their stubs clear of the
+# input pair
 set rowC [concat [lrange $ampC 0 2] $cmC [lrange $ampC 3 5]]
 
 # heights from the bottom, with the vss rail, nmos row, channel, pmos row, vdd rail,
@@ -62,7 +62,7 @@ set rowCBottom [expr {[lindex $vddRail 1] + 2.0}]
 set feedY [expr {$rowCBottom + 36.0}]
 
 proc build_row {devices start offset y align railY gap} {
-    global wellRuns pairX
+    global wellRuns pairX pairRight
     set wellRuns {}
     set runStart ""
     set x $start
@@ -103,6 +103,7 @@ proc build_row {devices start offset y align railY gap} {
             pair {
                 set pairX $x
                 lassign [oa1::pair $x $y $offset {*}[lrange $device 1 end]] right geometry origin
+                set pairRight $right
             }
             res {
                 set right [draw::resistor $x $y $offset {*}[lrange $device 1 end]]
@@ -138,6 +139,11 @@ foreach run $wellRuns {
 set phaseOrder {chop_straight chop_cross chop_straight_b chop_cross_b}
 set shieldSlot [draw::free_slot [expr {$pairX + 2.0}] 0.0]
 set phaseEnds [draw::phase_lines [expr {$::oa1::pairTop + 1.0}] $phaseOrder $shieldSlot]
+
+# no stub of the capacitor row passes over the input pair
+for {set slot [draw::slot_at $pairX 0.0]} {$slot < $pairRight} {set slot [expr {$slot + $draw::grid}]} {
+    draw::mark_slots 0.0 $slot
+}
 set rowBEnd [build_row $rowB 1.6 0.7 $rowBTop top [lindex $vssRail 1] 0.0]
 set rowCEnd [build_row $rowC 14.0 0.0 $rowCBottom bottom 0 1.6]
 
