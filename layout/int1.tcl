@@ -42,11 +42,19 @@ set rowC [concat [lrange $ampC 0 2] $cmC [lrange $ampC 3 5]]
 # heights from the bottom, with the vss rail, nmos row, channel, pmos row, vdd rail,
 # capacitor row (whose stubs pass through free slots of the pmos row) and array
 
-# channel nets in the order that they take tracks from the top, summing nodes first and
-# the outputs last, so that the two stay apart
+# the channel's top lines hold the sensitive nets, each with vss beside it, on the vss
+# net's own track or on shields that rise from the vss rail at the left
+set fixedLines {
+    suma shieldA sense vss mirror shieldB sumb shieldC {amp_gatea amp_gateb} shieldD
+}
+set shields {shieldA {suma sense} shieldB {mirror sumb} shieldC {sumb amp_gatea amp_gateb}
+             shieldD {amp_gatea amp_gateb}}
+
+# the other channel nets in the order that they take tracks from the top, outputs last, so
+# that they stay apart from the summing nodes
 set trackOrder {
-    suma amp_gatea amp_gateb cm_p1b ibcm vss vdd amp_zerob sumb cm_preset p2 en p1e cm_rcn
-    amp_enb amp_topa cmfb_out vocm sense cm_gatemid mirror ib cm_pcn
+    cm_p1b ibcm vdd amp_zerob cm_preset p2 en p1e cm_rcn
+    amp_enb amp_topa cmfb_out vocm cm_gatemid ib cm_pcn
     cmfb_in vcmi rst amp_pbias amp_ncas cm_pcp amp_zeroa amp_pcas cm_ron
     amp_firsta rstbar p2e cm_presetb outp amp_firstb amp_folda cm_pop
     cm_rcp cm_rop amp_foldb cm_pon amp_tail amp_topb p1 outn amp_casa amp_casb amp_upa amp_upb
@@ -120,7 +128,7 @@ proc build_row {devices start offset y align railY gap} {
 }
 
 # array nets reach the channel on trunks at the left, clear of row A's devices
-set trunkNets {suma sumb sense mirror vss}
+set trunkNets {suma sense vss mirror sumb}
 set trunkX {}
 for {set k 0} {$k < 5} {incr k} {lappend trunkX [expr {2.8 * $k}]}
 
@@ -159,7 +167,13 @@ draw::stub vss 0.7 [expr {[lindex $vssRail 0] + 0.5}]
 
 source [file join $here array.tcl]
 
-set placed [draw::channel $channelTop [draw::pack_tracks $trackOrder $trackCount]]
+foreach {shield neighbours} $shields {
+    draw::stub $shield 0.7 [expr {[lindex $vssRail 0] + 0.5}]
+    set reach 0
+    foreach net $neighbours {set reach [expr {max($reach, [lindex [draw::net_span $net] 1])}]}
+    set draw::reach($shield) $reach
+}
+set placed [draw::channel $channelTop [draw::pack_tracks $fixedLines $trackOrder $trackCount]]
 
 # ports
 foreach net {vdd vss en p1 p2 p1e p2e rst rstbar sense ib ibcm vcmi vocm outp outn cmfb_out cmfb_in} {
