@@ -2,7 +2,7 @@ oa1 loop gain in the hold (p1) and integrate (p2) configurations
 
 .csparam vdd_level = {vdd}
 
-* supplies and levels
+* supplies and levels; the chopper is held straight
 Vsupply1 vdd1 0 {vdd}
 Vsupply2 vdd2 0 {vdd}
 Vsupply3 vdd3 0 {vdd}
@@ -14,7 +14,7 @@ Ibias2 vdda ib2 5u
 Ibias3 vdda ib3 5u
 
 * hold configuration, p1 high
-Xamp1 vdd1 0 vdda ib1 suma1 sumb1 outp1 outn1 cmgate1 oa1
+Xamp1 vdd1 0 vdda ib1 suma1 sumb1 outp1 outn1 cmgate1 vdda 0 0 vdda oa1
 Xcmfb1 vdda 0 vdda 0 0 outp1 outn1 vocm ib1 cm1 cmfb1
 Vprobea1 outn1 feeda1 dc 0 ac 0
 Iprobea1 0 feeda1 dc 0 ac 0
@@ -41,7 +41,7 @@ Vcmmeter1 cmmeet1 cm1 dc 0
 Icminject1 0 cmmeet1 dc 0 ac 0
 
 * integrate configuration, p2 high, sense node joined
-Xamp2 vdd2 0 vdda ib2 suma2 sumb2 outp2 outn2 cmgate2 oa1
+Xamp2 vdd2 0 vdda ib2 suma2 sumb2 outp2 outn2 cmgate2 vdda 0 0 vdda oa1
 Xcmfb2 vdda 0 0 vdda 0 outp2 outn2 vocm ib2 cm2 cmfb1
 Vprobea2 outn2 feeda2 dc 0 ac 0
 Iprobea2 0 feeda2 dc 0 ac 0
@@ -86,7 +86,7 @@ Rstepa stepa platea 50
 Rstepb stepb plateb 50
 
 * open loop for the dc gain, integrate loads
-Xamp3 vdd3 0 vdda ib3 ina3 inb3 outp3 outn3 cm3 oa1
+Xamp3 vdd3 0 vdda ib3 ina3 inb3 outp3 outn3 cm3 vdda 0 0 vdda oa1
 Xcmfb3 vdda 0 0 vdda 0 outp3 outn3 vocm ib3 cm3 cmfb1
 Vina3 ina3 vcmi dc 0 ac 0.5
 Vinb3 inb3 vcmi dc 0 ac 0.5 180

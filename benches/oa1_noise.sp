@@ -17,11 +17,9 @@ Vocm vocm 0 {vdd/2}
 Ibias2 vdda ib2 5u
 Ibias1 vdda ib1 5u
 
-* OA1 with its chopper held in the straight state of p2. Until OA1 has the chopper's four
-* ports, the wrapper passes the nine it has; with them, its instance line becomes
-* x1 vdd vss en ib inp inn outp outn cmfb vdda vss vss vdda oa1
+* OA1 with its chopper held in the straight state
 .subckt oa1static vdd vss en ib inp inn outp outn cmfb vdda
-x1 vdd vss en ib inp inn outp outn cmfb oa1
+x1 vdd vss en ib inp inn outp outn cmfb vdda vss vss vdda oa1
 .ends
 
 * .noise asks for an input source; this one reaches nothing
