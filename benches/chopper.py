@@ -58,23 +58,27 @@ def drift(samples):
     return float(solution[1])
 
 
-def alternating_fraction(straight, crossed, toggling):
+def alternating_fraction(sample, nominal):
     """The part of OA1's error charge a cycle that the toggling chopper alternates.
 
-    The held runs split X1's drift into OA1's part, which reverses with the chopper state,
-    and the rest, which does not. Whatever of OA1's part the toggling run still drifts by is
-    what the chopper left in place.
+    Each argument holds the drifts of the three runs by mode name, on the mismatch sample and
+    on the nominal circuit. The held runs split X1's drift into OA1's part, which reverses with
+    the chopper state, and the rest, which does not. Toggling adds a drift of its own (the
+    switches' charge and the gates' charge as they change islands), which the nominal runs
+    show. Whatever of OA1's part the sample's toggling run drifts by beyond that is what the
+    chopper left in place.
     """
-    oa1 = 0.5 * (straight - crossed)
-    other = 0.5 * (straight + crossed)
+    oa1 = 0.5 * (sample["straight"] - sample["crossed"]) - 0.5 * (nominal["straight"] - nominal["crossed"])
     if abs(oa1) < REVERSAL_FLOOR:
         return 0.0, oa1
-    left = (toggling - other) / oa1
+    toggle_sample = sample["toggling"] - 0.5 * (sample["straight"] + sample["crossed"])
+    toggle_nominal = nominal["toggling"] - 0.5 * (nominal["straight"] + nominal["crossed"])
+    left = (toggle_sample - toggle_nominal) / oa1
     return float(min(max(1.0 - left, 0.0), 1.0)), oa1
 
 
-def figures(folders):
-    """chop_alternating and the drifts of the three runs, from their run folders by mode name."""
+def run_drifts(folders):
+    """X1's drift of each mode's run, checking that each ran the mode it is filed under."""
     drifts = {}
     for name, mode in MODES.items():
         if name not in folders:
@@ -83,8 +87,16 @@ def figures(folders):
         if found != mode:
             raise ChopperError(f"the {name} run in {folders[name]} ran mode {found}")
         drifts[name] = drift(samples)
-    fraction, oa1 = alternating_fraction(drifts["straight"], drifts["crossed"], drifts["toggling"])
-    result = {f"drift_{name}": value for name, value in drifts.items()}
+    return drifts
+
+
+def figures(sample_folders, nominal_folders):
+    """chop_alternating and the drifts of the six runs, from their run folders by mode name."""
+    sample = run_drifts(sample_folders)
+    nominal = run_drifts(nominal_folders)
+    fraction, oa1 = alternating_fraction(sample, nominal)
+    result = {f"drift_{name}": value for name, value in sample.items()}
+    result |= {f"drift_{name}_nominal": value for name, value in nominal.items()}
     result["oa1_drift"] = oa1
     result["chop_alternating"] = fraction
     return result

@@ -15,7 +15,8 @@ PAIRS = (("cmp", "oa1_noise"), ("oa2_loop", "oa1_loop"))
 CONVERSIONS = 1000
 FIRST_SEED = 1
 
-# the chopper's rest runs need OA1's offset, so they take one fixed mismatch sample
+# the chopper's rest runs need OA1's offset, so they take one fixed mismatch sample beside
+# the nominal circuit
 CHOP_SEED = 7
 
 
@@ -50,32 +51,39 @@ def mismatch_header(header, folder, seed=CHOP_SEED):
 
 
 def chopper_decks(folder, header, netlist, root=ROOT):
-    """The rest deck once for each chopper mode, on a mismatch sample, by run folder."""
+    """The rest deck once for each chopper mode, on the mismatch sample and on the nominal circuit.
+
+    Returns the decks by run folder, and the run folders of each set by mode name.
+    """
     try:
         with open(os.path.join(root, "benches", "chop_rest.sp")) as handle:
             lines = handle.read().replace("$ROOT", root).splitlines()
     except OSError as error:
         raise noise.NoiseError(f"cannot read the chop_rest deck: {error}") from error
-    sample = mismatch_header(header, folder)
+    headers = {"sample": mismatch_header(header, folder), "nominal": header}
     decks = {}
-    for name, mode in chopper.MODES.items():
-        body, count = re.subn(r"(?m)^\.param mode = \d+$", f".param mode = {mode}", "\n".join(lines[1:]))
-        if count != 1:
-            raise noise.NoiseError("the chop_rest deck has no single mode parameter")
-        decks[os.path.join(folder, f"chop_{name}")] = "\n".join(
-            [lines[0], f".include {sample}", f".include {netlist}", body]) + "\n"
-    return decks
+    sets = {}
+    for kind, first in headers.items():
+        sets[kind] = {}
+        for name, mode in chopper.MODES.items():
+            body, count = re.subn(r"(?m)^\.param mode = \d+$", f".param mode = {mode}", "\n".join(lines[1:]))
+            if count != 1:
+                raise noise.NoiseError("the chop_rest deck has no single mode parameter")
+            run = os.path.join(folder, f"chop_{kind}_{name}")
+            decks[run] = "\n".join([lines[0], f".include {first}", f".include {netlist}", body]) + "\n"
+            sets[kind][name] = run
+    return decks, sets
 
 
 def run_chopper(folder, header, netlist, root=ROOT):
-    """chop_alternating from the three rest runs, written as a log the model reads, and their CPU seconds."""
-    decks = chopper_decks(folder, header, netlist, root)
+    """chop_alternating from the six rest runs, written as a log the model reads, and their CPU seconds."""
+    decks, sets = chopper_decks(folder, header, netlist, root)
     cpu = 0.0
     items = list(decks.items())
     try:
         for start in range(0, len(items), 2):
             cpu += sum(trim.run_side_by_side(dict(items[start:start + 2]), root).values())
-        result = chopper.figures({name: os.path.join(folder, f"chop_{name}") for name in chopper.MODES})
+        result = chopper.figures(sets["sample"], sets["nominal"])
     except (trim.TrimError, chopper.ChopperError) as error:
         raise noise.NoiseError(str(error)) from error
     log = os.path.join(folder, "chopper.log")

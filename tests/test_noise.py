@@ -5,6 +5,7 @@ import re
 import numpy as np
 import pytest
 
+from benches import chopper
 from benches import noise as bench
 from benches import trim
 from model import logic
@@ -565,9 +566,12 @@ def test_mismatch_header_without_its_switch_fails(tmp_path):
 def test_chopper_decks_run_each_mode_once(tmp_path):
     header = tmp_path / "header.spice"
     header.write_text(".param MC_MM_SWITCH=0\n.option seed=1\n")
-    decks = bench.chopper_decks(str(tmp_path / "run"), str(header), "cells.spice")
+    decks, sets = bench.chopper_decks(str(tmp_path / "run"), str(header), "cells.spice")
     modes = sorted(int(re.search(r"(?m)^\.param mode = (\d+)$", text).group(1)) for text in decks.values())
-    assert modes == [0, 1, 2]
-    for text in decks.values():
-        assert "$ROOT" not in text
-        assert text.splitlines()[1].endswith("mismatch_header.spice")
+    assert modes == [0, 0, 1, 1, 2, 2]
+    for kind, first in (("sample", "mismatch_header.spice"), ("nominal", "header.spice")):
+        for name, mode in chopper.MODES.items():
+            text = decks[sets[kind][name]]
+            assert "$ROOT" not in text
+            assert text.splitlines()[1].endswith(first)
+            assert f".param mode = {mode}" in text

@@ -34,3 +34,29 @@ Every attempt kept oa1_pm above 55 degrees and the analog supply within its limi
 ## Outcome
 
 No fix was adopted and the row stays open. Meeting it needs a loop whose limit cycles are broken (int2 leaking about 1 to 2%, or another means such as dither) together with an analog share near the resets' kT/C, for which OA1's flicker and thermal noise must fall below the levels the third attempt reached, for example by chopping OA1 at fs/2, where sinc3 has a null. Both are changes of the architecture.
+
+# The analog share with OA1 chopped, above its 33 aF budget
+
+With OA1 chopped at fs/2, the project's own row noise_analog holds the analog share per code to 33 aF, the budget of the plan's noise table (resets 21, flicker 3, OA1 thermal 20, the chopper's kT/C 13 and int2 3 aF). The chopper removed the flicker band as planned, but OA1's thermal noise in the join sample stayed above its 20 aF, so the row is missed.
+
+## Attempts
+
+Each attempt was judged by the noise bench at tt with the whole block on its schematic (`signoff sim signoff/cdc.toml noise --corner tt --schematic`), so that the drawn int1 did not have to follow each change, and by oa1_loop at slow and fast. They build on one another.
+
+| | Change |
+|---|---|
+| 1 | The chopper (switches at the pair's gates, at the folding nodes and at the load drains), the input pair at 100 um2 (W = 112 um, L = 0.9 um) and the nulling resistors at L = 12 um. |
+| 2 | As 1, and the sinks, their mirror references and the output sinks at about 0.35 V of overdrive (sinks W = 6.75 um, L = 6 um; XMib and XMref_p W = 1.5 um; output sinks W = 2.1 um, L = 2 um), the nmos cascode bias diode lengthened to L = 8.5 um to keep the sinks saturated, and cmfb1's replica diode matched to the output sinks. |
+| 3 | As 2, and the Miller capacitors of three units instead of two. |
+
+| Figure at tt | before the chopper | 1 | 2 | 3 |
+|---|---|---|---|---|
+| analog share at 2.0 pF, aF | 85.1 | 49.5 | 42.9 | 40.3 |
+| join sample below fs/2, aF | 71.4 | 10.9 | 9.9 | 9.7 |
+| join sample above fs/2, aF | 41.2 | 39.4 | 35.4 | 32.2 |
+| chopper's kT/C, aF | none | 7.5 | 7.5 | 7.5 |
+| code rms, aF | 102.2 | 75.8 | 71.7 | 72.4 |
+| oa1_pm at slow and fast, deg | 65.1, 66.9 | 77.9, 68.2 | 75.9, 67.2 | 81.8, 81.2 |
+| OA1 current at tt, uA | 102.5 | 102.6 | 97.8 | 97.8 |
+
+The second attempt is adopted. The third gains 2.6 aF for OA1 settling about twice as slowly, and it still misses the row by 7 aF. A device summary of the p2 .noise at tt after the second attempt (thermal parts only) puts the sinks at 33% of the join sample's power, the input pair at 20%, the output sinks at 17%, the output pmos at 12% and the loads at 11%. A Miller amplifier's sample scales as kT gamma n_f beta / C_c, but here a third of it comes from the output stage, whose noise reaches the summing node through Cint above the loop's bandwidth, so a larger C_c buys little. Halving what is left needs a larger pair current, whose sinks must then carry more than the tail, and the supply budget leaves about 10 uA for it.
