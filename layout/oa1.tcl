@@ -55,12 +55,12 @@ proc oa1::rows {vdd vss en ib inp inn outp outn cmfb straight cross straightb cr
         [list mos $n 1.5 6 2 amp_pbias $ib $vss] \
         [list mos $n 0.75 6 1 amp_pcas $ib $vss] \
         [list mos $n 0.42 8.5 1 amp_ncas amp_ncas $vss] \
-        [list mos $n 2.1 2 3 $outp $cmfb $vss] \
+        [list mos $n 8.4 2 7 $outp $cmfb $vss] \
         [list mos $n 6.75 6 9 amp_folda $ib $vss] \
         [list mos $n 5 0.5 1 amp_firsta amp_ncas amp_casa] \
         [list mos $n 5 0.5 1 amp_firstb amp_ncas amp_casb] \
         [list mos $n 6.75 6 9 amp_foldb $ib $vss] \
-        [list mos $n 2.1 2 3 $outn $cmfb $vss]]
+        [list mos $n 8.4 2 7 $outn $cmfb $vss]]
 
     # nulling resistors and Miller capacitors, each of two units since the generator draws
     # no side above 30 um

@@ -9,7 +9,7 @@ xcm vdd vss p1 p2 rst outp outn vocm ibcm cmfb_out cmfb1
 
 * cmfb1's reference from a replica of OA1's bias diode at its current density, fed from
 * its own bias output, so that the refresh charge never lands on OA1's master bias node
-xreplica ibcm ibcm vss vss sky130_fd_pr__nfet_01v8 l=6 w=0.75 nf=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
+xreplica ibcm ibcm vss vss sky130_fd_pr__nfet_01v8 l=2 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * every array unit is drawn at 15.32 um, where the kit's model gives 478.6 fF and the
 * extraction adds 21.4 fF between the plates from the top-plate contact, 0.5 pF in all

@@ -6,11 +6,11 @@ S {}
 E {}
 T {L=1 keeps the gate small,
 about 21 uA beside the L=4 loads} 110 -1055 0 0 0.2 0.2 {}
-T {at cmfb = v(ib)
+T {at cmfb1's replica level
 sinks the 21 uA of the pmos} 110 -545 0 0 0.2 0.2 {}
 T {L=1 keeps the gate small,
 about 21 uA beside the L=4 loads} 3880 -1055 0 0 0.2 0.2 {}
-T {at cmfb = v(ib)
+T {at cmfb1's replica level
 sinks the 21 uA of the pmos} 3880 -545 0 0 0.2 0.2 {}
 T {L=12 keeps gm1 Rz below 1/beta in p1
 at slow, where a longer one lifts the loop near 0 dB} 690 -840 0 0 0.2 0.2 {}
@@ -657,8 +657,8 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 440 -590 0 1 {name=Msinkout_a
 L=2
-W=2.1
-nf=3
+W=8.4
+nf=7
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -692,8 +692,8 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 3840 -590 0 0 {name=Msinkout_b
 L=2
-W=2.1
-nf=3
+W=8.4
+nf=7
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
