@@ -1,7 +1,6 @@
 * the IP with its logic, sensor and bench sources; decks set cx, tsupply, ten and ven, and may set
 * trim_offset, trim_gain, tdrop and tagain
 .include $ROOT/spice/int2.sp
-.include $ROOT/spice/chopper.sp
 .include $ROOT/spice/mod.sp
 .include $ROOT/spice/cdc_a.sp
 
@@ -47,6 +46,7 @@ aout [den_a drst_i dchop] [enlogic rstlogic choplogic] fromlogic
 .model fromlogic dac_bridge out_low=0 out_high={vdd} out_undef=0 t_rise=1n t_fall=1n
 xbufen enlogic 0 0 logicsupply logicsupply en_a sky130_fd_sc_hd__buf_2
 xbufrst rstlogic 0 0 logicsupply logicsupply rst_i sky130_fd_sc_hd__buf_2
+* the analog part has no chopper yet, so the logic's chop bit only loads a buffer
 xbufchop choplogic 0 0 logicsupply logicsupply chop sky130_fd_sc_hd__buf_2
 xbufbit bit 0 0 logicsupply logicsupply bitlogic sky130_fd_sc_hd__buf_2
 
@@ -89,5 +89,5 @@ xbufgain2 gainlevel2 0 0 logicsupply logicsupply trim_gain2 sky130_fd_sc_hd__buf
 xbufgain1 gainlevel1 0 0 logicsupply logicsupply trim_gain1 sky130_fd_sc_hd__buf_2
 xbufgain0 gainlevel0 0 0 logicsupply logicsupply trim_gain0 sky130_fd_sc_hd__buf_2
 
-xdut vdd 0 vref clk en_a rst_i chop drv sense bit trim_off6 trim_off5 trim_off4 trim_off3 trim_off2 trim_off1 trim_off0
+xdut vdd 0 vref clk en_a rst_i drv sense bit trim_off6 trim_off5 trim_off4 trim_off3 trim_off2 trim_off1 trim_off0
 + trim_gain4 trim_gain3 trim_gain2 trim_gain1 trim_gain0 cdc_a
