@@ -246,6 +246,15 @@ reset from a stiffer vocm (cmfb1's preset switches scaled with its preset capaci
 inside it. doc/failures/ holds the cause of each, and of every other design failure
 met on the way.
 
+OA1 chopped at fs/2 was designed and drawn: switches at its input pair's gates, at the
+folding nodes and at the load drains, so that the pair, the sinks and the loads sit inside
+the chopper, a pair of 100 um2, and a small block of kit cells that moves the logic's chop bit
+into the gap before p1. In its trial the noise bench's analog share fell from 85.1 to 42.9 aF
+per code at tt (model), but the drawn block missed the start-up row at fast, so the chopped
+circuit is not in this version and stands on the pending list with its cause
+(doc/failures/chopper-start-up.md). The logic already has the register bit chop_en and
+toggles its chop output, which the analog part leaves unconnected.
+
 doc/design_review.rst is the review table of the architecture, with the bench or run
 that covers each finding. doc/model.md describes the model of errors and its bench,
 doc/noise.md the noise bench, whose row is missed at every corner (an estimate from

@@ -43,7 +43,7 @@ taps) in SystemVerilog form the code from the bitstream.
 | noc | a gate chain that makes the two non-overlapping phases p1 and p2, their early copies and complements, and stops while the IP sleeps |
 | refdrv | the plate drivers, lvt PMOS with their well on vref and NMOS to ground |
 | trimdac | the offset bank (sign and 6 bits) and the gain bank (sign and 4 bits) on the sense node |
-| logic | wake counter, control and sinc3 decimator with rounding and saturation |
+| logic | wake counter, control, the chopper bit and sinc3 decimator with rounding and saturation |
 
 OA1 as drawn in xschem:
 
@@ -64,11 +64,13 @@ cdc_logic (rtl/cdc_logic.sv), which goes through the stock sky130_fd_sc_hd flow.
 | trim_off[6:0] | cdc_a | input | offset trim, bit 6 the sign, bits 5 to 0 the magnitude |
 | trim_gain[4:0] | cdc_a | input | gain trim, bit 4 the sign, bits 3 to 0 the magnitude |
 | en | cdc_logic | input | starts a conversion while high, from a timer on clk |
+| chop_en | cdc_logic | input | register bit, high by default: the logic toggles chop at every clock edge of a conversion, high first at edge 1 and low from data-ready and in sleep; with chop_en low chop stays low. The code does not depend on it |
 | code[15:0] | cdc_logic | output | the result, two's complement, held while drdy is high |
 | drdy | cdc_logic | output | data-ready, high from clock edge 261 until en falls |
 | en_a | cdc_logic to cdc_a | internal | powers the analog part |
 | rst_i | cdc_logic to cdc_a | internal | holds both integrators in reset |
 | bit | cdc_a to cdc_logic | internal | the comparator's decision |
+| chop | cdc_logic | internal | the chopper bit for OA1; the analog part of this version has no chopper and leaves it unconnected |
 
 ## Operating conditions
 
@@ -206,8 +208,9 @@ OA1's folded-cascode sinks, which enter every cycle through the whole capacitanc
 sense node, and the loop's limit cycles at simple fractions of full scale add a code
 spread above 50 aF for any analog share. Three attempts on OA1 reached about 74 aF on the
 schematic, and meeting the row needs a change of the architecture (doc/noise.md,
-doc/failures/noise.md). A chopped first integrator, which the specification foresees,
-would remove the flicker share.
+doc/failures/noise.md). OA1 chopped at fs/2 removed the flicker share in a trial (42.9 aF of
+analog share per code at tt against 85.1 aF, model), but its drawn int1 missed the start-up
+row at fast, so it is not in this version (doc/failures/chopper-start-up.md).
 
 The offset and gain before trim follow the absolute MIM capacitance, about 16 to 20% of
 full scale and 11 to 13% over the corners, so every part needs the two-point trim.

@@ -17,7 +17,7 @@ The bench `noise` is a command bench (`python3 -m benches.noise`) that lists oa1
 
 The deck oa1_noise is a .noise deck of OA1 and cmfb1 with the loads of int1. Its integrate configuration (p2) holds both Cint halves, S with the pad, the sensor and its 1 kOhm, Coff, Cref, the trimdac cell, the mirror and the kit join switches at their gate levels, with the plates on refdrv cells. Its reset configuration (p1) holds the reset switches on S and the mirror and OA1 in hold with int2's sampling load. Each island's charge is the integral of the currents through both of its switches, so the figure is the charge that the island holds when its switch opens. The band below fs/2 is weighted by the exact sinc3 response, and the band above enters as white noise. Integration starts at 1 Hz, which stands for repeated conversions over about a second.
 
-The deck weights the same band a second time for a chopped OA1 (q_p2_low_chop_code_ac). The chopper turns the charge at f into charge at fs/2 - f, so the weight is the sinc3 response at fs/2 - f, |sin(D pi f T) / (D cos(pi f T))|^6 for even D. Its main lobe lies in the 11.6 kHz below fs/2, which a linear sweep of 401 points over the last 40 kHz resolves, and the log sweep covers the rest. A gate meter drives an ac current of 100 kHz into one input of a third OA1 held at p2's bias, with the other input on vcmi and the loop open at ac, and reads the capacitance of that input's gates through the chopper switch (c_gate_pf). Every OA1 in the deck is an instance of the wrapper oa1static, which holds the chopper in its straight state, so that OA1's ports are written out once.
+The deck weights the same band a second time for a chopped OA1 (q_p2_low_chop_code_ac). The chopper turns the charge at f into charge at fs/2 - f, so the weight is the sinc3 response at fs/2 - f, |sin(D pi f T) / (D cos(pi f T))|^6 for even D. Its main lobe lies in the 11.6 kHz below fs/2, which a linear sweep of 401 points over the last 40 kHz resolves, and the log sweep covers the rest. A gate meter drives an ac current of 100 kHz into one input of a third OA1 held at p2's bias, with the other input on vcmi and the loop open at ac, and reads the capacitance of that input's gates through the chopper switch (c_gate_pf). Every OA1 in the deck is an instance of the wrapper oa1static, which writes OA1's ports out once. OA1 in the product has no chopper, so the wrapper passes its nine ports, and a chopped OA1 would be held in its straight state there.
 
 The model (`model.noise`) turns these figures into one share per code for each source at each capacitance. The resets count as kT/C of the corner's capacitances, because the deck's reset figure reads 8.5% below kT/C of the same capacitance at every corner, most likely from the switch model's thermal noise at zero drain voltage. OA1's share scales with the capacitance that holds it. The chopper enters through the fraction a of OA1's error charge that alternates from cycle to cycle (chop_alternating), which a chopper run's log gives and which is 0 without one. The join sample's band below fs/2 then counts as sqrt(a^2 q_chop^2 + (1 - a)^2 q_plain^2), with q_chop and q_plain the deck's chopped and plain weightings, and the band above stays white. For a above 0 each toggle adds 8 kT C_eq of white charge, C_eq being the gate capacitance in series with its summing-node island (Cint, S being apart when the chopper toggles), scaled by a, and the gates' charge 2 C_gate X1/A adds 2 C_gate / (A Cint) to int1's leak a cycle. The total, divided by the white weight, is injected as white noise per cycle into seeded repeated conversions of the loop equations (g1 = 0.25, g2 = 1, g2' = 0.5), with int1 and int2 leaking through the measured gains, the comparator's measured offset and hysteresis, and the logic's own sinc3, rounding and saturation. Each of 1.0, 1.5 and 2.0 pF gets 1000 conversions from reset, with seeds 1, 2 and 3. A failed run, a missing or garbled figure, or a comparator run that found no trip point ends the bench with a non-zero exit.
 
@@ -38,6 +38,8 @@ The model (`model.noise`) turns these figures into one share per code for each s
 | leak1_pct, leak2_pct | int1's and int2's leak per cycle at the worst capacitance |
 | oa1_gain_db, oa2_gain_db, cmp_offset_mv, cmp_hyst_mv, temperature_c | the block figures used |
 | spice_cpu_s, model_cpu_s | CPU time of the four block runs and of the conversions |
+
+OA1 is not chopped in the product (doc/failures, the note on the chopped OA1's start-up), so the bench runs with no chopper log, chop_alternating is 0, and the chopper's terms add nothing. In the trial of the chopped OA1 on its drawn int1, rest runs of that block held straight, held crossed and toggling, on one fixed mismatch sample beside the nominal circuit, gave chop_alternating 0.976 at tt, and the analog share fell from 85.1 to 42.9 aF per code (model).
 
 `python3 -m model.noise` runs the same model from the four logs of one corner's bench folder, and from a chopper run's log given with `--chop`. The bench takes the same log with `--chop`. The model's conversions can also take a charge per cycle injected beside the input, multiplied by (-1)^n when chopped, for studies of OA1's offset and drift with the chopper. The model command can replace the comparator's offset and hysteresis or the analog noise per code, for studies, and it also prints the charge model of half B's mirror.
 
