@@ -1,6 +1,7 @@
 * the IP with its logic, sensor and bench sources; decks set cx, tsupply, ten and ven, and may set
 * trim_offset, trim_gain, tdrop and tagain
 .include $ROOT/spice/int2.sp
+.include $ROOT/spice/chopper.sp
 .include $ROOT/spice/mod.sp
 .include $ROOT/spice/cdc_a.sp
 
@@ -40,14 +41,13 @@ cpad sense 0 2p
 * logic in Icarus, reaching the analog part through kit buffers on their own supply
 aclock [clk en bitlogic chopenlogic] [dclk den dbit dchop_en] tologic
 .model tologic adc_bridge in_low={vdd/2} in_high={vdd/2}
-* the analog part has no chopper yet, so the logic's chop bit stays digital; bridging it
-* would add an edge to every cycle of every whole-circuit run for nothing
 alogic [dclk den dbit dchop_en] [den_a drst_i ddrdy dchop dc15 dc14 dc13 dc12 dc11 dc10 dc9 dc8 dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0] null control
 .model control d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/cdc_cosim.vvp"]
-aout [den_a drst_i] [enlogic rstlogic] fromlogic
+aout [den_a drst_i dchop] [enlogic rstlogic choplogic] fromlogic
 .model fromlogic dac_bridge out_low=0 out_high={vdd} out_undef=0 t_rise=1n t_fall=1n
 xbufen enlogic 0 0 logicsupply logicsupply en_a sky130_fd_sc_hd__buf_2
 xbufrst rstlogic 0 0 logicsupply logicsupply rst_i sky130_fd_sc_hd__buf_2
+xbufchop choplogic 0 0 logicsupply logicsupply chop sky130_fd_sc_hd__buf_2
 xbufbit bit 0 0 logicsupply logicsupply bitlogic sky130_fd_sc_hd__buf_2
 
 * register bit chop_en, high unless a deck sets it
@@ -89,5 +89,5 @@ xbufgain2 gainlevel2 0 0 logicsupply logicsupply trim_gain2 sky130_fd_sc_hd__buf
 xbufgain1 gainlevel1 0 0 logicsupply logicsupply trim_gain1 sky130_fd_sc_hd__buf_2
 xbufgain0 gainlevel0 0 0 logicsupply logicsupply trim_gain0 sky130_fd_sc_hd__buf_2
 
-xdut vdd 0 vref clk en_a rst_i drv sense bit trim_off6 trim_off5 trim_off4 trim_off3 trim_off2 trim_off1 trim_off0
+xdut vdd 0 vref clk en_a rst_i chop drv sense bit trim_off6 trim_off5 trim_off4 trim_off3 trim_off2 trim_off1 trim_off0
 + trim_gain4 trim_gain3 trim_gain2 trim_gain1 trim_gain0 cdc_a

@@ -15,18 +15,21 @@ Ibias2 vdd2 ib2 5u
 Icm1 vdd1 ibcm1 2.5u
 Icm2 vdd2 ibcm2 2.5u
 
+* the chopper held static in its straight state, with its nmos switches' gates at the
+* supply and its pmos switches' gates at 0 V
+
 * hold rst at vcmi, where the summing-node clamps are just off. The summing nodes are inside
 * the block, and the clamps' subthreshold current, near 1 GOhm at tt, is their bench-only
 * dc path, alike on both halves
 
 * hold configuration, p1 and p1e high
 Xhold vdd1 0 vdd1 vdd1 0 vdd1 0 rstlevel1 vdd1 sense1 offplate1 refplate1 ib1 ibcm1 vcmi1 vocm1
-+ outp1 outn1 returna1 returnb1 cmout1 cmin1 int1
++ outp1 outn1 returna1 returnb1 cmout1 cmin1 vdd1 0 0 vdd1 int1
 Vrst1 rstlevel1 0 0.25
 
 * integrate configuration, p2 and p2e high, sense joined to half A's summing node
 Xint vdd2 0 vdd2 0 vdd2 0 vdd2 rstlevel2 vdd2 sense2 offplate2 refplate2 ib2 ibcm2 vcmi2 vocm2
-+ outp2 outn2 returna2 returnb2 cmout2 cmin2 int1
++ outp2 outn2 returna2 returnb2 cmout2 cmin2 vdd2 0 0 vdd2 int1
 Vrst2 rstlevel2 0 0.25
 
 * differential loop broken at the Cint bottom plates, common-mode loop at the cmfb node

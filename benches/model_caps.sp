@@ -25,7 +25,7 @@ vreturna returna 0 dc {vdd/2} ac 0
 vreturnb returnb 0 dc {vdd/2} ac 0
 
 xdut vdd 0 en p1 p2 p1e p2e rst rstbar sense offplate refplate ib ibcm vcmi vocm outp outn returna returnb
-+ cmfb cmfb int1
++ cmfb cmfb vdd 0 0 vdd int1
 
 * bench-only dc path of the cmfb node
 rcmfb cmfb ibcm 1g

@@ -37,8 +37,9 @@ rsensor drv plate 1k
 csensor plate sense 1.5p
 cpad sense 0 2p
 
+* chopper held straight
 xint1 vdd 0 en p1 p2 p1e p2e rst rstbar sense offplate refplate ib ibcm vcmi vocm x1p x1n x1n x1p cmfb cmfb
-+ int1
++ vdd 0 0 vdd int1
 
 * int2's sampling capacitors on the outputs, their far plates at vcmi through its switches
 xsamplep x1p int2p sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 mult=1

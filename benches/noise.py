@@ -1,10 +1,10 @@
-import argparse
 import math
 import os
+import re
 import sys
 import time
 
-from benches import trim
+from benches import chopper, trim
 from model import logic
 from model import noise
 
@@ -14,6 +14,10 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 PAIRS = (("cmp", "oa1_noise"), ("oa2_loop", "oa1_loop"))
 CONVERSIONS = 1000
 FIRST_SEED = 1
+
+# the chopper's rest runs need OA1's offset, so they take one fixed mismatch sample beside
+# the nominal circuit
+CHOP_SEED = 7
 
 
 def deck_text(name, header, netlist, root=ROOT):
@@ -28,11 +32,69 @@ def deck_text(name, header, netlist, root=ROOT):
     return "\n".join([lines[0], f".include {header}", f".include {netlist}"] + lines[1:]) + "\n"
 
 
-def run_blocks(folder, header, netlist, root=ROOT, chop_log=None):
-    """Runs every block deck and returns the model's inputs and the CPU seconds of the runs.
+def mismatch_header(header, folder, seed=CHOP_SEED):
+    """The corner's header with the kit's mismatch on and a fixed seed, written into the folder."""
+    try:
+        with open(header) as handle:
+            text = handle.read()
+    except OSError as error:
+        raise noise.NoiseError(f"cannot read the header {header}: {error}") from error
+    text, switched = re.subn(r"(?m)^\.param MC_MM_SWITCH=0\s*$", ".param MC_MM_SWITCH=1", text)
+    text, seeded = re.subn(r"(?m)^\.option seed=\d+\s*$", f".option seed={seed}", text)
+    if switched != 1 or seeded != 1:
+        raise noise.NoiseError(f"the header {header} has no single mismatch switch and seed")
+    path = os.path.join(folder, "mismatch_header.spice")
+    os.makedirs(folder, exist_ok=True)
+    with open(path, "w") as handle:
+        handle.write(text)
+    return path
 
-    chop_log names a chopper run's log that prints chop_alternating, none for a chopper at rest.
+
+def chopper_decks(folder, header, netlist, root=ROOT):
+    """The rest deck once for each chopper mode, on the mismatch sample and on the nominal circuit.
+
+    Returns the decks by run folder, and the run folders of each set by mode name.
     """
+    try:
+        with open(os.path.join(root, "benches", "chop_rest.sp")) as handle:
+            lines = handle.read().replace("$ROOT", root).splitlines()
+    except OSError as error:
+        raise noise.NoiseError(f"cannot read the chop_rest deck: {error}") from error
+    headers = {"sample": mismatch_header(header, folder), "nominal": header}
+    decks = {}
+    sets = {}
+    for kind, first in headers.items():
+        sets[kind] = {}
+        for name, mode in chopper.MODES.items():
+            body, count = re.subn(r"(?m)^\.param mode = \d+$", f".param mode = {mode}", "\n".join(lines[1:]))
+            if count != 1:
+                raise noise.NoiseError("the chop_rest deck has no single mode parameter")
+            run = os.path.join(folder, f"chop_{kind}_{name}")
+            decks[run] = "\n".join([lines[0], f".include {first}", f".include {netlist}", body]) + "\n"
+            sets[kind][name] = run
+    return decks, sets
+
+
+def run_chopper(folder, header, netlist, root=ROOT):
+    """chop_alternating from the six rest runs, written as a log the model reads, and their CPU seconds."""
+    decks, sets = chopper_decks(folder, header, netlist, root)
+    cpu = 0.0
+    items = list(decks.items())
+    try:
+        for start in range(0, len(items), 2):
+            cpu += sum(trim.run_side_by_side(dict(items[start:start + 2]), root).values())
+        result = chopper.figures(sets["sample"], sets["nominal"])
+    except (trim.TrimError, chopper.ChopperError) as error:
+        raise noise.NoiseError(str(error)) from error
+    log = os.path.join(folder, "chopper.log")
+    with open(log, "w") as handle:
+        for name, value in result.items():
+            handle.write(f"{name} = {value:.6g}\n")
+    return log, result, cpu
+
+
+def run_blocks(folder, header, netlist, root=ROOT):
+    """Runs every block deck and the chopper's rest runs, and returns the model's inputs and the CPU seconds."""
     cpu = 0.0
     for pair in PAIRS:
         decks = {os.path.join(folder, name): deck_text(name, header, netlist, root) for name in pair}
@@ -40,9 +102,11 @@ def run_blocks(folder, header, netlist, root=ROOT, chop_log=None):
             cpu += sum(trim.run_side_by_side(decks, root).values())
         except trim.TrimError as error:
             raise noise.NoiseError(str(error)) from error
+    chop_log, drifts, chop_cpu = run_chopper(folder, header, netlist, root)
     logs = {name: os.path.join(folder, name, "run.log") for pair in PAIRS for name in pair}
     blocks = noise.read_blocks(logs["oa1_noise"], logs["oa1_loop"], logs["oa2_loop"], logs["cmp"], chop_log)
-    return blocks, cpu
+    blocks["chop_drifts"] = drifts
+    return blocks, cpu + chop_cpu
 
 
 def figures(blocks, count=CONVERSIONS, seed=FIRST_SEED):
@@ -76,17 +140,16 @@ def figures(blocks, count=CONVERSIONS, seed=FIRST_SEED):
         "chop_alternating": blocks[noise.CHOP_FIGURE],
         "c_gate_pf": blocks["c_gate_pf"],
     }
+    for name, value in blocks.get("chop_drifts", {}).items():
+        if name != noise.CHOP_FIGURE:
+            result[f"chop_{name}"] = value
     for name, value in result.items():
         if not math.isfinite(value):
             raise noise.NoiseError(f"{name} is {value}")
     return result
 
 
-def main(arguments=()):
-    parser = argparse.ArgumentParser(prog="python3 -m benches.noise",
-                                     description="code noise of the corner from its block runs")
-    parser.add_argument("--chop", help="run.log that prints chop_alternating (0 without)")
-    options = parser.parse_args(arguments)
+def main():
     try:
         folder = os.environ["SIGNOFF_DIR"]
         header = os.environ["SIGNOFF_HEADER"]
@@ -95,7 +158,7 @@ def main(arguments=()):
         print(f"noise: {missing} is not set", file=sys.stderr)
         return 2
     try:
-        blocks, spice_cpu = run_blocks(folder, header, netlist, chop_log=options.chop)
+        blocks, spice_cpu = run_blocks(folder, header, netlist)
         start = time.process_time()
         result = figures(blocks)
         model_cpu = time.process_time() - start
@@ -110,4 +173,4 @@ def main(arguments=()):
 
 
 if __name__ == "__main__":
-    sys.exit(main(sys.argv[1:]))
+    sys.exit(main())

@@ -2,7 +2,7 @@ oa1 loop gain in the hold (p1) and integrate (p2) configurations
 
 .csparam vdd_level = {vdd}
 
-* supplies and levels
+* supplies and levels; the chopper is held straight
 Vsupply1 vdd1 0 {vdd}
 Vsupply2 vdd2 0 {vdd}
 Vsupply3 vdd3 0 {vdd}
@@ -12,10 +12,13 @@ Vocm vocm 0 {vdd/2}
 Ibias1 vdda ib1 5u
 Ibias2 vdda ib2 5u
 Ibias3 vdda ib3 5u
+* cmfb1's reference, a replica of the output sinks' density as int1 holds it
+Icm vdda ibcm 2.5u
+Xreplica ibcm ibcm 0 0 sky130_fd_pr__nfet_01v8 l=2 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * hold configuration, p1 high
-Xamp1 vdd1 0 vdda ib1 suma1 sumb1 outp1 outn1 cmgate1 oa1
-Xcmfb1 vdda 0 vdda 0 0 outp1 outn1 vocm ib1 cm1 cmfb1
+Xamp1 vdd1 0 vdda ib1 suma1 sumb1 outp1 outn1 cmgate1 vdda 0 0 vdda oa1
+Xcmfb1 vdda 0 vdda 0 0 outp1 outn1 vocm ibcm cm1 cmfb1
 Vprobea1 outn1 feeda1 dc 0 ac 0
 Iprobea1 0 feeda1 dc 0 ac 0
 Vprobeb1 feedb1 outp1 dc 0 ac 0
@@ -33,7 +36,7 @@ Cwireoutb1 outn1 0 30f
 Rdca1 suma1 vcmi 1g
 Rdcb1 sumb1 vcmi 1g
 * cmfb node rests at vbref plus the output common-mode error once refreshed
-Bcmlevel1 cmlevel1 0 v = v(ib1) + 0.5*(v(outp1) + v(outn1)) - v(vocm)
+Bcmlevel1 cmlevel1 0 v = v(ibcm) + 0.5*(v(outp1) + v(outn1)) - v(vocm)
 Rdccm1 cm1 cmlevel1 1g
 * common-mode loop broken between cmfb1 and the output sinks' gates
 Vcminject1 cmgate1 cmmeet1 dc 0 ac 0
@@ -41,8 +44,8 @@ Vcmmeter1 cmmeet1 cm1 dc 0
 Icminject1 0 cmmeet1 dc 0 ac 0
 
 * integrate configuration, p2 high, sense node joined
-Xamp2 vdd2 0 vdda ib2 suma2 sumb2 outp2 outn2 cmgate2 oa1
-Xcmfb2 vdda 0 0 vdda 0 outp2 outn2 vocm ib2 cm2 cmfb1
+Xamp2 vdd2 0 vdda ib2 suma2 sumb2 outp2 outn2 cmgate2 vdda 0 0 vdda oa1
+Xcmfb2 vdda 0 0 vdda 0 outp2 outn2 vocm ibcm cm2 cmfb1
 Vprobea2 outn2 feeda2 dc 0 ac 0
 Iprobea2 0 feeda2 dc 0 ac 0
 Vprobeb2 feedb2 outp2 dc 0 ac 0
@@ -55,7 +58,7 @@ Cwireouta2 outp2 0 30f
 Cwireoutb2 outn2 0 30f
 Rdca2 suma2 vcmi 1g
 Rdcb2 sumb2 vcmi 1g
-Bcmlevel2 cmlevel2 0 v = v(ib2) + 0.5*(v(outp2) + v(outn2)) - v(vocm)
+Bcmlevel2 cmlevel2 0 v = v(ibcm) + 0.5*(v(outp2) + v(outn2)) - v(vocm)
 Rdccm2 cm2 cmlevel2 1g
 Vcminject2 cmgate2 cmmeet2 dc 0 ac 0
 Vcmmeter2 cmmeet2 cm2 dc 0
@@ -86,13 +89,13 @@ Rstepa stepa platea 50
 Rstepb stepb plateb 50
 
 * open loop for the dc gain, integrate loads
-Xamp3 vdd3 0 vdda ib3 ina3 inb3 outp3 outn3 cm3 oa1
-Xcmfb3 vdda 0 0 vdda 0 outp3 outn3 vocm ib3 cm3 cmfb1
+Xamp3 vdd3 0 vdda ib3 ina3 inb3 outp3 outn3 cm3 vdda 0 0 vdda oa1
+Xcmfb3 vdda 0 0 vdda 0 outp3 outn3 vocm ibcm cm3 cmfb1
 Vina3 ina3 vcmi dc 0 ac 0.5
 Vinb3 inb3 vcmi dc 0 ac 0.5 180
 Cwireouta3 outp3 0 30f
 Cwireoutb3 outn3 0 30f
-Bcmlevel3 cmlevel3 0 v = v(ib3) + 0.5*(v(outp3) + v(outn3)) - v(vocm)
+Bcmlevel3 cmlevel3 0 v = v(ibcm) + 0.5*(v(outp3) + v(outn3)) - v(vocm)
 Rdccm3 cm3 cmlevel3 1g
 
 .control

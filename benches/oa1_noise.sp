@@ -16,12 +16,13 @@ Vcmi vcmi 0 0.25
 Vocm vocm 0 {vdd/2}
 Ibias2 vdda ib2 5u
 Ibias1 vdda ib1 5u
+* cmfb1's reference, a replica of the output sinks' density as int1 holds it
+Icm vdda ibcm 2.5u
+Xreplica ibcm ibcm 0 0 sky130_fd_pr__nfet_01v8 l=2 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* OA1 with its chopper held in the straight state of p2. Until OA1 has the chopper's four
-* ports, the wrapper passes the nine it has; with them, its instance line becomes
-* x1 vdd vss en ib inp inn outp outn cmfb vdda vss vss vdda oa1
+* OA1 with its chopper held in the straight state
 .subckt oa1static vdd vss en ib inp inn outp outn cmfb vdda
-x1 vdd vss en ib inp inn outp outn cmfb oa1
+x1 vdd vss en ib inp inn outp outn cmfb vdda vss vss vdda oa1
 .ends
 
 * .noise asks for an input source; this one reaches nothing
@@ -30,8 +31,8 @@ Rnoise noisein 0 1k noisy=0
 
 * bench-only paths are noiseless, because 1 GOhm into a bare node would swamp the low band;
 * the summing nodes take 10 TOhm, so that their paths leave the loop's noise gain alone above 1 Hz
-.subckt cmlevel cmfb ib outp outn vocm
-bcm level 0 v = v(ib) + 0.5*(v(outp) + v(outn)) - v(vocm)
+.subckt cmlevel cmfb reference outp outn vocm
+bcm level 0 v = v(reference) + 0.5*(v(outp) + v(outn)) - v(vocm)
 rcm cmfb level 1g noisy=0
 .ends
 
@@ -80,8 +81,8 @@ xunit8 top bottom sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 mult=1
 
 * integrate configuration, p2 high: S joined to half A's summing node, the mirror to half B's
 Xamp2 vdd 0 vdda ib2 suma2 sumb2 outp2 outn2 cm2 vdda oa1static
-Xcmfb2 vdda 0 0 vdda 0 outp2 outn2 vocm ib2 cm2 cmfb1
-Xlevel2 cm2 ib2 outp2 outn2 vocm cmlevel
+Xcmfb2 vdda 0 0 vdda 0 outp2 outn2 vocm ibcm cm2 cmfb1
+Xlevel2 cm2 ibcm outp2 outn2 vocm cmlevel
 Xcinta2 suma2 outn2 cint
 Xcintb2 sumb2 outp2 cint
 Cwsa2 suma2 0 20f
@@ -117,8 +118,8 @@ Rcharge2 charge2 0 1e13 noisy=0
 
 * reset configuration, p1 high: S and the mirror reset to vcmi, OA1 holding with int2's sampling load
 Xamp1 vdd 0 vdda ib1 suma1 sumb1 outp1 outn1 cm1 vdda oa1static
-Xcmfb1 vdda 0 vdda 0 0 outp1 outn1 vocm ib1 cm1 cmfb1
-Xlevel1 cm1 ib1 outp1 outn1 vocm cmlevel
+Xcmfb1 vdda 0 vdda 0 0 outp1 outn1 vocm ibcm cm1 cmfb1
+Xlevel1 cm1 ibcm outp1 outn1 vocm cmlevel
 Xcinta1 suma1 outn1 cint
 Xcintb1 sumb1 outp1 cint
 Cwsa1 suma1 0 20f
@@ -175,8 +176,8 @@ Rmetermirror metermirror vcmi 1g noisy=0
 * OA1 at p2's bias (inputs at vcmi, outputs on the Cint loads) with its loop left open at ac
 Ibias3 vdda ib3 5u
 Xamp3 vdd 0 vdda ib3 metergate gate3 outp3 outn3 cm3 vdda oa1static
-Xcmfb3 vdda 0 0 vdda 0 outp3 outn3 vocm ib3 cm3 cmfb1
-Xlevel3 cm3 ib3 outp3 outn3 vocm cmlevel
+Xcmfb3 vdda 0 0 vdda 0 outp3 outn3 vocm ibcm cm3 cmfb1
+Xlevel3 cm3 ibcm outp3 outn3 vocm cmlevel
 Xcinta3 vcmi outn3 cint
 Xcintb3 vcmi outp3 cint
 Vgate3 gate3 vcmi 0

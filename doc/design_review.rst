@@ -264,9 +264,8 @@ the noise bench and its model, the drawn int1 (its Magic scripts, picture and
 finger-joining step), the datasheet and the pending list, and then the plan revised for
 the noise row (OA1 chopped at fs/2 and the cascade's second stage). The quantization
 cases were worked by seeded conversions of the model's loop recursion. Its findings T1
-to T13 follow. The chopped OA1 was designed and drawn but missed the start-up row on the
-drawn block (doc/failures, the note on the chopped OA1's start-up), and the cascade's
-second stage is not built, so most of these findings stand on the pending list.
+to T13 follow. The cascade's second stage is not built yet, so the findings that
+depend on it stand on the pending list.
 
 .. list-table::
    :header-rows: 1
@@ -285,92 +284,95 @@ second stage is not built, so most of these findings stand on the pending list.
        by 53 to 59 aF, so the noise row fails for any analog share.
      - The cascade's second stage (int3 and cmp2, the logic combining both bits
        before sinc3) as the mode cascade_en.
-     - Not built; on the pending list (finding_t1). The noise bench runs the lone
-       stage and prints its code rms (row noise, missed).
+     - Not built. It stands on the pending list (finding_t1); the noise bench
+       runs the lone stage, whose code rms it prints.
    * - T2
      - high
      - OA1's flicker noise reaches the code as C_S v every cycle, 67 to 71 aF
        below fs/2, 76% of it from the folded-cascode sinks.
-     - OA1 chopped at fs/2 (mode chop_en), enclosing the pair, the sinks and the
-       loads.
-     - The logic toggles chop under chop_en (logic bench, row logic_bench). The
-       noise deck weights the low band by sinc3 at fs/2 - f and the model takes
-       the chopper's alternating fraction (pytest). The chopped circuit is not in
-       the product (finding_t2 on the pending list); in its trial the low band
-       fell from 71.4 to 9.9 aF at tt.
+     - OA1 chopped at fs/2 (mode chop_en), with switches at the pair's gates, at
+       the folding nodes and at the load drains, so that the pair, the sinks and
+       the loads sit inside the chopper.
+     - noise bench at tt, slow and fast: the join sample's low band weighted by
+       sinc3 at fs/2 - f and the alternating fraction from rest runs of the
+       drawn int1 (row noise_analog, missed and pending). The planted fault
+       chopper_held raises the figure but waits on the pending list with that
+       row.
    * - T3
      - high
      - Each chopper toggle opens two switches between 3.3 pF gates and the
        islands and freezes 8 kT C_eq of differential charge, 22 to 24 aF per code.
        .noise cannot show it.
-     - The pair shrinks to about 100 um2, and the noise bench counts the term
-       from the gate capacitance at its corner.
-     - The noise deck measures the gate capacitance (c_gate_pf, 1.0 pF for the
-       present pair at tt) and the model counts the term when the chopper
-       toggles (pytest). The smaller pair is not in the product (finding_t3).
+     - The pair shrinks to 100 um2 at the same W/L. The noise bench measures the
+       pair's gate capacitance at its corner (c_gate_pf, 0.23 pF at tt on the
+       schematic against 1.0 pF for the old pair) and counts the term from it.
+     - noise bench at every corner (chopper_code_af, part of noise_analog).
    * - T4
      - medium
-     - The plan's table summed to 34 aF without the cascade's residual and
+     - The plan's table summed to 34 aF without the cascade's own residual and
        without OA1's white noise below fs/2, which chopping keeps.
      - Table rebuilt, with OA1's thermal noise in both bands at most 20 aF and the
        cascade's residual at the trimmed g1.
-     - The noise bench prints each share. Three chopped attempts left OA1's
-       thermal share at 32 to 39 aF above fs/2 (doc/failures/noise.md), and the
-       cascade waits (finding_t4).
+     - noise bench prints each share. OA1's thermal share stays above 20 aF
+       (doc/failures/noise.md, the chopped attempts), and the cascade's residual
+       waits for the second stage (finding_t4 on the pending list).
    * - T5
      - medium
      - The supply plan summed budgets to 156 uA, but OA1 draws 102.5 uA and the
        bias block has no output for OA3, 160.6 uA in all.
      - Budget from the current measured, with int3, cmp2 and a fourth bias output
        at most 3 uA.
-     - mean128 (row active_current); int3 waits (finding_t5).
+     - mean128 (row active_current). OA1 now draws about 98 uA, and int3 waits
+       for the second stage (finding_t5 on the pending list).
    * - T6
      - low
      - The gates' charge carried between the islands at each toggle was taken to
        demodulate X1. Its X1/A part keeps its sign and is a leak of
        2 C_gate/(A Cint) a cycle.
      - Plan corrected.
-     - The noise model adds the leak when the chopper toggles (pytest); no
-       chopper is in the circuit for model_agree to see it (finding_t6).
+     - The noise model adds the leak when the chopper toggles. The model bench's
+       rest run holds the chopper straight, so row model_agree does not see the
+       leak (about 1e-5 a cycle at the measured gate).
    * - T7
      - medium
      - OA1's sinks are two six-finger devices mirrored about the cascodes with
        centroids about 47 um apart, and the loads about 75 um apart.
      - Sinks and loads interleaved in common centroid with end dummies.
-     - Not drawn (finding_t7).
+     - Not drawn. The chopper now encloses the sinks and loads, so their
+       mismatch leaves the code, but the layout fix stands on the pending list
+       (finding_t7).
    * - T8
      - medium
      - cmfb1's swinging nets run on metal3 across one half of the input pair.
      - Every slot over the pair reserved.
-     - Drawn with the chopper and passed int1.toml, but that drawing raised X1's
-       common-mode step after the release (finding_t8).
+     - Drawn: no stub of the capacitor row crosses the pair. int1 extraction and
+       int1_loop (row int1_pm).
    * - T9
      - low
      - Array top-plate straps cross other groups' units.
      - Straps in the gaps between rows, or the full row length.
-     - Not drawn (finding_t9).
+     - Not drawn; on the pending list (finding_t9).
    * - T10
      - low
      - The channel put cm_p1b under suma and the sense node beside sumb.
      - Trunk order suma, sense, vss, mirror, sumb, with vss beside each
        sensitive track.
-     - Drawn with the chopper and passed int1.toml, not in the product for the
-       same reason as T8 (finding_t10).
+     - Drawn: the channel's top tracks are suma, vss, sense, vss, mirror, vss,
+       sumb, vss, the pair's gates, vss. int1 extraction.
    * - T11
      - low
      - layout/merge_fingers.py keyed fingers without their subcircuit, dropped an
        nf or m already on a line, and split ad and as evenly.
      - Key on the subcircuit, refuse nf, m and mult, keep each finger's diffusion
        on the net it sits on.
-     - pytest (tests/test_merge_fingers.py) and every bench of the extracted
-       int1, which runs on the joined netlist.
+     - pytest (tests/test_merge_fingers.py).
    * - T12
      - low
      - CI took 21 to 45 minutes against its 30.
      - Time CI on an idle machine, and cut cycles or their cost where it is over.
-     - CI time in the README. The chopper added about 15% to a whole-circuit
-       cycle in its trial (24.5 cycles of mean128 at tt on the schematic, 115 s
-       against 98 s). Cutting cost waits (finding_t12).
+     - CI time in the README. The chopper adds about 15% to a whole-circuit
+       cycle (24.5 cycles of mean128 at tt, 115 s against 98 s). Cutting cost
+       waits for the second stage's issue (finding_t12 on the pending list).
    * - T13
      - high
      - Seeded charge injected at the sense node of the whole circuit spread the
@@ -378,4 +380,4 @@ second stage is not built, so most of these findings stand on the pending list.
        model's 58.6 and about 30 aF.
      - The model takes the loop's own weights from block runs and is held to
        injected conversions in both modes.
-     - Not built (finding_t13).
+     - Not built; on the pending list (finding_t13).

@@ -49,7 +49,11 @@ proc draw::via4 {x y} {
 proc draw::generate {model args} {
     variable serial
     if {![info exists serial]} {set serial 0}
-    set keep [cellname list self]
+    # a second call with the same sizes can leave the generated cell in edit, so return
+    # to the cell of the first call
+    variable top
+    if {![info exists top]} {set top [cellname list self]}
+    set keep $top
     set instance gen[incr serial]
     load scratch$serial -silent
     box 0 0 0 0
@@ -109,7 +113,7 @@ proc draw::stub {net x y} {
 
 # a terminal, its via1 points joined by a metal2 bar for each level, carried to the slot x,
 # where via2 stacks feed one metal3 stub
-proc draw::terminal {net slot points} {
+proc draw::terminal {net slot points {half 0.16}} {
     set levels [dict create]
     foreach point $points {
         lassign $point x y
@@ -119,7 +123,7 @@ proc draw::terminal {net slot points} {
     dict for {y xs} $levels {
         set lo [expr {min($slot, [tcl::mathfunc::min {*}$xs]) - 0.13}]
         set hi [expr {max($slot, [tcl::mathfunc::max {*}$xs]) + 0.13}]
-        rect m2 $lo [expr {$y - 0.16}] $hi [expr {$y + 0.16}]
+        rect m2 $lo [expr {$y - $half}] $hi [expr {$y + $half}]
         via2 $slot $y
         lappend far $y
     }
@@ -301,6 +305,10 @@ proc draw::mos {x y align offset model w l nf drain gate source} {
     set height [expr {$ey2 - $ey1}]
     set y0 [expr {$align eq "bottom" ? $y : $y - $height}]
     set first [lindex [strips $geometry {0 0}] 0 0]
+    lassign [lindex [strips $geometry {0 0}] 0] -> sy1 sy2
+    if {$nf > 1 && $sy2 - $sy1 < 0.9} {
+        return [mos_narrow $x $y0 $offset $geometry $drain $gate $source]
+    }
     # the source slot sits half a pitch left of the first strip, so that the source and
     # drain bars of a narrow finger can share one level
     set slot [slot_at [expr {$x + $first - $ex1 - 0.5 * $grid}] $offset]
@@ -331,6 +339,136 @@ proc draw::mos {x y align offset model w l nf drain gate source} {
     set right [expr {[lindex $origin 0] + $ex2}]
     mark_slots $offset $sourceSlot $gateSlot $drainSlot
     return [list [expr {max($right, $drainSlot + 0.6)}] $geometry $origin]
+}
+
+# fingers under 0.9 um leave too little height for two bars between the gate pads, so the
+# gate takes only the upper pads and thinner bars, and the drain and gate slots lie right
+# of the device, where no source bar passes under their vias
+proc draw::mos_narrow {x y0 offset geometry drain gate source} {
+    variable grid
+    lassign [dict get $geometry extent] ex1 ey1 ex2 ey2
+    set first [lindex [strips $geometry {0 0}] 0 0]
+    set slot [slot_at [expr {$x + $first - $ex1 - 0.5 * $grid}] $offset]
+    set origin [place $geometry [expr {$slot + 0.5 * $grid - ($first - $ex1)}] $y0]
+    set strips [strips $geometry $origin]
+    lassign [lindex $strips 0] -> y1 y2
+    set middle [expr {($y1 + $y2) / 2}]
+    # the strips span the contacts, whose ends lie 0.22 um inside the gate pads' metal
+    set high [expr {$y2 - 0.09}]
+    set low [expr {$high - 0.425}]
+    set sourcePoints {}
+    set drainPoints {}
+    set index 0
+    foreach strip $strips {
+        if {$index % 2 == 0} {
+            lappend sourcePoints [list [lindex $strip 0] $high]
+        } else {
+            lappend drainPoints [list [lindex $strip 0] $low]
+        }
+        incr index
+    }
+    set gatePoints {}
+    foreach pad [pads $geometry $origin] {
+        if {[lindex $pad 1] > $middle} {lappend gatePoints $pad}
+    }
+    set sourceSlot $slot
+    set drainSlot [slot_at [expr {[lindex $strips end 0] + 0.455}] $offset]
+    set gateSlot [expr {$drainSlot + $grid}]
+    foreach point [concat $sourcePoints $drainPoints] {via1 {*}$point 0.16 0.13}
+    foreach point $gatePoints {via1 {*}$point 0.16 0.13}
+    terminal $source $sourceSlot $sourcePoints 0.14
+    terminal $gate $gateSlot $gatePoints 0.14
+    terminal $drain $drainSlot $drainPoints 0.14
+    set right [expr {[lindex $origin 0] + $ex2}]
+    mark_slots $offset $sourceSlot $gateSlot $drainSlot
+    return [list [expr {max($right, $gateSlot + 0.6)}] $geometry $origin]
+}
+
+# a chopper switch, drawn as draw::mos but with its gate leaving upward from the upper
+# pads to its phase line, so that the phase wire never enters the channel
+namespace eval draw {
+    variable risers {}
+}
+
+proc draw::switch {x y offset model w l drain gate source} {
+    variable grid
+    variable risers
+    set geometry [mos_geometry $model $w $l 1]
+    lassign [dict get $geometry extent] ex1 ey1 ex2 ey2
+    set first [lindex [strips $geometry {0 0}] 0 0]
+    set slot [slot_at [expr {$x + $first - $ex1 - 0.5 * $grid}] $offset]
+    set origin [place $geometry [expr {$slot + 0.5 * $grid - ($first - $ex1)}] $y]
+    lassign [strips $geometry $origin] sourceStrip drainStrip
+    lassign [levels $sourceStrip 1] high low
+    set sourcePoint [list [lindex $sourceStrip 0] $high]
+    set drainPoint [list [lindex $drainStrip 0] $low]
+    set middle [expr {([lindex $sourceStrip 1] + [lindex $sourceStrip 2]) / 2}]
+    set gatePoints {}
+    foreach pad [pads $geometry $origin] {
+        if {[lindex $pad 1] > $middle} {
+            lappend gatePoints $pad
+        } else {
+            # the lower pad's own metal is under the minimum area
+            square m1 {*}$pad 0.16 0.13
+        }
+    }
+    via1 {*}$sourcePoint 0.13 0.16
+    via1 {*}$drainPoint 0.13 0.16
+    set gateSlot [expr {$slot + $grid}]
+    foreach point $gatePoints {
+        via1 {*}$point 0.16 0.13
+        lassign $point px py
+        rect m2 [expr {min($px, $gateSlot) - 0.13}] [expr {$py - 0.16}] [expr {max($px, $gateSlot) + 0.13}] [expr {$py + 0.16}]
+        via2 $gateSlot $py
+        lappend risers [list $gate $gateSlot $py]
+    }
+    terminal $source $slot [list $sourcePoint]
+    terminal $drain [expr {$slot + 2 * $grid}] [list $drainPoint]
+    mark_slots $offset $slot $gateSlot [expr {$slot + 2 * $grid}]
+    set right [expr {[lindex $origin 0] + $ex2}]
+    return [list [expr {max($right, $slot + 2 * $grid + 0.6)}] $geometry $origin]
+}
+
+# phase lines on metal4 above the switches, in the given order from the bottom, with a vss
+# shield below them that drops to the channel at the slot given. Returns each line's left end
+proc draw::phase_lines {bottom order shieldSlot} {
+    variable risers
+    foreach item $risers {
+        lassign $item net x
+        lappend spans($net) $x
+    }
+    set lo 1e9
+    set hi -1e9
+    foreach net $order {
+        set lo [expr {min($lo, [tcl::mathfunc::min {*}$spans($net)])}]
+        set hi [expr {max($hi, [tcl::mathfunc::max {*}$spans($net)])}]
+    }
+    set lo [expr {min($lo, $shieldSlot) - 0.5}]
+    set hi [expr {max($hi, $shieldSlot) + 0.5}]
+    rect m4 $lo [expr {$bottom - 0.2}] $hi [expr {$bottom + 0.2}]
+    via3 $shieldSlot $bottom
+    stub vss $shieldSlot $bottom
+    set lineY [dict create]
+    set index 1
+    foreach net $order {
+        dict set lineY $net [expr {$bottom + $index * 0.8}]
+        incr index
+    }
+    foreach item $risers {
+        lassign $item net x py
+        set y [dict get $lineY $net]
+        rect m3 [expr {$x - 0.17}] $py [expr {$x + 0.17}] $y
+        via3 $x $y
+    }
+    set result {}
+    foreach net $order {
+        set y [dict get $lineY $net]
+        set a [expr {[tcl::mathfunc::min {*}$spans($net)] - 0.25}]
+        set b [expr {[tcl::mathfunc::max {*}$spans($net)] + 0.25}]
+        rect m4 $a [expr {$y - 0.2}] $b [expr {$y + 0.2}]
+        dict set result $net [list [expr {$a + 0.3}] $y]
+    }
+    return $result
 }
 
 proc draw::mark_slots {offset args} {
@@ -420,39 +558,70 @@ proc draw::mim {x ybottom offset w l top bottom} {
 # transistors side by side that share nets, each shared net on one slot. Every finger is at
 # least 1 um wide, so that sources and drains have levels of their own
 proc draw::group {x y align offset gap railY devices} {
+    # a start that leaves some net no slot is moved right by a quarter pitch
+    for {set attempt 0} {$attempt < 4} {incr attempt} {
+        set plan [group_plan [expr {$x + $attempt * 0.35}] $y $align $offset $gap $devices]
+        if {$plan ne ""} break
+    }
+    if {$plan eq ""} {error "no slots for the group at $x"}
+    lassign $plan placements slots points cursor
+    foreach placement $placements {
+        lassign $placement geometry cx y0
+        set origin [place $geometry $cx $y0]
+        strap $geometry $origin [expr {$align eq "bottom" ? "top" : "bottom"}] $railY
+    }
+    dict for {net own} $points {
+        foreach point $own {
+            lassign $point px py kind
+            if {$kind eq "gate"} {
+                via1 $px $py 0.16 0.13
+            } else {
+                via1 $px $py 0.13 0.16
+            }
+        }
+    }
+    dict for {net chosen} $slots {
+        mark_slots $offset $chosen
+        terminal $net $chosen [lmap point [dict get $points $net] {lrange $point 0 1}]
+    }
+    return [expr {$cursor - $gap}]
+}
+
+# the group's device places and each net's slot, or nothing if some net finds no slot
+proc draw::group_plan {x y align offset gap devices} {
     variable grid
     set points [dict create]
+    set placements {}
     set cursor $x
     foreach device $devices {
         lassign $device kind model w l nf drain gate source
         set geometry [mos_geometry $model $w $l $nf]
         lassign [dict get $geometry extent] ex1 ey1 ex2 ey2
         set y0 [expr {$align eq "bottom" ? $y : $y - ($ey2 - $ey1)}]
-        set origin [place $geometry $cursor $y0]
+        set origin [list [expr {$cursor - $ex1}] [expr {$y0 - $ey1}]]
+        lappend placements [list $geometry $cursor $y0]
         set strips [strips $geometry $origin]
         lassign [levels [lindex $strips 0] 2] high low
         set index 0
         foreach strip $strips {
             set sx [lindex $strip 0]
             if {$index % 2 == 0} {
-                via1 $sx $high 0.13 0.16
-                dict lappend points $source [list $sx $high]
+                dict lappend points $source [list $sx $high diffusion]
             } else {
-                via1 $sx $low 0.13 0.16
-                dict lappend points $drain [list $sx $low]
+                dict lappend points $drain [list $sx $low diffusion]
             }
             incr index
         }
         foreach pad [pads $geometry $origin] {
-            via1 {*}$pad 0.16 0.13
-            dict lappend points $gate $pad
+            dict lappend points $gate [list {*}$pad gate]
         }
-        strap $geometry $origin [expr {$align eq "bottom" ? "top" : "bottom"}] $railY
         set cursor [expr {[lindex $origin 0] + $ex2 + $gap}]
     }
 
     # nets from the left, a bar covering no other net's point or bar on its level
     set bars {}
+    set taken {}
+    set slots [dict create]
     set nets [dict keys $points]
     set nets [lsort -command [list draw::leftmost $points] $nets]
     foreach net $nets {
@@ -462,7 +631,7 @@ proc draw::group {x y align offset gap railY devices} {
         set hi [expr {[tcl::mathfunc::max {*}$xs] + 2 * $grid}]
         set chosen ""
         for {set slot [slot_at $lo $offset]} {$slot <= $hi} {set slot [expr {$slot + $grid}]} {
-            if {![slot_free $slot]} continue
+            if {![slot_free $slot] || [format %.2f $slot] in $taken} continue
             set clear 1
             set mine {}
             foreach point $own {
@@ -487,13 +656,13 @@ proc draw::group {x y align offset gap railY devices} {
                 break
             }
         }
-        if {$chosen eq ""} {error "no slot for $net in the group at $x"}
+        if {$chosen eq ""} {return ""}
         lappend bars {*}$mine
-        mark_slots $offset $chosen
-        terminal $net $chosen $own
+        lappend taken [format %.2f $chosen]
+        dict set slots $net $chosen
         set cursor [expr {max($cursor, $chosen + 0.6 + $gap)}]
     }
-    return [expr {$cursor - $gap}]
+    return [list $placements $slots $points $cursor]
 }
 
 proc draw::leftmost {points first second} {

@@ -13,7 +13,8 @@ set n sky130_fd_pr__nfet_01v8
 set nl sky130_fd_pr__nfet_01v8_lvt
 
 # rows of devices
-lassign [oa1::rows vdd vss en ib suma sumb outp outn cmfb_in] ampA ampB ampC ampTail
+lassign [oa1::rows vdd vss en ib suma sumb outp outn cmfb_in \
+    chop_straight chop_cross chop_straight_b chop_cross_b] ampA ampB ampC ampTail
 lassign [cmfb1::rows vdd vss p1 p2 rst outp outn vocm ibcm cmfb_out] cmA cmB cmC
 
 # reset short, sense switches and their mirror, summing node clamps and replica diode. The
@@ -44,13 +45,13 @@ set rowC [concat [lrange $ampC 0 2] $cmC [lrange $ampC 3 5]]
 # channel nets in the order that they take tracks from the top, summing nodes first and
 # the outputs last, so that the two stay apart
 set trackOrder {
-    suma cm_p1b ibcm vss vdd amp_zerob sumb cm_preset p2 en p1e cm_rcn
+    suma amp_gatea amp_gateb cm_p1b ibcm vss vdd amp_zerob sumb cm_preset p2 en p1e cm_rcn
     amp_enb amp_topa cmfb_out vocm sense cm_gatemid mirror ib cm_pcn
     cmfb_in vcmi rst amp_pbias amp_ncas cm_pcp amp_zeroa amp_pcas cm_ron
     amp_firsta rstbar p2e cm_presetb outp amp_firstb amp_folda cm_pop
-    cm_rcp cm_rop amp_foldb cm_pon amp_tail amp_topb p1 outn
+    cm_rcp cm_rop amp_foldb cm_pon amp_tail amp_topb p1 outn amp_casa amp_casb amp_upa amp_upb
 }
-set trackCount 27
+set trackCount 28
 set vssRail {0.0 1.0}
 set rowBTop 12.0
 set channelBottom 13.0
@@ -61,36 +62,47 @@ set rowCBottom [expr {[lindex $vddRail 1] + 2.0}]
 set feedY [expr {$rowCBottom + 36.0}]
 
 proc build_row {devices start offset y align railY gap} {
-    global wellGaps
-    set wellGaps {}
+    global wellRuns pairX
+    set wellRuns {}
+    set runStart ""
     set x $start
     set last ""
     foreach device $devices {
         set kind [lindex $device 0]
-        # the pair's well is the tail, 1.27 um from the others (nwell.2a), and the rest abut
-        if {$kind eq "pair" || $last eq "pair"} {
-            set x [expr {$x + 1.6}]
+        # in the pmos row, nmos devices keep clear of the wells and take their body from the
+        # substrate, and the pair's well is the tail, 1.27 um from the others (nwell.2a)
+        set class none
+        if {$align eq "bottom" && $kind in {mos switch}} {
+            set class [expr {[string match *nfet* [lindex $device 1]] ? "substrate" : "well"}]
+        } elseif {$kind eq "pair"} {
+            set class pair
         }
+        if {$runStart ne "" && $class ne "well"} {
+            lappend wellRuns [list $runStart $x]
+            set runStart ""
+        }
+        if {$class eq "pair" || $last eq "pair"} {
+            set x [expr {$x + 1.6}]
+        } elseif {($class eq "substrate" && $last eq "well") || ($class eq "well" && $last eq "substrate")} {
+            set x [expr {$x + 1.0}]
+        }
+        if {$class eq "well" && $runStart eq ""} {set runStart $x}
+        set strapSide [expr {$align eq "bottom" ? "top" : "bottom"}]
         switch $kind {
             mos {
-                # an nmos in the pmos row keeps clear of the wells and is not strapped
-                set foreign [expr {$align eq "bottom" && [string match *nfet* [lindex $device 1]]}]
-                if {$foreign} {
-                    lappend wellGaps $x
-                    set x [expr {$x + 1.0}]
-                }
                 lassign [draw::mos $x $y $align $offset {*}[lrange $device 1 end]] right geometry origin
-                if {!$foreign} {
-                    draw::strap $geometry $origin [expr {$align eq "bottom" ? "top" : "bottom"}] $railY
-                }
+                if {$class ne "substrate"} {draw::strap $geometry $origin $strapSide $railY}
+            }
+            switch {
+                lassign [draw::switch $x $y $offset {*}[lrange $device 1 end]] right geometry origin
+                if {$class ne "substrate"} {draw::strap $geometry $origin $strapSide $railY}
             }
             group {
                 set right [draw::group $x $y $align $offset 1.0 $railY [lrange $device 1 end]]
             }
             pair {
-                lappend wellGaps [expr {$x - 1.6}]
+                set pairX $x
                 lassign [oa1::pair $x $y $offset {*}[lrange $device 1 end]] right geometry origin
-                lappend wellGaps [expr {$right + 1.6}]
             }
             res {
                 set right [draw::resistor $x $y $offset {*}[lrange $device 1 end]]
@@ -100,8 +112,9 @@ proc build_row {devices start offset y align railY gap} {
             }
         }
         set x [expr {$right + $gap}]
-        set last $kind
+        set last [expr {$class eq "none" ? $kind : $class}]
     }
+    if {$runStart ne ""} {lappend wellRuns [list $runStart $x]}
     return $x
 }
 
@@ -113,11 +126,18 @@ for {set k 0} {$k < 5} {incr k} {lappend trunkX [expr {2.8 * $k}]}
 # the wells of neighbouring devices touch and merge, so do the substrate taps
 set rowAEnd [build_row $rowA 13.0 0.0 $rowABottom bottom [lindex $vddRail 0] 0.0]
 
-# one n well under the vdd devices on each side of the pair, so that no sliver of space
-# is left between neighbouring wells
-lassign $wellGaps wellA wellB wellC
-draw::rect nwell 13.0 $rowABottom $wellA [expr {$rowABottom + 28.0}]
-draw::rect nwell $wellB $rowABottom $wellC [expr {$rowABottom + 28.0}]
+# one n well under each run of vdd devices, so that no sliver of space is left between
+# neighbouring wells
+foreach run $wellRuns {
+    lassign $run left right
+    draw::rect nwell $left $rowABottom $right [expr {$rowABottom + 28.0}]
+}
+
+# the chopper's phase lines above the input pair, their vss shield dropping to the channel
+# through a slot over the pair
+set phaseOrder {chop_straight chop_cross chop_straight_b chop_cross_b}
+set shieldSlot [draw::free_slot [expr {$pairX + 2.0}] 0.0]
+set phaseEnds [draw::phase_lines [expr {$::oa1::pairTop + 1.0}] $phaseOrder $shieldSlot]
 set rowBEnd [build_row $rowB 1.6 0.7 $rowBTop top [lindex $vssRail 1] 0.0]
 set rowCEnd [build_row $rowC 14.0 0.0 $rowCBottom bottom 0 1.6]
 
@@ -142,6 +162,9 @@ foreach net {vdd vss en p1 p2 p1e p2e rst rstbar sense ib ibcm vcmi vocm outp ou
 }
 foreach net {returna returnb offplate refplate} {
     draw::pin $net m3 {*}$arrayPort($net)
+}
+foreach net $phaseOrder {
+    draw::pin $net m4 {*}[dict get $phaseEnds $net]
 }
 
 puts "rows end at $rowAEnd $rowBEnd $rowCEnd"

@@ -1,9 +1,10 @@
 .subckt int1 vdd vss en p1 p2 p1e p2e rst rstbar sense offplate refplate ib ibcm vcmi vocm outp outn returna returnb cmfb_out cmfb_in
++ chop_straight chop_cross chop_straight_b chop_cross_b
 
 * amplifier and its common-mode loop
 * the common-mode loop closes through cmfb_out and cmfb_in, joined one level up,
 * so that the loop benches can break it on the drawn block
-xamp vdd vss en ib suma sumb outp outn cmfb_in oa1
+xamp vdd vss en ib suma sumb outp outn cmfb_in chop_straight chop_cross chop_straight_b chop_cross_b oa1
 xcm vdd vss p1 p2 rst outp outn vocm ibcm cmfb_out cmfb1
 
 * cmfb1's reference from a replica of OA1's bias diode at its current density, fed from

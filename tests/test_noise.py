@@ -1,9 +1,11 @@
 import math
 import os
+import re
 
 import numpy as np
 import pytest
 
+from benches import chopper
 from benches import noise as bench
 from benches import trim
 from model import logic
@@ -284,12 +286,23 @@ def fake_runs(logs):
     return run
 
 
-def bench_environment(monkeypatch, folder):
+def fake_chopper(fraction):
+    """Stands in for the three rest runs, writing the log they would leave."""
+    def run(folder, header, netlist, root=bench.ROOT):
+        log = os.path.join(folder, "chopper.log")
+        with open(log, "w") as handle:
+            handle.write(f"chop_alternating = {fraction}\noa1_drift = 0.001\n")
+        return log, {"oa1_drift": 0.001}, 2.0
+    return run
+
+
+def bench_environment(monkeypatch, folder, fraction="0"):
     for name in ("oa1_noise", "oa1_loop", "oa2_loop", "cmp"):
         (folder / name).mkdir(parents=True)
     monkeypatch.setenv("SIGNOFF_DIR", str(folder))
     monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
     monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+    monkeypatch.setattr(bench, "run_chopper", fake_chopper(fraction))
 
 
 def test_bench_prints_the_worst_point(tmp_path, monkeypatch, capsys):
@@ -300,7 +313,7 @@ def test_bench_prints_the_worst_point(tmp_path, monkeypatch, capsys):
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     points = [float(printed[f"code_af_{label}"]) for label in ("1p0", "1p5", "2p0")]
     assert float(printed["code_af"]) == pytest.approx(max(points), rel=1e-5)
-    assert float(printed["spice_cpu_s"]) == 4.0
+    assert float(printed["spice_cpu_s"]) == 6.0
     assert float(printed["cmp_offset_mv"]) == 4.5
 
 
@@ -505,9 +518,9 @@ def test_worst_analog_share_in_either_order(tmp_path, monkeypatch):
 
 def test_bench_prints_the_chopper_figures(tmp_path, monkeypatch, capsys):
     logs = block_logs(tmp_path / "given")
-    bench_environment(monkeypatch, tmp_path / "run")
+    bench_environment(monkeypatch, tmp_path / "run", fraction="0.6")
     monkeypatch.setattr(trim, "run_side_by_side", fake_runs(logs))
-    assert bench.main(["--chop", chop_log(tmp_path / "given", "0.6")]) == 0
+    assert bench.main() == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     for name in ("analog_code_af", "chop_alternating", "c_gate_pf", "chopper_code_af", "code_af_unchopped"):
         assert name in printed
@@ -517,9 +530,9 @@ def test_bench_prints_the_chopper_figures(tmp_path, monkeypatch, capsys):
 
 def test_bench_fails_on_a_garbled_chopper_log(tmp_path, monkeypatch, capsys):
     logs = block_logs(tmp_path / "given")
-    bench_environment(monkeypatch, tmp_path / "run")
+    bench_environment(monkeypatch, tmp_path / "run", fraction="1.5")
     monkeypatch.setattr(trim, "run_side_by_side", fake_runs(logs))
-    assert bench.main(["--chop", chop_log(tmp_path / "given", "1.5")]) == 1
+    assert bench.main() == 1
     assert "chop_alternating" in capsys.readouterr().err
 
 
@@ -531,3 +544,34 @@ def test_model_command_takes_a_chopper_log(tmp_path, capsys):
     assert "chop_alternating = 0.5" in capsys.readouterr().out
     assert noise.main(arguments + ["--chop", chop_log(tmp_path, "x")]) == 1
     assert "chop_alternating" in capsys.readouterr().err
+
+
+def test_mismatch_header_turns_mismatch_on_with_its_seed(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".param MC_MM_SWITCH=0\n.param MC_PR_SWITCH=0\n.option seed=1 \n.temp 27\n")
+    text = open(bench.mismatch_header(str(header), str(tmp_path / "run"), seed=7)).read()
+    assert ".param MC_MM_SWITCH=1\n" in text
+    assert ".param MC_PR_SWITCH=0\n" in text
+    assert ".option seed=7\n" in text
+    assert "seed=1" not in text
+
+
+def test_mismatch_header_without_its_switch_fails(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".option seed=1\n.temp 27\n")
+    with pytest.raises(noise.NoiseError):
+        bench.mismatch_header(str(header), str(tmp_path / "run"))
+
+
+def test_chopper_decks_run_each_mode_once(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".param MC_MM_SWITCH=0\n.option seed=1\n")
+    decks, sets = bench.chopper_decks(str(tmp_path / "run"), str(header), "cells.spice")
+    modes = sorted(int(re.search(r"(?m)^\.param mode = (\d+)$", text).group(1)) for text in decks.values())
+    assert modes == [0, 0, 1, 1, 2, 2]
+    for kind, first in (("sample", "mismatch_header.spice"), ("nominal", "header.spice")):
+        for name, mode in chopper.MODES.items():
+            text = decks[sets[kind][name]]
+            assert "$ROOT" not in text
+            assert text.splitlines()[1].endswith(first)
+            assert f".param mode = {mode}" in text

@@ -8,10 +8,12 @@ doc/int1_layout.png from it with layout/plot.py.
 
 ![int1 as drawn](int1_layout.png)
 
-The block measures 283.9 by 210.4 um, which is 59,728 um2 as signoff reports it
+The block measures 345.5 by 211.2 um, which is 72,966 um2 as signoff reports it
 (figure int1.area_um2). That is larger than the planned 200 by 200 um. The wiring
 discipline below gives every device terminal a slot of its own, so rows of small
-transistors come out wider than their devices. Compacting the rows is left open.
+transistors come out wider than their devices. The chopper's twelve switches widen the
+pmos row, and the capacitor row, whose stubs may not pass over the input pair, sets the
+width. Compacting the rows is left open.
 
 ## Floorplan
 
@@ -21,8 +23,9 @@ From the bottom up the block holds these bands.
 |---|---|
 | vss rail | metal1, joined to the tap ring of every nmos device in the row above |
 | nmos row | OA1's nmos devices, the sense switches and their mirror, the summing-node clamps, the nmos reset short and cmfb1's nmos devices |
-| channel | 27 metal4 tracks, one or more nets on each |
-| pmos row | OA1's pmos devices with the input pair at the centre, the pmos reset short, cmfb1's pmos devices and the replica diode |
+| channel | 28 metal4 tracks, the top ten for the sensitive nets and their vss neighbours, one or more nets on each of the others |
+| pmos row | OA1's pmos devices with the input pair and the chopper's switches at the centre, the pmos reset short, cmfb1's pmos devices and the replica diode |
+| phase lines | a vss shield and the chopper's four phase lines in metal4, above the input pair and its switches |
 | vdd rail | metal1, joined to the tap ring of every pmos device in vdd's well |
 | capacitor row | OA1's Miller capacitors (two units of 27.6 um each, since the kit's generator draws no side above 30 um) and nulling resistors at the ends, cmfb1's sense, refresh and preset capacitors between them |
 | array | 5 rows of 11 units of 0.5 pF with the replica row of 7 units above it |
@@ -31,16 +34,52 @@ Each device terminal leaves its device on a metal2 bar and drops to the channel 
 vertical metal3 stub. Stubs sit on a grid of 1.4 um, and the grids of the rows above and
 below the channel are offset by 0.7 um, so that no two stubs meet. A stub ends with a
 via on its net's metal4 track. The capacitor row reaches the channel through free slots
-of the pmos row, and the array reaches it on five metal4 trunks at its left edge (suma,
-sumb, sense, mirror and vss), which turn into metal3 feeds through the pmos row. The
-nets take tracks in the order that layout/int1.tcl lists, summing nodes first and outputs
-last, each net on the highest track where it overlaps no other net. The build stops if a
-net finds no free track.
+of the pmos row, none of them over the input pair, and the array reaches it on five
+metal4 trunks at its left edge, in the order suma, sense, vss, mirror and sumb, which turn
+into metal3 feeds through the pmos row.
 
-The pmos devices on each side of the input pair share one n well, tied to vdd. The pair
-sits in its own well, tied to the tail through its guard ring. The substrate is tied to
-vss through the nmos row's rail, and the replica diode and the poly resistors take their
-body from it.
+The channel's top ten lines are fixed. From the top they hold suma, a shield, sense, the
+vss track, mirror, a shield, sumb, a shield, the pair gates gatea and gateb, and a shield,
+so that every sensitive track has vss on both sides. Each shield is a vss track that rises
+from the vss rail at the left edge and reaches as far as the nets beside it. The other
+nets take the lines below in the order that layout/int1.tcl lists, outputs last, each on
+the highest line where it overlaps no other net. The build stops if a net finds no free
+track.
+
+Transistors with fingers under 0.9 um wide (OA1's sinks and bias mirror, its output sinks)
+take their gate from the upper pads only, and their drain and gate slots lie right of the
+device, so that two thinner bars fit between the gate pads.
+
+Each run of pmos devices with their body on vdd shares one n well. The pair sits in its
+own well, tied to the tail through its guard ring. The substrate is tied to vss through
+the nmos row's rail, and the nmos switches of the chopper, the replica diode and the poly
+resistors in the upper rows take their body from it.
+
+## Chopper
+
+OA1's chopper has three sets of four switches, at the inputs (nmos, 2 by 0.15 um), at
+the folding nodes (nmos, 4 by 0.15 um) and at the load drains (pmos, 4 by 0.15 um). They
+stand in the pmos row on both sides of the input pair. Half A's six switches, which drive
+gatea, casa and upa, are on the left, from the outside in the load, folding and input
+switches. Half B's six on the right are their mirror image about the pair's axis, each
+switch with its terminals in the reverse order and on half B's nets, so that the straight
+input switches of both halves stand next to the pair.
+
+| Position from the pair | Half A, left | Half B, right |
+|---|---|---|
+| 1 | inp to gatea, chop_straight | inn to gateb, chop_straight |
+| 2 | inn to gatea, chop_cross | inp to gateb, chop_cross |
+| 3 | folda to casa, chop_straight | foldb to casb, chop_straight |
+| 4 | foldb to casa, chop_cross | folda to casb, chop_cross |
+| 5 | topa to upa, chop_straight_b | topb to upb, chop_straight_b |
+| 6 | topb to upa, chop_cross_b | topa to upb, chop_cross_b |
+
+Each switch's gate leaves its upper pad upward on metal3 to its phase line. The four
+phase lines run in metal4 across the top of the switches and of the pair, above a vss
+shield line that drops to the channel's vss track through a slot over the pair. No phase
+wire enters the channel, so none crosses a summing node (suma, sumb, gatea or gateb), and
+no wire runs beside the phase lines but the shield below them.
+The switches' other terminals reach the channel on stubs like every other device.
 
 ## Array
 
@@ -73,7 +112,9 @@ unit size in doc/failures).
 
 Top plates join on metal5 lines over the units and bottom plates on metal2 lines under
 them, one line for each net in each row. The top plates face the summing nodes and the
-sense node, as the schematic orders the capacitor pins.
+sense node, as the schematic orders the capacitor pins. A metal5 line runs from its trunk
+at the left to its net's last unit in the row, so it passes over other groups' units on
+the way. Routing the lines clear of other groups is left open.
 
 ## Matching
 
@@ -82,13 +123,13 @@ sense node, as the schematic orders the capacitor pins.
 - Units of half A and half B alternate along each row, and the dummy ring gives every
   active unit the same neighbours.
 - The replica sits above the ring, outside the matched array.
-- OA1's input pair is one device of 22 fingers of 25 by 2 um. Pairs of fingers share a
-  drain and follow the order A B B A A B B A A B, between two dummy fingers tied to the
-  tail. The two halves' centroids are 0.2 finger pairs apart, because five pairs a
-  side cannot share a centre.
-- OA1's pmos cascodes and loads of the two sides stand next to the pair, one side
-  left and one right, and its nmos sinks and cascodes are mirrored about their common
-  centre in the nmos row.
+- OA1's input pair is one device of 18 fingers of 14 by 0.9 um. Pairs of fingers share
+  a drain and follow the order A B B A A B B A, between two dummy fingers tied to the
+  tail, so the two halves share one centroid.
+- OA1's pmos cascodes and loads of the two sides stand left and right of the pair and
+  its chopper, and its nmos sinks and cascodes are mirrored about their common centre in
+  the nmos row. Their centroids lie far apart. Interleaving them in common centroid with
+  end dummies is left open.
 - The sense switches, their mirror and the two clamps stand side by side in one group,
   as do the two join switches.
 
@@ -99,38 +140,54 @@ sense node, as the schematic orders the capacitor pins.
 | vdd vss en p1 p2 p1e p2e rst rstbar | metal4 | left end of the port's channel track |
 | sense ib ibcm vcmi vocm outp outn cmfb_out cmfb_in | metal4 | left end of the port's channel track |
 | returna returnb offplate refplate | metal3 | trunks at the right edge of the array |
+| chop_straight chop_cross chop_straight_b chop_cross_b | metal4 | left end of the port's phase line, above half A's load switches |
 
 The level above joins returna to outn, returnb to outp and cmfb_out to cmfb_in.
 
 ## Results
 
 All figures below come from the run `signoff run signoff/int1.toml` on the extracted
-layout, in build/signoff/int1, with the array units at 15.32 um, made by the CI run whose
-figures the README gives.
+layout of commit 20649f6, in build/signoff/int1, with the array units at 15.32 um and the
+chopped OA1 netlist in build/xschem/oa1.spice.
 
 | Check | Result |
 |---|---|
 | DRC | no violation in the kit's KLayout deck or in Magic's full rules |
-| LVS | 112 devices and 22 ports match |
-| extraction | capacitance only, 4167 fF of wiring |
+| LVS | 122 devices and 26 ports match |
+| extraction | capacitance only, 4359 fF of wiring |
 | planted fault int1_swapped_cint_unit | caught by LVS |
 
 Density and antenna rules were not run.
 
 The bench benches/int1_loop.sp breaks OA1's differential loop at returna and returnb
 and the common-mode loop at cmfb_out and cmfb_in, in the hold (p1) and integrate (p2)
-configurations, with int2's sampling capacitors in p1 and the sensor network in p2.
+configurations, with int2's sampling capacitors in p1 and the sensor network in p2. It
+holds the chopper static in its straight state, chop_straight and chop_cross_b at the
+supply and chop_cross and chop_straight_b at 0 V.
 
 | Corner | OA1 margin p1 | OA1 margin p2 | crossing p1 | crossing p2 | common-mode margin p1 | common-mode margin p2 |
 |---|---|---|---|---|---|---|
-| tt | 72.1 deg | 82.2 deg | 5.7 MHz | 2.5 MHz | 127.3 deg | 130.0 deg |
-| slow | 68.4 deg | 92.2 deg | 9.7 MHz | 3.2 MHz | 121.5 deg | 129.8 deg |
-| fast | 62.6 deg | 73.4 deg | 4.5 MHz | 2.2 MHz | 132.8 deg | 128.0 deg |
+| tt | 72.8 deg | 76.2 deg | 6.8 MHz | 2.6 MHz | 126.3 deg | 114.4 deg |
+| slow | 76.9 deg | 85.9 deg | 11.6 MHz | 3.2 MHz | 127.1 deg | 116.8 deg |
+| fast | 59.1 deg | 68.1 deg | 5.8 MHz | 2.5 MHz | 123.5 deg | 112.8 deg |
 
 Row int1_pm (at least 55 deg) and row int1_cm_pm (at least 55 deg) are met at every
-corner. The fast corner leaves the least margin, 7.6 deg above the limit. The operating
-point agrees with a 2 us transient from it within 0.01 mV.
+corner. The fast corner leaves the least margin, 4.1 deg above the limit. The operating
+point agrees with a 2 us transient from it within 0.001 mV.
 
 The bench holds rst at vcmi, where the summing-node clamps are just off. Their
 subthreshold current is the summing nodes' only path to a dc level, near 1 GOhm at tt,
-because both nodes are inside the block. Mismatch was not simulated.
+because both nodes are inside the block. Mismatch and the chopper's switching were not
+simulated.
+
+## Review findings
+
+Of the layout findings T7 to T10 in the third table of the Design review of the
+architecture, two are done.
+
+| Finding | State |
+|---|---|
+| T7, OA1's sinks and loads far apart | open, the sinks are still two devices mirrored about the cascodes and the loads stand on both sides of the pair |
+| T8, cmfb1's nets over the input pair | done, every slot over the pair is taken before the capacitor row is drawn |
+| T9, array straps over other groups' units | open |
+| T10, channel order | done, trunks in the order suma, sense, vss, mirror, sumb and vss beside every sensitive track |

@@ -37,7 +37,7 @@ No fix was adopted and the row stays open. Meeting it needs a loop whose limit c
 
 # The analog share with OA1 chopped, above its 33 aF budget
 
-With OA1 chopped at fs/2, a project's own row noise_analog was to hold the analog share per code to 33 aF, the budget of the plan's noise table (resets 21, flicker 3, OA1 thermal 20, the chopper's kT/C 13 and int2 3 aF). The chopper removed the flicker band as planned, but OA1's thermal noise in the join sample stayed above its 20 aF, so the row would be missed.
+With OA1 chopped at fs/2, the project's own row noise_analog holds the analog share per code to 33 aF, the budget of the plan's noise table (resets 21, flicker 3, OA1 thermal 20, the chopper's kT/C 13 and int2 3 aF). The chopper removed the flicker band as planned, but OA1's thermal noise in the join sample stayed above its 20 aF, so the row is missed.
 
 ## Attempts
 
@@ -59,4 +59,4 @@ Each attempt was judged by the noise bench at tt with the whole block on its sch
 | oa1_pm at slow and fast, deg | 65.1, 66.9 | 77.9, 68.2 | 75.9, 67.2 | 81.8, 81.2 |
 | OA1 current at tt, uA | 102.5 | 102.6 | 97.8 | 97.8 |
 
-The second attempt was carried into the drawn int1, where it missed the start-up row (doc/failures, the note on the chopped OA1's start-up), so none of the three is in the product. The third gains 2.6 aF for OA1 settling about twice as slowly, and it still misses the row by 7 aF. A device summary of the p2 .noise at tt after the second attempt (thermal parts only) puts the sinks at 33% of the join sample's power, the input pair at 20%, the output sinks at 17%, the output pmos at 12% and the loads at 11%. A Miller amplifier's sample scales as kT gamma n_f beta / C_c, but here a third of it comes from the output stage, whose noise reaches the summing node through Cint above the loop's bandwidth, so a larger C_c buys little. Halving what is left needs a larger pair current, whose sinks must then carry more than the tail, and the supply budget leaves about 10 uA for it.
+The second attempt is adopted. The third gains 2.6 aF for OA1 settling about twice as slowly, and it still misses the row by 7 aF. A device summary of the p2 .noise at tt after the second attempt (thermal parts only) puts the sinks at 33% of the join sample's power, the input pair at 20%, the output sinks at 17%, the output pmos at 12% and the loads at 11%. A Miller amplifier's sample scales as kT gamma n_f beta / C_c, but here a third of it comes from the output stage, whose noise reaches the summing node through Cint above the loop's bandwidth, so a larger C_c buys little. Halving what is left needs a larger pair current, whose sinks must then carry more than the tail, and the supply budget leaves about 10 uA for it.
