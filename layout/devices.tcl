@@ -130,10 +130,18 @@ proc draw::terminal {net slot points {half 0.16}} {
     stub $net $slot $far
 }
 
-# a net's metal4 track from its stubs' x positions, at least 1 um long
-proc draw::track_extent {xs} {
+# a net's metal4 track from its stubs' x positions, at least 1 um long, or to the reach
+# given for it
+namespace eval draw {
+    variable reach
+    array set reach {}
+}
+
+proc draw::track_extent {net xs} {
+    variable reach
     set lo [expr {[tcl::mathfunc::min {*}$xs] - 0.25}]
     set hi [expr {max([tcl::mathfunc::max {*}$xs] + 0.25, $lo + 1.0)}]
+    if {[info exists reach($net)]} {set hi [expr {max($hi, $reach($net))}]}
     return [list $lo $hi]
 }
 
@@ -142,26 +150,51 @@ proc draw::tracks_clash {lo hi a b} {
     return [expr {$lo < $b + 0.4 && $hi > $a - 0.4}]
 }
 
-# tracks for the channel, each net in the given order taking the highest track that it
-# shares with no overlapping net, so that resized rows need no hand packing
-proc draw::pack_tracks {order count} {
+# tracks for the channel. The fixed lines come first, from the top, each a list of nets;
+# then each net in the given order takes the highest further track that it shares with no
+# overlapping net, so that resized rows need no hand packing. apart pairs each net with
+# nets that must not run along it on a neighbouring track
+proc draw::pack_tracks {fixed order count {apart {}}} {
     variable stubs
+    foreach {net others} $apart {
+        foreach other $others {
+            lappend keepOff($net) $other
+            lappend keepOff($other) $net
+        }
+    }
     foreach item $stubs {
         lassign $item net x
         lappend spans($net) $x
     }
     set tracks [lrepeat $count {}]
     set taken [lrepeat $count {}]
+    set index 0
+    foreach line $fixed {
+        foreach net $line {
+            if {![info exists spans($net)]} {error "net $net has no stub"}
+        }
+        lset tracks $index $line
+        lset taken $index {{-1e9 1e9}}
+        incr index
+    }
     foreach net $order {
         if {![info exists spans($net)]} {error "net $net has no stub"}
-        lassign [track_extent $spans($net)] lo hi
+        lassign [track_extent $net $spans($net)] lo hi
         set placed 0
         for {set k 0} {$k < $count && !$placed} {incr k} {
             set free 1
             foreach span [lindex $taken $k] {
                 if {[tracks_clash $lo $hi {*}$span]} {set free 0}
             }
+            if {[info exists keepOff($net)]} {
+                foreach other $keepOff($net) {
+                    if {![info exists where($other)]} continue
+                    lassign $where($other) track a b
+                    if {abs($track - $k) == 1 && $lo < $b && $hi > $a} {set free 0}
+                }
+            }
             if {$free} {
+                set where($net) [list $k $lo $hi]
                 lset taken $k [concat [lindex $taken $k] [list [list $lo $hi]]]
                 lset tracks $k [concat [lindex $tracks $k] [list $net]]
                 set placed 1
@@ -170,6 +203,16 @@ proc draw::pack_tracks {order count} {
         if {!$placed} {error "net $net finds no free track among $count"}
     }
     return $tracks
+}
+
+# the x span of a net's stubs
+proc draw::net_span {net} {
+    variable stubs
+    set xs {}
+    foreach item $stubs {
+        if {[lindex $item 0] eq $net} {lappend xs [lindex $item 1]}
+    }
+    return [track_extent $net $xs]
 }
 
 # metal3 stubs and metal4 tracks of the channel, tracks listing from the top down the nets
@@ -198,7 +241,7 @@ proc draw::channel {top tracks {pitch 0.8}} {
         foreach net $group {
             if {![info exists spans($net)]} {error "track $net has no stub"}
             set y $trackY($net)
-            lassign [track_extent $spans($net)] lo hi
+            lassign [track_extent $net $spans($net)] lo hi
             foreach span $taken {
                 lassign $span other a b
                 if {[tracks_clash $lo $hi $a $b]} {error "nets $net and $other overlap on one track"}
@@ -206,7 +249,7 @@ proc draw::channel {top tracks {pitch 0.8}} {
             lappend taken [list $net $lo $hi]
             rect m4 $lo [expr {$y - 0.2}] $hi [expr {$y + 0.2}]
             dict set result $net [list $y $lo $hi]
-            puts "track $net [format %.2f $lo] [format %.2f $hi]"
+            puts "track $net [format %.2f $y] [format %.2f $lo] [format %.2f $hi]"
         }
     }
     return $result

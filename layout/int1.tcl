@@ -35,23 +35,31 @@ set switchB [list \
 # the replica diode ends the pmos row, its tap ring reaching vss through the substrate
 set rowA [concat $ampA $switchA [lrange $cmA 0 3] $ampTail [lrange $cmA 4 end] $replica]
 set rowB [concat $ampB $switchB $cmB]
-# cmfb1's small capacitors sit between the Miller capacitors, above the input pair, whose
-# wide fingers leave free slots for their stubs
+# cmfb1's small capacitors sit between the Miller capacitors, their stubs clear of the
+# input pair
 set rowC [concat [lrange $ampC 0 2] $cmC [lrange $ampC 3 5]]
 
 # heights from the bottom, with the vss rail, nmos row, channel, pmos row, vdd rail,
 # capacitor row (whose stubs pass through free slots of the pmos row) and array
 
-# channel nets in the order that they take tracks from the top, summing nodes first and
-# the outputs last, so that the two stay apart
+# the channel's top lines hold the sensitive nets, each with vss beside it, on the vss
+# net's own track or on shields that rise from the vss rail at the left
+set fixedLines {
+    suma shieldA sense vss mirror shieldB sumb shieldC {amp_gatea amp_gateb} shieldD
+}
+set shields {shieldA {suma sense} shieldB {mirror sumb} shieldC {sumb amp_gatea amp_gateb}
+             shieldD {amp_gatea amp_gateb}}
+
+# the other channel nets in the order that they take tracks from the top, outputs last, so
+# that they stay apart from the summing nodes
 set trackOrder {
-    suma amp_gatea amp_gateb cm_p1b ibcm vss vdd amp_zerob sumb cm_preset p2 en p1e cm_rcn
-    amp_enb amp_topa cmfb_out vocm sense cm_gatemid mirror ib cm_pcn
+    cm_p1b ibcm vdd amp_zerob cm_preset p2 en p1e cm_rcn
+    amp_enb amp_topa cmfb_out vocm cm_gatemid ib cm_pcn
     cmfb_in vcmi rst amp_pbias amp_ncas cm_pcp amp_zeroa amp_pcas cm_ron
     amp_firsta rstbar p2e cm_presetb outp amp_firstb amp_folda cm_pop
     cm_rcp cm_rop amp_foldb cm_pon amp_tail amp_topb p1 outn amp_casa amp_casb amp_upa amp_upb
 }
-set trackCount 28
+set trackCount 30
 set vssRail {0.0 1.0}
 set rowBTop 12.0
 set channelBottom 13.0
@@ -62,7 +70,7 @@ set rowCBottom [expr {[lindex $vddRail 1] + 2.0}]
 set feedY [expr {$rowCBottom + 36.0}]
 
 proc build_row {devices start offset y align railY gap} {
-    global wellRuns pairX
+    global wellRuns pairX pairRight
     set wellRuns {}
     set runStart ""
     set x $start
@@ -103,6 +111,7 @@ proc build_row {devices start offset y align railY gap} {
             pair {
                 set pairX $x
                 lassign [oa1::pair $x $y $offset {*}[lrange $device 1 end]] right geometry origin
+                set pairRight $right
             }
             res {
                 set right [draw::resistor $x $y $offset {*}[lrange $device 1 end]]
@@ -119,7 +128,7 @@ proc build_row {devices start offset y align railY gap} {
 }
 
 # array nets reach the channel on trunks at the left, clear of row A's devices
-set trunkNets {suma sumb sense mirror vss}
+set trunkNets {suma sense vss mirror sumb}
 set trunkX {}
 for {set k 0} {$k < 5} {incr k} {lappend trunkX [expr {2.8 * $k}]}
 
@@ -138,6 +147,11 @@ foreach run $wellRuns {
 set phaseOrder {chop_straight chop_cross chop_straight_b chop_cross_b}
 set shieldSlot [draw::free_slot [expr {$pairX + 2.0}] 0.0]
 set phaseEnds [draw::phase_lines [expr {$::oa1::pairTop + 1.0}] $phaseOrder $shieldSlot]
+
+# no stub of the capacitor row passes over the input pair
+for {set slot [draw::slot_at $pairX 0.0]} {$slot < $pairRight} {set slot [expr {$slot + $draw::grid}]} {
+    draw::mark_slots 0.0 $slot
+}
 set rowBEnd [build_row $rowB 1.6 0.7 $rowBTop top [lindex $vssRail 1] 0.0]
 set rowCEnd [build_row $rowC 14.0 0.0 $rowCBottom bottom 0 1.6]
 
@@ -153,7 +167,17 @@ draw::stub vss 0.7 [expr {[lindex $vssRail 0] + 0.5}]
 
 source [file join $here array.tcl]
 
-set placed [draw::channel $channelTop [draw::pack_tracks $trackOrder $trackCount]]
+foreach {shield neighbours} $shields {
+    draw::stub $shield 0.7 [expr {[lindex $vssRail 0] + 0.5}]
+    set reach 0
+    foreach net $neighbours {set reach [expr {max($reach, [lindex [draw::net_span $net] 1])}]}
+    set draw::reach($shield) $reach
+}
+# OA1's common-mode node runs beside no reset or enable line, whose step at the release of
+# reset would kick the output common mode out of its band
+set quiet {rst rstbar cm_preset cm_presetb cm_gatemid en amp_enb}
+set apart [list cmfb_in $quiet cmfb_out $quiet]
+set placed [draw::channel $channelTop [draw::pack_tracks $fixedLines $trackOrder $trackCount $apart]]
 
 # ports
 foreach net {vdd vss en p1 p2 p1e p2e rst rstbar sense ib ibcm vcmi vocm outp outn cmfb_out cmfb_in} {
