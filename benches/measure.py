@@ -131,6 +131,38 @@ def counted_samples(wave, vdd, vref, cycles):
     return bits, x1_samples
 
 
+def p2_movement(wave, vdd, cycles):
+    """The largest step of the summing nodes in p2 and X1's steepest slope there, over the counted cycles.
+
+    The summing nodes' differential level in p2 is taken against its level late in p1, and the
+    slope is X1's differential change between neighbouring points of the wave, in V/us.
+    """
+    for node in ("v(xdut.xmod.xint1.suma)", "v(xdut.xmod.xint1.sumb)"):
+        if node not in wave:
+            raise MeasurementError(f"the wave lacks {node}")
+    time = wave["time"]
+    edges = crossings(time, wave["v(clk)"], vdd / 2, rising=True)
+    release = crossings(time, wave["v(rst_i)"], vdd / 2, rising=False)
+    if len(release) == 0 or len(edges) < 2:
+        raise MeasurementError("the wave holds no counted cycles")
+    period = np.median(np.diff(edges))
+    first = np.searchsorted(edges, release[0] + 0.1 * period) - 1
+    if first < 0 or first + cycles >= len(edges):
+        raise MeasurementError(f"the run does not hold {cycles} counted cycles after reset")
+    summing = wave["v(xdut.xmod.xint1.suma)"] - wave["v(xdut.xmod.xint1.sumb)"]
+    x1 = wave["v(xdut.xmod.x1p)"] - wave["v(xdut.xmod.x1n)"]
+    slope = np.abs(np.diff(x1) / np.diff(time)) * 1e-6
+    step, steepest = 0.0, 0.0
+    for start in edges[first:first + cycles]:
+        held = np.interp(start + 0.45 * period, time, summing)
+        window = (time >= start + 0.5 * period) & (time < start + period)
+        if np.count_nonzero(window) < 2:
+            raise MeasurementError("p2 holds fewer than two points of the wave")
+        step = max(step, float(np.max(np.abs(summing[window] - held))))
+        steepest = max(steepest, float(np.max(slope[window[1:] & window[:-1]])))
+    return {"sum_step_max_mv": 1e3 * step, "x1_slope_max_v_per_us": steepest}
+
+
 def fitted_g1(bits, x1_samples):
     """int1's own weight, from the step of X1 in each cycle against that cycle's bit.
 

@@ -14,6 +14,7 @@ ROOT = trim.ROOT
 
 POINTS = {"1.0p": 1.0e-12, "1.5p": 1.5e-12, "2.0p": 2.0e-12}
 CYCLES = 32
+SUMMING_NODES = ("v(xdut.xmod.xint1.suma)", "v(xdut.xmod.xint1.sumb)")
 
 # the comparator's ramps cut to +-10 mV in the deck's own 0.5 mV steps, a fifth of its cycles
 COMPARATOR_RAMP = {"vramp": "10m", "nramp": "20"}
@@ -169,9 +170,15 @@ def run_transistors(folder, header, netlist):
     names = list(POINTS)
     cpu = 0.0
     for start in range(0, len(names), 2):
-        pair = {folders[name]: trim.deck_text(name, header, netlist, CYCLES) for name in names[start:start + 2]}
+        pair = {folders[name]: trim.deck_text(name, header, netlist, CYCLES, nodes=SUMMING_NODES)
+                for name in names[start:start + 2]}
         cpu += sum(trim.run_side_by_side(pair).values())
-    runs = {name: measure.mean128(folders[name], CYCLES, "calibrate", fit_g1=True) for name in POINTS}
+    runs = {}
+    for name in POINTS:
+        runs[name] = measure.mean128(folders[name], CYCLES, "calibrate", fit_g1=True)
+        facts = measure.run_facts(folders[name], "calibrate")
+        wave = measure.read_wave(os.path.join(folders[name], "calibrate.wave"))
+        runs[name] |= measure.p2_movement(wave, facts["vdd"], CYCLES)
     return runs, cpu
 
 
@@ -193,6 +200,10 @@ def run_model_bench(folder, header, netlist, vref):
         results[f"mean_{label}_model_own_g1"] = model[name]["mean_own_g1"]
         results[f"g1_{label}_transistors"] = transistors[name]["g1"]
         results[f"g1_{label}_model"] = model[name]["g1"]
+    # OA1 in p2 against its slew limit, the worst of the three runs
+    results["sum_step_max_mv"] = max(run["sum_step_max_mv"] for run in transistors.values())
+    results["x1_slope_max_v_per_us"] = max(run["x1_slope_max_v_per_us"] for run in transistors.values())
+    results["x1_slope_of_slew"] = results["x1_slope_max_v_per_us"] / figures["oa1_slew_v_per_us"]
     results["agree_pct_fs"] = worst_agreement({name: run["mean"] for name, run in model.items()},
                                               {name: run["mean_corrected"] for name, run in transistors.items()})
     results["blocks_cpu_s"] = blocks_cpu

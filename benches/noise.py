@@ -120,6 +120,7 @@ def figures(blocks, count=CONVERSIONS, seed=FIRST_SEED):
         result[f"code_af_{label}"] = row["code_af"]
         result[f"analog_code_af_{label}"] = row["analog_code_af"]
     result["analog_code_af"] = max(row["analog_code_af"] for row in rows)
+    result["low_band_left_code_af"] = max(row["low_band_left_af"] for row in rows)
 
     # the same seeds with chop_en low
     if blocks[noise.CHOP_FIGURE] > 0:

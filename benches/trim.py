@@ -41,7 +41,7 @@ def point_name(name):
     return name.rstrip("p").replace(".", "p")
 
 
-def deck_text(cx, header, netlist, cycles, trim_offset=0, trim_gain=0, convert=False, root=ROOT):
+def deck_text(cx, header, netlist, cycles, trim_offset=0, trim_gain=0, convert=False, root=ROOT, nodes=()):
     """The mean128 deck's sources and harness at one capacitance and trim code.
 
     A calibration runs for the given cycles from the edge that releases reset. A conversion runs from
@@ -70,7 +70,7 @@ def deck_text(cx, header, netlist, cycles, trim_offset=0, trim_gain=0, convert=F
     else:
         raise TrimError("mean128.sp does not include the harness")
 
-    nodes = list(WAVE_NODES)
+    nodes = list(WAVE_NODES) + list(nodes)
     if convert:
         body.append("* code and data-ready as levels in the wave, read after the run")
         digital = " ".join(f"d{node.replace('code', 'c')}" for node in CODE_NODES)

@@ -190,6 +190,7 @@ def shares(figures, temperature_c, cx, taps, alternating=0.0):
     low_band = math.hypot(alternating * figures["q_p2_low_chop_code_ac"],
                           (1 - alternating) * figures["q_p2_low_code_ac"])
     code["join_low_band"] = scale * low_band * 1e-18 / VREF
+    left = scale * (1 - alternating) * figures["q_p2_low_code_ac"] * 1e-18 / VREF
     code["join_high_band"] = scale * math.sqrt(white * high) * 1e-18 / VREF
 
     # int2's sampling kT/C and OA1's hold noise, both as errors on X1
@@ -209,6 +210,7 @@ def shares(figures, temperature_c, cx, taps, alternating=0.0):
         "code_af": {name: 1e18 * value for name, value in code.items()},
         "cycle_ac": 1e18 * math.sqrt(sum(value ** 2 for value in charge.values())),
         "code_total_af": 1e18 * total_code,
+        "low_band_left_af": 1e18 * left,
         "cycle_white_af": 1e18 * total_code / math.sqrt(white),
         "reset_ktc_ac": 1e18 * ktc_charge(caps["sense"] + caps["mirror"], temperature_c),
     }
@@ -308,6 +310,7 @@ def study(blocks, points, count, seed, taps, code_af=None, alternating=None):
         codes = conversions(cx, analog_cycle, leak1, leak2, offset, hysteresis, count, seed + index, taps)
         rows.append({"cx": cx, "shares": estimate["code_af"], "charges": estimate["charge_ac"],
                      "reset_ktc_ac": estimate["reset_ktc_ac"], "analog_code_af": analog_code,
+                     "low_band_left_af": estimate["low_band_left_af"],
                      "analog_cycle_af": analog_cycle, "leak1": leak1, "leak2": leak2,
                      "code_af": code_rms_af(codes)})
     return rows

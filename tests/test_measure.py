@@ -444,3 +444,45 @@ def test_overload_abort_counts_early_ready_and_sleep_current(tmp_path):
     (tmp_path / "overload.facts").write_text("cx 2e-12\nvref 0.9\nvdd 1.8\ntdrop 24e-6\n")
     with pytest.raises(measure.MeasurementError):
         measure.overload_abort(tmp_path)
+
+
+def p2_wave(cycles, ramp_cycle, ramp_volts, bump_cycle, bump_volts):
+    """Counted cycles whose X1 ramps through one p2 and whose summing nodes bump in another."""
+    wave = synthetic_wave(np.zeros(cycles, dtype=bool), 0.0, 0.0)
+    time = wave["time"]
+    cycle = np.floor(time / PERIOD).astype(int) - 5
+    phase = np.mod(time, PERIOD)
+    in_p2 = phase >= PERIOD / 2
+    x1 = np.where(cycle > ramp_cycle, ramp_volts, 0.0)
+    ramping = (cycle == ramp_cycle) & in_p2
+    x1[ramping] = ramp_volts * (phase[ramping] - PERIOD / 2) / (PERIOD / 2)
+    x1[(cycle == ramp_cycle) & ~in_p2] = 0.0
+    summing = np.where((cycle == bump_cycle) & in_p2 & (phase < 0.6 * PERIOD), bump_volts, 0.0)
+    wave["v(xdut.xmod.x1p)"] = 0.9 + x1 / 2
+    wave["v(xdut.xmod.x1n)"] = 0.9 - x1 / 2
+    wave["v(xdut.xmod.xint1.suma)"] = 0.25 + summing / 2
+    wave["v(xdut.xmod.xint1.sumb)"] = 0.25 - summing / 2
+    return wave
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_p2_movement_finds_the_step_and_the_slope(sign):
+    # 0.5 V over the 0.5 us of p2 is 1 V/us, and the bump is 12 mV
+    wave = p2_wave(8, 3, sign * 0.5, 6, sign * 0.012)
+    figures = measure.p2_movement(wave, VDD, 8)
+    assert figures["x1_slope_max_v_per_us"] == pytest.approx(1.0, rel=1e-6)
+    assert figures["sum_step_max_mv"] == pytest.approx(12.0, rel=1e-6)
+
+
+def test_p2_movement_ignores_cycles_past_the_count():
+    wave = p2_wave(8, 6, 2.0, 7, 0.05)
+    figures = measure.p2_movement(wave, VDD, 5)
+    assert figures["x1_slope_max_v_per_us"] == 0.0
+    assert figures["sum_step_max_mv"] == 0.0
+
+
+def test_p2_movement_needs_the_summing_nodes():
+    wave = p2_wave(8, 3, 0.5, 6, 0.012)
+    del wave["v(xdut.xmod.xint1.sumb)"]
+    with pytest.raises(measure.MeasurementError, match="sumb"):
+        measure.p2_movement(wave, VDD, 8)

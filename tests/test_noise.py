@@ -468,6 +468,10 @@ def test_chopper_shares_and_leak():
     assert rest["code_af"]["join_low_band"] == pytest.approx(150 / 0.9, rel=1e-9)
     assert full["code_af"]["join_low_band"] == pytest.approx(40 / 0.9, rel=1e-9)
     assert half["code_af"]["join_low_band"] == pytest.approx(math.hypot(20, 75) / 0.9, rel=1e-9)
+    # the part left unturned is the unchopped low band times 1 - alternating
+    assert rest["low_band_left_af"] == pytest.approx(150 / 0.9, rel=1e-9)
+    assert half["low_band_left_af"] == pytest.approx(75 / 0.9, rel=1e-9)
+    assert full["low_band_left_af"] == 0.0
     for name in ("join_high_band", "s_reset", "mirror_reset", "int2_sampling"):
         assert full["code_af"][name] == rest["code_af"][name]
     # 8 kT C_eq a toggle, C_eq the 3.3 pF gate in series with 8 units of 0.44 pF, at 85 C
@@ -493,6 +497,7 @@ def test_chopper_at_rest_gives_the_figures_of_before(tmp_path):
         assert result["code_af_unchopped"] == result["code_af"]
         assert result["analog_code_af"] == result["analog_code_af_2p0"]
         assert result["c_gate_pf"] == 3.3
+        assert result["low_band_left_code_af"] >= result["join_low_band_code_af"] > 0
 
 
 def test_chopped_bench_keeps_its_unchopped_code(tmp_path):
@@ -504,6 +509,8 @@ def test_chopped_bench_keeps_its_unchopped_code(tmp_path):
     assert result["join_low_band_code_af"] < 0.5 * UNCHOPPED_FIGURES["join_low_band_code_af"]
     assert result["analog_code_af"] == max(result[f"analog_code_af_{label}"] for label in ("1p0", "1p5", "2p0"))
     assert result["leak1_pct"] > UNCHOPPED_FIGURES["leak1_pct"]
+    unchopped = bench.figures(read(logs), count=4, seed=5)
+    assert result["low_band_left_code_af"] == pytest.approx(0.1 * unchopped["low_band_left_code_af"], rel=1e-9)
 
 
 def test_worst_analog_share_in_either_order(tmp_path, monkeypatch):
@@ -522,7 +529,8 @@ def test_bench_prints_the_chopper_figures(tmp_path, monkeypatch, capsys):
     monkeypatch.setattr(trim, "run_side_by_side", fake_runs(logs))
     assert bench.main() == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    for name in ("analog_code_af", "chop_alternating", "c_gate_pf", "chopper_code_af", "code_af_unchopped"):
+    for name in ("analog_code_af", "chop_alternating", "c_gate_pf", "chopper_code_af", "code_af_unchopped",
+                 "low_band_left_code_af"):
         assert name in printed
     assert float(printed["chop_alternating"]) == 0.6
     assert float(printed["c_gate_pf"]) == 3.3
