@@ -295,9 +295,10 @@ depend on it stand on the pending list.
        the loads sit inside the chopper.
      - noise bench at tt, slow and fast: the join sample's low band weighted by
        sinc3 at fs/2 - f and the alternating fraction from rest runs of the
-       drawn int1 (row noise_analog, missed and pending). The planted fault
-       chopper_held raises the figure but waits on the pending list with that
-       row.
+       drawn int1. Row flicker_left holds the part of the low band that the
+       chopper leaves unturned to the plan's 3 aF, and the planted fault
+       chopper_held, a chopper that never toggles, is aimed at it. Row
+       noise_analog is missed and pending.
    * - T3
      - high
      - Each chopper toggle opens two switches between 3.3 pF gates and the
@@ -345,8 +346,8 @@ depend on it stand on the pending list.
      - medium
      - cmfb1's swinging nets run on metal3 across one half of the input pair.
      - Every slot over the pair reserved.
-     - Drawn: no stub of the capacitor row crosses the pair. int1 extraction and
-       int1_loop (row int1_pm).
+     - Drawn: no stub of the capacitor row crosses the pair. int1 extraction,
+       int1_loop (row int1_pm) and the startup bench on the extracted block.
    * - T9
      - low
      - Array top-plate straps cross other groups' units.
@@ -358,7 +359,10 @@ depend on it stand on the pending list.
      - Trunk order suma, sense, vss, mirror, sumb, with vss beside each
        sensitive track.
      - Drawn: the channel's top tracks are suma, vss, sense, vss, mirror, vss,
-       sumb, vss, the pair's gates, vss. int1 extraction.
+       sumb, vss, the pair's gates, vss, and OA1's common-mode node runs beside
+       no reset or enable line (failure note "The chopped OA1 missed start-up
+       once drawn"). int1 extraction and the startup bench on the extracted
+       block.
    * - T11
      - low
      - layout/merge_fingers.py keyed fingers without their subcircuit, dropped an
