@@ -5,7 +5,7 @@ lassign [draw::bounds [dict get $unit mimcap]] cm1 cm2 cm3 cm4
 lassign [draw::bounds [dict get $unit via3]] bc1 bc2 bc3 bc4
 # 1.2 um between plates keeps each plate 1.34 um from its neighbour's capacitor (capm.11)
 set pitchX [expr {$ux2 - $ux1 + 1.2}]
-# each gap between rows holds three metal5 lines 3.2 um apart, 2 um from the plates
+# each gap between rows holds up to three metal5 lines 3.2 um apart, 2 um from the plates
 set rowGap 10.4
 set pitchY [expr {$uy2 - $uy1 + $rowGap}]
 set arrayX 14.5
@@ -13,9 +13,9 @@ set arrayY [expr {$feedY + 2.5}]
 
 # interior rows from the top, with IA and IB for Cint of halves A and B, RA and RB for Cref,
 # OA for Coff on half A, OB for its balance on half B and D for a dummy. Each group's
-# centroid is the centre of the array. A half turn about the centre takes the units and gap
-# lines of IA and OA onto those of IB and OB, so that the halves see like neighbours. Cref's
-# two units can't follow, since each group keeps its centroid
+# centroid is the centre of the array. A half turn about the centre takes IA and OA onto IB
+# and OB, and half A's places in the gaps onto half B's, so that the halves see like
+# neighbours. Cref's two units can't follow, since each group keeps its centroid
 set interior {
     {IB IB IA IA IA IA IB IB RA}
     {RB OB OA OA D  OB OB OA RB}
