@@ -28,8 +28,8 @@ vclock clocksource 0 pulse(0 {vdd} {tclk/2} 2n 2n {tclk/2-2n} {tclk})
 rclock clocksource clk 100
 xphases vdd 0 clk en p1 p1b p1e p1eb p2 p2b p2e p2eb noc
 
-* the logic's chop bit, toggling just after each rising clock edge or held, through a kit buffer
-vchop chopsource 0 pulse({mode == 1 ? vdd : 0} {mode == 0 ? 0 : vdd} {tclk/2+2n} 1n 1n {tclk-1n} {2*tclk})
+* the logic's chop bit, toggling just after each falling clock edge or held, through a kit buffer
+vchop chopsource 0 pulse({mode == 1 ? vdd : 0} {mode == 0 ? 0 : vdd} {tclk+2n} 1n 1n {tclk-1n} {2*tclk})
 xbufchop chopsource 0 0 vdd vdd chop sky130_fd_sc_hd__buf_2
 xchopper vdd 0 clk p1 p2 chop chop_straight chop_cross chop_straight_b chop_cross_b chopper
 

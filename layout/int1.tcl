@@ -47,10 +47,10 @@ set rowC [concat [lrange $ampC 0 2] $cmC [lrange $ampC 3 5]]
 # nets follow them, since the charge that any neighbour's step leaves on them shifts the
 # output common mode for many cycles
 set fixedLines {
-    suma shieldA sense vss mirror shieldB sumb shieldC {amp_gatea amp_gateb} shieldD
+    shieldTop suma shieldA sense vss mirror shieldB sumb shieldC {amp_gatea amp_gateb} shieldD
     shieldE cmfb_in shieldF cmfb_out shieldG
 }
-set shields {shieldA {suma sense} shieldB {mirror sumb} shieldC {sumb amp_gatea amp_gateb}
+set shields {shieldTop suma shieldA {suma sense} shieldB {mirror sumb} shieldC {sumb amp_gatea amp_gateb}
              shieldD {amp_gatea amp_gateb} shieldE cmfb_in shieldF {cmfb_in cmfb_out}
              shieldG cmfb_out}
 
@@ -63,7 +63,7 @@ set trackOrder {
     amp_firsta rstbar p2e cm_presetb outp amp_firstb amp_folda cm_pop
     cm_rcp cm_rop amp_foldb cm_pon amp_tail amp_topb p1 outn amp_casa amp_casb amp_upa amp_upb
 }
-set trackCount 34
+set trackCount 35
 set vssRail {0.0 1.0}
 set rowBTop 12.0
 set channelBottom 13.0

@@ -22,6 +22,7 @@ module cdc_logic (
     localparam int SHIFT = 33;
 
     logic [8:0] cycle;
+    logic chop_next;
     logic signed [23:0] stage1, stage2, stage3;
     logic signed [23:0] tap1, tap2;
 
@@ -41,7 +42,7 @@ module cdc_logic (
             en_a <= 0;
             rst_i <= 0;
             drdy <= 0;
-            chop <= 0;
+            chop_next <= 0;
             stage1 <= 0;
             stage2 <= 0;
             stage3 <= 0;
@@ -51,11 +52,11 @@ module cdc_logic (
             cycle <= 1;
             en_a <= 1;
             rst_i <= 1;
-            chop <= chop_en;
+            chop_next <= chop_en;
         end else if (cycle < LAST) begin
             cycle <= cycle + 1;
             // take the phase from the count, high after odd edges, so that writing chop_en cannot shift it
-            chop <= chop_en && !cycle[0];
+            chop_next <= chop_en && !cycle[0];
             if (cycle == WAKE - 1)
                 rst_i <= 0;
             if (counting) begin
@@ -70,10 +71,15 @@ module cdc_logic (
             if (cycle == LAST - 1) begin
                 drdy <= 1;
                 en_a <= 0;
-                chop <= 0;
+                chop_next <= 0;
             end
         end
     end
+
+    // hand chop on at the falling edge, so that it is steady through the gap after the rising
+    // edge in which the analog part's chopper takes it
+    always_ff @(negedge clk)
+        chop <= chop_next;
 
     // comb of the last output sample, scaled to 16 bits with saturation
     wire signed [23:0] filtered = stage3 - 3 * tap1 + 3 * tap2;

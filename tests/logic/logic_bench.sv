@@ -63,8 +63,8 @@ module logic_bench;
         mismatches = 0;
         reported = 0;
         status = read_edge();
+        @(negedge clk);
         while (status == 11) begin
-            @(negedge clk);
             en = want_en[0];
             bitstream = want_bit[0];
             chop_en = want_chop_en[0];
@@ -75,9 +75,6 @@ module logic_bench;
                 if (en_a !== want_en_a[0]) miss("en_a", 16'(en_a), 16'(want_en_a));
                 if (rst_i !== want_rst_i[0]) miss("rst_i", 16'(rst_i), 16'(want_rst_i));
                 if (drdy !== want_drdy[0]) miss("drdy", 16'(drdy), 16'(want_drdy));
-                if (chop !== want_chop[0]) miss("chop", 16'(chop), 16'(want_chop));
-                if (twin_chop !== want_twin_chop[0])
-                    miss("chop with chop_en inverted", 16'(twin_chop), 16'(want_twin_chop));
                 if (valid ? code !== want_code : $isunknown(code))
                     miss("code", code, want_code);
             end
@@ -85,6 +82,14 @@ module logic_bench;
                 miss("en_a rst_i drdy with chop_en inverted", 16'({twin_en_a, twin_rst_i, twin_drdy}),
                      16'({en_a, rst_i, drdy}));
             if (twin_code !== code) miss("code with chop_en inverted", twin_code, code);
+            // chop moves at the falling edge after the rising one
+            @(negedge clk);
+            #1;
+            if (known) begin
+                if (chop !== want_chop[0]) miss("chop", 16'(chop), 16'(want_chop));
+                if (twin_chop !== want_twin_chop[0])
+                    miss("chop with chop_en inverted", 16'(twin_chop), 16'(want_twin_chop));
+            end
             status = read_edge();
         end
         // end of file reads as -1

@@ -15,8 +15,10 @@ module reset_bench;
 
     int edges, unknowns, seed, chop_seed;
 
+    // chop moves at the falling edge after the rising one, so each edge is judged after both
     task automatic check_edge;
         @(posedge clk);
+        @(negedge clk);
         #1;
         edges++;
         if ($isunknown({en_a, rst_i, drdy, chop, code})) begin
@@ -34,13 +36,11 @@ module reset_bench;
         seed = 7;
         chop_seed = 11;
         check_edge();
-        @(negedge clk);
         en = 1;
         repeat (270) begin
             bitstream = $random(seed) & 1;
             chop_en = $random(chop_seed) & 1;
             check_edge();
-            @(negedge clk);
         end
         en = 0;
         repeat (2) check_edge();
