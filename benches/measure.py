@@ -372,6 +372,7 @@ BIAS_TOLERANCE = 1e-3
 RESET_TOLERANCE = 0.01
 SUMMING_TOLERANCE = 5e-3
 COMMON_MODE_TOLERANCE = 0.01
+FINAL_CYCLES = 4
 
 
 def last_violation(time, error, tolerance, start, stop):
@@ -430,12 +431,15 @@ def startup(folder):
         reset_times.append(last_violation(time, offset, SUMMING_TOLERANCE, enable, release))
 
     # each integrator's output common mode as cycle means against its level at the end of
-    # the run, judged through the first cycle after the release as well
+    # the run, judged through the first cycle after the release as well. The end level is the
+    # mean of the last cycles' means, since the running level moves with the signal and the
+    # chopper by a few mV from cycle to cycle
     common_mode_times = []
     for positive, negative in (("x1p", "x1n"), ("x2p", "x2n")):
         level = (wave[f"v(xdut.xmod.{positive})"] + wave[f"v(xdut.xmod.{negative})"]) / 2
         level = cycle_average(time, level, facts["tclk"])
-        common_mode_times.append(last_violation(time, level - level[-1], COMMON_MODE_TOLERANCE,
+        final = level[time >= time[-1] - FINAL_CYCLES * facts["tclk"]].mean()
+        common_mode_times.append(last_violation(time, level - final, COMMON_MODE_TOLERANCE,
                                                 enable, release + facts["tclk"]))
 
     settled = max(bias_times + reset_times + common_mode_times)

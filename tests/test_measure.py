@@ -486,3 +486,17 @@ def test_p2_movement_needs_the_summing_nodes():
     del wave["v(xdut.xmod.xint1.sumb)"]
     with pytest.raises(measure.MeasurementError, match="sumb"):
         measure.p2_movement(wave, VDD, 8)
+
+
+def test_startup_takes_the_end_level_over_the_last_cycles(tmp_path):
+    wave = startup_wave((1.2e-6, 1.2e-6), 1.5e-6)
+    time = wave["time"]
+    # the running level swings 6 mV either way with a period of two cycles, and the run ends in
+    # a low cycle, whose mean alone would put the reset level 14 mV off instead of 8
+    swing = 6e-3 * np.sign(np.sin(2 * np.pi * (time - 6e-6) / 2e-6))
+    level = np.where(time < 5.3e-6, 0.908, 0.9) + np.where(time > 6e-6, swing, 0.0)
+    for side in ("p", "n"):
+        wave[f"v(xdut.xmod.x1{side})"] = level
+    write_wave(tmp_path / "startup.wave", wave)
+    (tmp_path / "startup.facts").write_text("vref 0.9\nvdd 1.8\ntclk 1e-6\n")
+    assert measure.startup(tmp_path)["t_common_mode_us"] < 0.1
