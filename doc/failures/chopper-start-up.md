@@ -20,3 +20,16 @@ A run of the start-up deck at fast with OA1's common-mode node (cmfb1), its firs
 ## Fix
 
 The channel's packing now takes a list of nets that must not run beside each other on neighbouring tracks, and OA1's common-mode node (cmfb_in and cmfb_out) is kept off the tracks beside rst, rstbar, cmfb1's preset lines, en and OA1's enable line. The largest coupling from these nets to the node is now 2.1 fF from the preset line, which pulses only during reset, and 0.6 fF from rst. With the drawing that also carries findings T8 and T10 the start-up bench gives 2.915, 3.335 and 2.835 us at tt, slow and fast, and int1.toml ends with SIGNOFF PASS (int1_pm 58.8 degrees at fast).
+
+## The margin left at fast
+
+With the chopper block that takes the logic's bit once a cycle (the note on chopper latches that flipped and raced the logic), the drawing above gives 2.905, 3.405 and 2.755 us at tt, slow and fast. Two further drawings passed int1.toml and were taken out again, because start-up at fast missed with this chopper block:
+
+| Drawing | fast |
+|---|---|
+| OA1's sinks interleaved in common centroid with end dummies in one ring (finding T7) | 5.055 us |
+| the array's top-plate straps in the gaps between rows, with vss shields (finding T9) | 4.945 us |
+| both, with a vss shield above suma | 5.055 us |
+| the drawing above with OA1's output sinks and cmfb1's replica at L = 1 um and half the width | 2.615 us, but 5.055 us at tt |
+
+Each had met the row with the earlier chopper block. A run at fast on the drawing above with the output common mode saved shows why the margin is small. X1's common mode sits about 5 mV higher in p2 than in p1 in every cycle, and in the first p2 after the release, where X1 steps by 258 mV, it sits 7 mV above its running p2 level. It follows X1's swing by about 3.5% in either direction. In p2 only cmfb1's two 0.2 pF sense capacitors hold OA1's common-mode node against about 0.3 pF of sink gates and wiring, and in p1 the refresh capacitors join them. The cycle mean that the row judges through the first cycle after the release reaches 8.9 mV against 10 mV, so any change to the drawing's capacitances can move the fast corner across the band. The margin stands on the pending list.
