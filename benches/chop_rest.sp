@@ -31,7 +31,7 @@ xphases vdd 0 clk en p1 p1b p1e p1eb p2 p2b p2e p2eb noc
 * the logic's chop bit, toggling just after each falling clock edge or held, through a kit buffer
 vchop chopsource 0 pulse({mode == 1 ? vdd : 0} {mode == 0 ? 0 : vdd} {tclk+2n} 1n 1n {tclk-1n} {2*tclk})
 xbufchop chopsource 0 0 vdd vdd chop sky130_fd_sc_hd__buf_2
-xchopper vdd 0 clk p1 p2 chop chop_straight chop_cross chop_straight_b chop_cross_b chopper
+xchopper vdd 0 clk p1 p2 rst chop chop_straight chop_cross chop_straight_b chop_cross_b chopper
 
 * reset released just after the clock edge at trelease, through a kit buffer as from the logic
 vreset resetsource 0 pwl(0 {vdd} {trelease+2n} {vdd} {trelease+4n} 0)

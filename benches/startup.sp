@@ -4,6 +4,9 @@ startup: every node at 0 V, supply and enable rise together
 .param ten=1.45u
 .param ven={vdd}
 .include $ROOT/benches/harness.sp
+* Run at the reference tolerance, not the harness's: the common-mode levels that this bench
+* judges to 10 mV moved by 4 mV with the time steps that the logic's edges set at xtrtol = 7
+.option xtrtol=1 reltol=1e-4
 
 .tran 10n {ten+12u} uic
 .control
