@@ -100,3 +100,21 @@ def figures(sample_folders, nominal_folders):
     result["oa1_drift"] = oa1
     result["chop_alternating"] = fraction
     return result
+
+
+def figures_of_samples(samples, nominal_folders):
+    """figures() on the mismatch sample whose OA1 drift reverses most, with its key as chop_sample.
+
+    samples maps a key (the seed) to that sample's run folders by mode name.
+    """
+    if not samples:
+        raise ChopperError("no mismatch sample")
+    nominal = run_drifts(nominal_folders)
+    reversal = {}
+    for key, folders in samples.items():
+        drifts = run_drifts(folders)
+        reversal[key] = abs(alternating_fraction(drifts, nominal)[1])
+    chosen = max(reversal, key=reversal.get)
+    result = figures(samples[chosen], nominal_folders)
+    result["chop_sample"] = chosen
+    return result

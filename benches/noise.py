@@ -15,9 +15,9 @@ PAIRS = (("cmp", "oa1_noise"), ("oa2_loop", "oa1_loop"))
 CONVERSIONS = 1000
 FIRST_SEED = 1
 
-# the chopper's rest runs need OA1's offset, so they take one fixed mismatch sample beside
-# the nominal circuit
-CHOP_SEED = 7
+# the chopper's rest runs need OA1's offset, so they take three fixed mismatch samples beside
+# the nominal circuit and judge the chopper on the one with the largest offset
+CHOP_SEEDS = (7, 8, 9)
 
 
 def deck_text(name, header, netlist, root=ROOT):
@@ -32,7 +32,7 @@ def deck_text(name, header, netlist, root=ROOT):
     return "\n".join([lines[0], f".include {header}", f".include {netlist}"] + lines[1:]) + "\n"
 
 
-def mismatch_header(header, folder, seed=CHOP_SEED):
+def mismatch_header(header, folder, seed=CHOP_SEEDS[0]):
     """The corner's header with the kit's mismatch on and a fixed seed, written into the folder."""
     try:
         with open(header) as handle:
@@ -43,7 +43,7 @@ def mismatch_header(header, folder, seed=CHOP_SEED):
     text, seeded = re.subn(r"(?m)^\.option seed=\d+\s*$", f".option seed={seed}", text)
     if switched != 1 or seeded != 1:
         raise noise.NoiseError(f"the header {header} has no single mismatch switch and seed")
-    path = os.path.join(folder, "mismatch_header.spice")
+    path = os.path.join(folder, f"mismatch_header_{seed}.spice")
     os.makedirs(folder, exist_ok=True)
     with open(path, "w") as handle:
         handle.write(text)
@@ -60,7 +60,8 @@ def chopper_decks(folder, header, netlist, root=ROOT):
             lines = handle.read().replace("$ROOT", root).splitlines()
     except OSError as error:
         raise noise.NoiseError(f"cannot read the chop_rest deck: {error}") from error
-    headers = {"sample": mismatch_header(header, folder), "nominal": header}
+    headers = {f"sample{seed}": mismatch_header(header, folder, seed) for seed in CHOP_SEEDS}
+    headers["nominal"] = header
     decks = {}
     sets = {}
     for kind, first in headers.items():
@@ -83,7 +84,8 @@ def run_chopper(folder, header, netlist, root=ROOT):
     try:
         for start in range(0, len(items), 2):
             cpu += sum(trim.run_side_by_side(dict(items[start:start + 2]), root).values())
-        result = chopper.figures(sets["sample"], sets["nominal"])
+        samples = {seed: sets[f"sample{seed}"] for seed in CHOP_SEEDS}
+        result = chopper.figures_of_samples(samples, sets["nominal"])
     except (trim.TrimError, chopper.ChopperError) as error:
         raise noise.NoiseError(str(error)) from error
     log = os.path.join(folder, "chopper.log")
@@ -143,7 +145,7 @@ def figures(blocks, count=CONVERSIONS, seed=FIRST_SEED):
     }
     for name, value in blocks.get("chop_drifts", {}).items():
         if name != noise.CHOP_FIGURE:
-            result[f"chop_{name}"] = value
+            result[name if name.startswith("chop_") else f"chop_{name}"] = value
     for name, value in result.items():
         if not math.isfinite(value):
             raise noise.NoiseError(f"{name} is {value}")

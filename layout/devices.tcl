@@ -175,6 +175,7 @@ proc draw::pack_tracks {fixed order count {apart {}}} {
         }
         lset tracks $index $line
         lset taken $index {{-1e9 1e9}}
+        foreach net $line {set where($net) [list $index -1e9 1e9]}
         incr index
     }
     foreach net $order {
@@ -712,4 +713,181 @@ proc draw::leftmost {points first second} {
     set a [tcl::mathfunc::min {*}[lmap point [dict get $points $first] {lindex $point 0}]]
     set b [tcl::mathfunc::min {*}[lmap point [dict get $points $second] {lindex $point 0}]]
     return [expr {$a < $b ? -1 : ($a > $b ? 1 : 0)}]
+}
+
+# devices of one model interleaved in one generated cell, in the order of pattern from the
+# left, where a label stands for two fingers of that device about a shared drain, two labels
+# for one finger each of two devices that share that drain, and a dash for a dummy finger.
+# devices gives each label its drain and gate, and source is the guard ring's net, which
+# the sources and the dummies' gates join. Returns the right end used
+proc draw::centroid {x y align offset model width l pattern devices source} {
+    variable grid
+    set fingers 0
+    foreach token $pattern {incr fingers [expr {$token eq "-" ? 1 : 2}]}
+    set gates {}
+    set drains {}
+    dict for {label ends} $devices {
+        lassign $ends drain gate
+        if {$drain ni $drains} {lappend drains $drain}
+        if {$gate ni $gates} {lappend gates $gate}
+    }
+    if {[llength $drains] != 2 || [llength $gates] > 2} {error "centroid takes two drains and at most two gates"}
+    set narrow [expr {$width < 0.9}]
+    if {$narrow && [llength $gates] > 1} {error "narrow fingers take one gate"}
+    # narrow fingers have gate pads only above, so that their sources drop to the ring below
+    set extra [expr {$narrow ? {botc 0 viagt 100} : {}}]
+    set geometry [mos_geometry $model [expr {$width * $fingers}] $l $fingers $extra]
+    lassign [dict get $geometry extent] ex1 ey1 ex2 ey2
+    set y0 [expr {$align eq "bottom" ? $y : $y - ($ey2 - $ey1)}]
+    set first [lindex [strips $geometry {0 0}] 0 0]
+    if {$narrow} {
+        # both drains' slots left of the first strip
+        set outerSlot [slot_at [expr {$x + $first - $ex1 - 0.5 * $grid}] $offset]
+        set innerSlot [expr {$outerSlot + $grid}]
+        set origin [place $geometry [expr {$innerSlot + 0.5 * $grid - ($first - $ex1)}] $y0]
+    } else {
+        set origin [place $geometry $x $y0]
+    }
+    set strips [strips $geometry $origin]
+    set pads [pads $geometry $origin]
+    lassign [lindex $strips 0] -> y1 y2
+    set middle [expr {($y1 + $y2) / 2}]
+    lassign [ring_side $geometry $origin top] -> topInner -> topOuter
+    lassign [ring_side $geometry $origin bottom] -> bottomOuter -> bottomInner
+    set ringTop [expr {($topInner + $topOuter) / 2}]
+    set ringBottom [expr {($bottomInner + $bottomOuter) / 2}]
+
+    # each strip's net and each finger's label
+    set stripNet [list $source]
+    set fingerLabel {}
+    foreach token $pattern {
+        if {$token eq "-"} {
+            lappend fingerLabel -
+        } else {
+            lassign [concat $token $token] left right
+            set drain [lindex [dict get $devices $left] 0]
+            if {$drain ne [lindex [dict get $devices $right] 0]} {error "$token share no drain"}
+            lappend fingerLabel $left $right
+            lappend stripNet $drain
+        }
+        lappend stripNet $source
+    }
+    lassign $drains drainA drainB
+    if {$narrow} {
+        # the drains' bars run below the cell, 1.2 um apart and the second on metal3, and
+        # the gate's above it, since two bars within the strips would couple the drains
+        set level [dict create $drainA [expr {$bottomOuter - 0.6}] $drainB [expr {$bottomOuter - 1.8}]]
+        set gateLevel [expr {$topOuter + 0.6}]
+    } else {
+        # drains above and below the sources' bar, the gates on the pads beyond them
+        set quarter [expr {max(0.5, ($y2 - $y1) / 4)}]
+        set level [dict create $drainA [expr {$middle + $quarter}] $drainB [expr {$middle - $quarter}]]
+    }
+    set points [dict create]
+    set sourceXs {}
+    foreach strip $strips net $stripNet {
+        set sx [lindex $strip 0]
+        if {$net eq $source} {
+            lappend sourceXs $sx
+        } else {
+            dict lappend points $net [list $sx [dict get $level $net]]
+        }
+    }
+
+    # the first gate on the upper pads, the second on the lower, dummies' pads up to the ring
+    foreach pad $pads {
+        lassign $pad px py
+        set finger -1
+        for {set f 0} {$f < $fingers} {incr f} {
+            if {$px > [lindex $strips $f 0] && $px < [lindex $strips [expr {$f + 1}] 0]} {set finger $f}
+        }
+        set label [lindex $fingerLabel $finger]
+        set upper [expr {$py > $middle}]
+        if {$label eq "-"} {
+            if {$upper} {rect m1 [expr {$px - 0.5}] [expr {$py - 0.115}] [expr {$px + 0.5}] $ringTop}
+            continue
+        }
+        set gate [lindex [dict get $devices $label] 1]
+        if {$upper != ($gate eq [lindex $gates 0])} continue
+        via1 $px $py 0.16 0.13
+        if {$narrow} {
+            rect m2 [expr {$px - 0.13}] [expr {$py - 0.13}] [expr {$px + 0.13}] [expr {$gateLevel + 0.14}]
+            dict lappend points $gate [list $px $gateLevel]
+        } else {
+            dict lappend points $gate $pad
+        }
+    }
+
+    if {$narrow} {
+        # sources drop on metal1 to the ring, the first drain on metal2 and the second on
+        # metal3 to their bars
+        foreach sx $sourceXs {
+            rect m1 [expr {$sx - 0.115}] $ringBottom [expr {$sx + 0.115}] [expr {$y1 + 0.1}]
+        }
+        foreach point [dict get $points $drainA] {
+            lassign $point sx by
+            via1 $sx $middle 0.13 0.16
+            rect m2 [expr {$sx - 0.13}] [expr {$by - 0.14}] [expr {$sx + 0.13}] [expr {$middle + 0.13}]
+        }
+        set highest -1e9
+        foreach point [dict get $points $drainB] {
+            lassign $point sx by
+            via1 $sx $middle 0.13 0.16
+            via2 $sx $middle
+            rect m3 [expr {$sx - 0.17}] [expr {$by - 0.15}] [expr {$sx + 0.17}] $middle
+            set highest [expr {max($highest, $sx)}]
+        }
+        set by [dict get $level $drainB]
+        rect m3 [expr {$outerSlot - 0.17}] [expr {$by - 0.15}] [expr {$highest + 0.17}] [expr {$by + 0.15}]
+        stub $drainB $outerSlot $by
+        set gateSlot [slot_at [expr {[lindex $strips end 0] + 0.455}] $offset]
+        terminal $drainA $innerSlot [dict get $points $drainA] 0.14
+        terminal [lindex $gates 0] $gateSlot [dict get $points [lindex $gates 0]] 0.14
+        set slots [list $outerSlot $innerSlot $gateSlot]
+    } else {
+        # the sources join on a metal2 bar, and the outer strips reach the ring's vertical
+        # sides in local interconnect, since the sides carry no metal1
+        set sides {}
+        foreach layer {psubdiffcont nsubdiffcont} {
+            if {![dict exists $geometry $layer]} continue
+            foreach r [dict get $geometry $layer] {
+                lassign $r a b c d
+                if {$c - $a < $d - $b} {lappend sides [expr {[lindex $origin 0] + ($a + $c) / 2}]}
+            }
+        }
+        set left [tcl::mathfunc::min {*}$sides]
+        set right [tcl::mathfunc::max {*}$sides]
+        rect locali [expr {$left - 0.085}] [expr {$middle - 0.2}] [lindex $strips 0 0] [expr {$middle + 0.2}]
+        rect locali [lindex $strips end 0] [expr {$middle - 0.2}] [expr {$right + 0.085}] [expr {$middle + 0.2}]
+        foreach sx $sourceXs {via1 $sx $middle 0.13 0.16}
+        rect m2 [expr {[lindex $sourceXs 0] - 0.13}] [expr {$middle - 0.16}] \
+            [expr {[lindex $sourceXs end] + 0.13}] [expr {$middle + 0.16}]
+        foreach net $drains {
+            foreach point [dict get $points $net] {via1 {*}$point 0.13 0.16}
+        }
+        # the slots at the left end in the order first gate, drains, second gate, whose via2
+        # stacks keep clear of the other levels' bars
+        set slot [slot_at [expr {[lindex $strips 0 0] + 0.5 * $grid}] $offset]
+        set slots {}
+        foreach net [concat [lindex $gates 0] $drains [lrange $gates 1 end]] {
+            terminal $net $slot [dict get $points $net]
+            lappend slots $slot
+            set slot [expr {$slot + $grid}]
+        }
+    }
+    mark_slots $offset {*}$slots
+
+    # each device's centroid, for the drawing's log
+    dict for {label ends} $devices {
+        set sum 0.0
+        set count 0
+        for {set f 0} {$f < $fingers} {incr f} {
+            if {[lindex $fingerLabel $f] ne $label} continue
+            set sum [expr {$sum + ([lindex $strips $f 0] + [lindex $strips [expr {$f + 1}] 0]) / 2}]
+            incr count
+        }
+        puts "centroid [join $ends /] [format %.3f [expr {$sum / $count}]] fingers $count"
+    }
+    set end [expr {max([lindex $origin 0] + $ex2, [tcl::mathfunc::max {*}$slots] + 0.6)}]
+    return [list $end $geometry $origin]
 }

@@ -43,23 +43,27 @@ set rowC [concat [lrange $ampC 0 2] $cmC [lrange $ampC 3 5]]
 # capacitor row (whose stubs pass through free slots of the pmos row) and array
 
 # the channel's top lines hold the sensitive nets, each with vss beside it, on the vss
-# net's own track or on shields that rise from the vss rail at the left
+# net's own track or on shields that rise from the vss rail at the left. OA1's common-mode
+# nets follow them, since the charge that any neighbour's step leaves on them shifts the
+# output common mode for many cycles
 set fixedLines {
-    suma shieldA sense vss mirror shieldB sumb shieldC {amp_gatea amp_gateb} shieldD
+    shieldTop suma shieldA sense vss mirror shieldB sumb shieldC {amp_gatea amp_gateb} shieldD
+    shieldE cmfb_in shieldF cmfb_out shieldG
 }
-set shields {shieldA {suma sense} shieldB {mirror sumb} shieldC {sumb amp_gatea amp_gateb}
-             shieldD {amp_gatea amp_gateb}}
+set shields {shieldTop suma shieldA {suma sense} shieldB {mirror sumb} shieldC {sumb amp_gatea amp_gateb}
+             shieldD {amp_gatea amp_gateb} shieldE cmfb_in shieldF {cmfb_in cmfb_out}
+             shieldG cmfb_out}
 
 # the other channel nets in the order that they take tracks from the top, outputs last, so
 # that they stay apart from the summing nodes
 set trackOrder {
     cm_p1b ibcm vdd amp_zerob cm_preset p2 en p1e cm_rcn
-    amp_enb amp_topa cmfb_out vocm cm_gatemid ib cm_pcn
-    cmfb_in vcmi rst amp_pbias amp_ncas cm_pcp amp_zeroa amp_pcas cm_ron
+    amp_enb amp_topa vocm cm_gatemid ib cm_pcn
+    vcmi rst amp_pbias amp_ncas cm_pcp amp_zeroa amp_pcas cm_ron
     amp_firsta rstbar p2e cm_presetb outp amp_firstb amp_folda cm_pop
     cm_rcp cm_rop amp_foldb cm_pon amp_tail amp_topb p1 outn amp_casa amp_casb amp_upa amp_upb
 }
-set trackCount 30
+set trackCount 35
 set vssRail {0.0 1.0}
 set rowBTop 12.0
 set channelBottom 13.0
@@ -80,7 +84,7 @@ proc build_row {devices start offset y align railY gap} {
         # in the pmos row, nmos devices keep clear of the wells and take their body from the
         # substrate, and the pair's well is the tail, 1.27 um from the others (nwell.2a)
         set class none
-        if {$align eq "bottom" && $kind in {mos switch}} {
+        if {$align eq "bottom" && $kind in {mos switch centroid}} {
             set class [expr {[string match *nfet* [lindex $device 1]] ? "substrate" : "well"}]
         } elseif {$kind eq "pair"} {
             set class pair
@@ -100,6 +104,10 @@ proc build_row {devices start offset y align railY gap} {
             mos {
                 lassign [draw::mos $x $y $align $offset {*}[lrange $device 1 end]] right geometry origin
                 if {$class ne "substrate"} {draw::strap $geometry $origin $strapSide $railY}
+            }
+            centroid {
+                lassign [draw::centroid $x $y $align $offset {*}[lrange $device 1 end]] right geometry origin
+                draw::strap $geometry $origin $strapSide $railY
             }
             switch {
                 lassign [draw::switch $x $y $offset {*}[lrange $device 1 end]] right geometry origin

@@ -45,7 +45,11 @@ proc oa1::rows {vdd vss en ib inp inn outp outn cmfb straight cross straightb cr
         [list switch $p 4 0.15 amp_upb $crossb amp_topa]]
     set rowA [concat $left $chopA [list [list pair amp_tail amp_folda amp_foldb amp_gatea amp_gateb]] $chopB $right]
 
-    # nmos row, sinks mirrored about the cascodes
+    # the sinks of ten fingers each in common centroid, whose five finger pairs each need
+    # two dummies inside to share one centre
+    set sinks [list A [list amp_folda $ib] B [list amp_foldb $ib]]
+
+    # nmos row, the cascodes left of the sinks, whose drains leave at the left under the pair
     set rowB [list \
         [list mos $n 0.42 0.15 1 amp_enb $en $vss] \
         [list mos $n 0.42 0.5 1 $ib amp_enb $vss] \
@@ -56,10 +60,9 @@ proc oa1::rows {vdd vss en ib inp inn outp outn cmfb straight cross straightb cr
         [list mos $n 0.75 6 1 amp_pcas $ib $vss] \
         [list mos $n 0.42 8.5 1 amp_ncas amp_ncas $vss] \
         [list mos $n 8.4 2 7 $outp $cmfb $vss] \
-        [list mos $n 6.75 6 9 amp_folda $ib $vss] \
         [list mos $n 5 0.5 1 amp_firsta amp_ncas amp_casa] \
         [list mos $n 5 0.5 1 amp_firstb amp_ncas amp_casb] \
-        [list mos $n 6.75 6 9 amp_foldb $ib $vss] \
+        [list centroid $n 0.68 6 {- A B B - A A B B - A A B -} $sinks $vss] \
         [list mos $n 8.4 2 7 $outn $cmfb $vss]]
 
     # nulling resistors and Miller capacitors, each of two units since the generator draws

@@ -119,3 +119,22 @@ def test_facts_without_mode_fail(tmp_path):
     facts.write_text("\n".join(line for line in facts.read_text().splitlines() if not line.startswith("mode")))
     with pytest.raises(chopper.ChopperError):
         chopper.figures(sample, nominal)
+
+
+@pytest.mark.parametrize("order", [(7, 8), (8, 7)])
+def test_the_sample_with_the_largest_offset_is_judged(tmp_path, order):
+    # seed 7 carries too little offset to reverse, seed 8 a chopper that leaves 30% in place
+    given = {7: (1e-4, 0.0), 8: (3e-3, 0.3)}
+    samples = {seed: three_runs(tmp_path / f"sample{seed}", given[seed][0], 3e-4, given[seed][1])
+               for seed in order}
+    nominal = three_runs(tmp_path / "nominal", 0.0, 6e-5, 0.0)
+    result = chopper.figures_of_samples(samples, nominal)
+    assert result["chop_sample"] == 8
+    assert result["chop_alternating"] == pytest.approx(0.7, abs=1e-3)
+    assert result["oa1_drift"] == pytest.approx(3e-3, rel=1e-3)
+
+
+def test_no_sample_fails(tmp_path):
+    nominal = three_runs(tmp_path / "nominal", 0.0, 6e-5, 0.0)
+    with pytest.raises(chopper.ChopperError):
+        chopper.figures_of_samples({}, nominal)

@@ -557,7 +557,9 @@ def test_model_command_takes_a_chopper_log(tmp_path, capsys):
 def test_mismatch_header_turns_mismatch_on_with_its_seed(tmp_path):
     header = tmp_path / "header.spice"
     header.write_text(".param MC_MM_SWITCH=0\n.param MC_PR_SWITCH=0\n.option seed=1 \n.temp 27\n")
-    text = open(bench.mismatch_header(str(header), str(tmp_path / "run"), seed=7)).read()
+    path = bench.mismatch_header(str(header), str(tmp_path / "run"), seed=7)
+    assert path.endswith("mismatch_header_7.spice")
+    text = open(path).read()
     assert ".param MC_MM_SWITCH=1\n" in text
     assert ".param MC_PR_SWITCH=0\n" in text
     assert ".option seed=7\n" in text
@@ -576,8 +578,9 @@ def test_chopper_decks_run_each_mode_once(tmp_path):
     header.write_text(".param MC_MM_SWITCH=0\n.option seed=1\n")
     decks, sets = bench.chopper_decks(str(tmp_path / "run"), str(header), "cells.spice")
     modes = sorted(int(re.search(r"(?m)^\.param mode = (\d+)$", text).group(1)) for text in decks.values())
-    assert modes == [0, 0, 1, 1, 2, 2]
-    for kind, first in (("sample", "mismatch_header.spice"), ("nominal", "header.spice")):
+    assert modes == [0] * 4 + [1] * 4 + [2] * 4
+    kinds = [(f"sample{seed}", f"mismatch_header_{seed}.spice") for seed in bench.CHOP_SEEDS]
+    for kind, first in kinds + [("nominal", "header.spice")]:
         for name, mode in chopper.MODES.items():
             text = decks[sets[kind][name]]
             assert "$ROOT" not in text

@@ -27,13 +27,15 @@ L=4 for 0.36 mV of offset each} 1575 -1105 0 0 0.2 0.2 {}
 T {L=1 for gain at fast} 1275 -955 0 0 0.2 0.2 {}
 T {W/L=10 for a small vgs} 1275 -765 0 0 0.2 0.2 {}
 T {22.5 uA exceeds the tail for clean slewing,
-W/L=1.1 for 0.35 V overdrive, a quarter of the thermal noise} 1275 -595 0 0 0.2 0.2 {}
+W/L=1.1 for 0.35 V overdrive, a quarter of the thermal noise,
+nf=10 since a common centroid needs an even count,
+W=6.8 since the generator draws fingers in steps of 10 nm} 1275 -595 0 0 0.2 0.2 {}
 T {100 um2 each at the old W/L,
 the chopper removes the offset} 1880 -905 0 0 0.2 0.2 {}
 T {20 uA, lvt mirror
 keeps the tail saturated at slow} 2160 -1175 0 0 0.2 0.2 {}
 T {L=6 mirror units of W=0.75 per 2.5 uA,
-the sinks' finger width and density} 640 25 0 0 0.2 0.2 {}
+the sinks' density} 640 25 0 0 0.2 0.2 {}
 T {lvt at W/L=4 per 2.5 uA
 for tail headroom at slow} 730 -325 0 0 0.2 0.2 {}
 T {long diode lifts the folding nodes
@@ -559,8 +561,8 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 1100 -590 0 0 {name=Msink_a
 L=6
-W=6.75
-nf=9
+W=6.8
+nf=10
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -629,8 +631,8 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 3180 -590 0 1 {name=Msink_b
 L=6
-W=6.75
-nf=9
+W=6.8
+nf=10
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
