@@ -104,12 +104,9 @@ def expected_mean(cx):
     return (cx - OFFSET_CAPACITANCE) / FULL_SCALE
 
 
-def counted_samples(wave, vdd, vref, cycles):
-    """Bits of the cycles counted from the release of reset, and X1 at the start of each and after the last.
-
-    Cycle n starts at clock edge n with p1 (int1 holds, the comparator latches) and integrates in p2.
-    X1 is read late in p1 and each bit late in p2, where both are settled.
-    """
+def counted_starts(wave, vdd, cycles):
+    """The rising edges that start the counted cycles after the release of reset, with the one
+    after the last, and the clock period."""
     time = wave["time"]
     edges = crossings(time, wave["v(clk)"], vdd / 2, rising=True)
     release = crossings(time, wave["v(rst_i)"], vdd / 2, rising=False)
@@ -123,8 +120,17 @@ def counted_samples(wave, vdd, vref, cycles):
     first = np.searchsorted(edges, release[0] + 0.1 * period) - 1
     if first < 0 or first + cycles >= len(edges):
         raise MeasurementError(f"the run does not hold {cycles} counted cycles after reset")
-    starts = edges[first:first + cycles + 1]
+    return edges[first:first + cycles + 1], period
 
+
+def counted_samples(wave, vdd, vref, cycles):
+    """Bits of the cycles counted from the release of reset, and X1 at the start of each and after the last.
+
+    Cycle n starts at clock edge n with p1 (int1 holds, the comparator latches) and integrates in p2.
+    X1 is read late in p1 and each bit late in p2, where both are settled.
+    """
+    time = wave["time"]
+    starts, period = counted_starts(wave, vdd, cycles)
     x1 = (wave["v(xdut.xmod.x1p)"] - wave["v(xdut.xmod.x1n)"]) / vref
     x1_samples = np.interp(starts + 0.45 * period, time, x1)
     bits = np.interp(starts[:-1] + 0.9 * period, time, wave["v(bit)"]) > vdd / 2
@@ -141,19 +147,12 @@ def p2_movement(wave, vdd, cycles):
         if node not in wave:
             raise MeasurementError(f"the wave lacks {node}")
     time = wave["time"]
-    edges = crossings(time, wave["v(clk)"], vdd / 2, rising=True)
-    release = crossings(time, wave["v(rst_i)"], vdd / 2, rising=False)
-    if len(release) == 0 or len(edges) < 2:
-        raise MeasurementError("the wave holds no counted cycles")
-    period = np.median(np.diff(edges))
-    first = np.searchsorted(edges, release[0] + 0.1 * period) - 1
-    if first < 0 or first + cycles >= len(edges):
-        raise MeasurementError(f"the run does not hold {cycles} counted cycles after reset")
+    starts, period = counted_starts(wave, vdd, cycles)
     summing = wave["v(xdut.xmod.xint1.suma)"] - wave["v(xdut.xmod.xint1.sumb)"]
     x1 = wave["v(xdut.xmod.x1p)"] - wave["v(xdut.xmod.x1n)"]
     slope = np.abs(np.diff(x1) / np.diff(time)) * 1e-6
     step, steepest = 0.0, 0.0
-    for start in edges[first:first + cycles]:
+    for start in starts[:-1]:
         held = np.interp(start + 0.45 * period, time, summing)
         window = (time >= start + 0.5 * period) & (time < start + period)
         if np.count_nonzero(window) < 2:

@@ -175,10 +175,10 @@ def run_transistors(folder, header, netlist):
         cpu += sum(trim.run_side_by_side(pair).values())
     runs = {}
     for name in POINTS:
-        runs[name] = measure.mean128(folders[name], CYCLES, "calibrate", fit_g1=True)
         facts = measure.run_facts(folders[name], "calibrate")
         wave = measure.read_wave(os.path.join(folders[name], "calibrate.wave"))
-        runs[name] |= measure.p2_movement(wave, facts["vdd"], CYCLES)
+        runs[name] = (measure.window_mean(facts, wave, CYCLES, fit_g1=True)
+                      | measure.p2_movement(wave, facts["vdd"], CYCLES))
     return runs, cpu
 
 
