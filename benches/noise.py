@@ -51,7 +51,7 @@ def mismatch_header(header, folder, seed=CHOP_SEEDS[0]):
 
 
 def chopper_decks(folder, header, netlist, root=ROOT):
-    """The rest deck once for each chopper mode, on the mismatch sample and on the nominal circuit.
+    """The rest deck once for each chopper mode, on each mismatch sample and on the nominal circuit.
 
     Returns the decks by run folder, and the run folders of each set by mode name.
     """
@@ -77,7 +77,7 @@ def chopper_decks(folder, header, netlist, root=ROOT):
 
 
 def run_chopper(folder, header, netlist, root=ROOT):
-    """chop_alternating from the six rest runs, written as a log the model reads, and their CPU seconds."""
+    """chop_alternating from the rest runs, written as a log the model reads, and their CPU seconds."""
     decks, sets = chopper_decks(folder, header, netlist, root)
     cpu = 0.0
     items = list(decks.items())
