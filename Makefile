@@ -121,8 +121,8 @@ NOISE_RUN ?= build/signoff/cdc/spec/noise/tt
 model-noise:
 	@mkdir -p build/model
 	$(PYTHON) -m model.noise --noise $(NOISE_RUN)/oa1_noise/run.log --oa1-loop $(NOISE_RUN)/oa1_loop/run.log \
-	  --oa2-loop $(NOISE_RUN)/oa2_loop/run.log --cmp $(NOISE_RUN)/cmp/run.log --points study --conversions 3000 \
-	  > build/model/noise_tt.txt
+	  --oa2-loop $(NOISE_RUN)/oa2_loop/run.log --cmp $(NOISE_RUN)/cmp/run.log --chop $(NOISE_RUN)/chopper.log \
+	  --points study --conversions 3000 > build/model/noise_tt.txt
 
 # the datasheet's curves from CI's run folders and the model's linearity record
 .PHONY: plots

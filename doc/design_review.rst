@@ -295,10 +295,11 @@ depend on it stand on the pending list.
        the loads sit inside the chopper.
      - noise bench at tt, slow and fast: the join sample's low band weighted by
        sinc3 at fs/2 - f and the alternating fraction from rest runs of the
-       drawn int1. Row flicker_left holds the part of the low band that the
-       chopper leaves unturned to the plan's 3 aF, and the planted fault
-       chopper_held, a chopper that never toggles, is aimed at it. Row
-       noise_analog is missed and pending.
+       drawn int1. Row chopper_alternating holds that fraction to at least
+       0.75, and the planted fault chopper_held, a chopper that never toggles,
+       is aimed at it. The plan's 3 aF for the flicker left is printed but not
+       resolved (flicker_budget on the pending list). Row noise_analog is
+       missed and pending.
    * - T3
      - high
      - Each chopper toggle opens two switches between 3.3 pF gates and the
@@ -339,9 +340,11 @@ depend on it stand on the pending list.
      - OA1's sinks are two six-finger devices mirrored about the cascodes with
        centroids about 47 um apart, and the loads about 75 um apart.
      - Sinks and loads interleaved in common centroid with end dummies.
-     - Not drawn. The chopper now encloses the sinks and loads, so their
-       mismatch leaves the code, but the layout fix stands on the pending list
-       (finding_t7).
+     - The sinks are drawn as one device of ten fingers each, A B B A A B B A A B
+       with dummies at the ends and two inside, in one ring (int1.toml, LVS).
+       The loads are not: their common-centroid drawing missed start-up at fast,
+       and they stand on the pending list (finding_t7). The chopper encloses
+       sinks and loads, so their mismatch leaves the code (row mean_mismatch).
    * - T8
      - medium
      - cmfb1's swinging nets run on metal3 across one half of the input pair.
@@ -352,7 +355,12 @@ depend on it stand on the pending list.
      - low
      - Array top-plate straps cross other groups' units.
      - Straps in the gaps between rows, or the full row length.
-     - Not drawn; on the pending list (finding_t9).
+     - Drawn: the top-plate lines run in the gaps between rows, each half's
+       lines with a vss shield between them, and each unit reaches its line on
+       a short tab, so no line crosses a unit. A half turn about the centre maps
+       half A's units and lines onto half B's. The extraction gives 8.55 and
+       8.35 fF from suma to sense and from sumb to mirror. int1 extraction, the
+       startup bench and the mean rows.
    * - T10
      - low
      - The channel put cm_p1b under suma and the sense node beside sumb.
@@ -374,9 +382,10 @@ depend on it stand on the pending list.
      - low
      - CI took 21 to 45 minutes against its 30.
      - Time CI on an idle machine, and cut cycles or their cost where it is over.
-     - CI time in the README. The chopper adds about 15% to a whole-circuit
-       cycle (24.5 cycles of mean128 at tt, 115 s against 98 s). Cutting cost
-       waits for the second stage's issue (finding_t12 on the pending list).
+     - CI time in the README: a fresh clone of aaf8d04 took 4926 s on an idle
+       8-core machine with the chopper, its twelve rest runs in the noise bench
+       and the start-up bench at the reference tolerance. Cutting cost waits for
+       the second stage's issue (finding_t12 on the pending list).
    * - T13
      - high
      - Seeded charge injected at the sense node of the whole circuit spread the

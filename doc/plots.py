@@ -17,6 +17,7 @@ SHARES = (
     ("mirror_reset_code_af", "mirror reset"),
     ("join_low_band_code_af", "OA1 below fs/2"),
     ("join_high_band_code_af", "OA1 above fs/2"),
+    ("chopper_code_af", "chopper kT/C"),
     ("int2_sampling_code_af", "int2 sampling"),
     ("oa1_hold_code_af", "OA1 in hold"),
 )

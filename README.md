@@ -22,12 +22,12 @@ finite gain and common-mode errors scale input and reference alike.
   |   +--v--+  +-v--------------------------------------+--+
   |   | noc |  | logic: wake 5 cycles, count 256, sinc3 D=86  |
   |   +--+--+  +--+---------+----------------------^---------+
-  |      | phases | en_a    | rst_i                | bit
+  |      | phases | en_a    | rst_i, chop          | bit
   |   +--v--------v--+                             |
   |   |     bias     | ib, vcmi, vocm              |
   |   +--------------+                             |
  drv <-[refdrv]                                    |
- sense -> S -> [ int1: OA1, cmfb1, switches, MIM ] -> [ int2: OA2 ] -> [ cmp ]
+ sense -> S -> [ int1: chopped OA1, cmfb1, MIM ]  -> [ int2: OA2 ] -> [ cmp ]
               Coff, Cref, trim banks on S             DAC2
 ```
 
@@ -43,38 +43,39 @@ capacitors low). In every bench of the whole circuit the first integrator int1 i
 extracted layout (capacitance only) and every other block its schematic, which signoff's
 status column reports as "on the schematic". oa1_loop and oa2_loop simulate OA1 and OA2
 from their schematics. The noise rows come from the model (benches/noise.py), fed by
-.noise and block runs of the schematics at each corner. The model's agreement row compares
-the model, fed by block runs and by the extracted int1's capacitances, with short
-transistor runs of the whole circuit. The logic's rows come from Icarus and from the
-routed block of the stock flow. Worst is the figure nearest to or furthest past its limit
-over the corners, capacitances and mismatch samples, and Least and Greatest give its range.
-The last ten rows are the project's own, from the block budgets.
+.noise and block runs of the schematics at each corner and by rest runs of the extracted
+int1 that measure the chopper. The model's agreement row compares the model, fed by block
+runs and by the extracted int1's capacitances, with short transistor runs of the whole
+circuit. The logic's rows come from Icarus and from the routed block of the stock flow.
+Worst is the figure nearest to or furthest past its limit over the corners, capacitances
+and mismatch samples, and Least and Greatest give its range. The last twelve rows are the
+project's own, from the block budgets and the plan's noise table.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| corrected 128-cycle mean against (Cx - 1.5 pF)/1 pF at 1.0, 1.5 and 2.0 pF, no trim | at most 2 | 0.31772 | % FS | tt cx=1.0p | 0.21909 | 0.31772 | met on the schematic |
-| the same mean with fixed-seed mismatch at 1.0 and 2.0 pF, every sample | at most 2 | 0.58668 | % FS | tt cx=2.0p sample 2 | 0.088913 | 0.58668 | met on the schematic |
-| corrected 128-cycle mean at 1.0 and 2.0 pF after the two-point trim, extracted first integrator | at most 4 | 1.0684 | % FS | fast | 0.301 | 1.0684 | met on the schematic |
-| offset at 1.5 pF before any trim (reported) | no limit | 0.21733 | % FS | tt | -16.252 | 19.84 | measured on the schematic (stretch) |
-| gain error before any trim (reported) | no limit | -0.20388 | % | tt | -11.06 | 12.551 | measured on the schematic (stretch) |
-| 16-bit code against 32768*(Cx - 1.5 pF)/1 pF, whole circuit with its logic, no trim | at most 2 | 0.29907 | % FS | tt cx=1.0p | 0.26245 | 0.29907 | met on the schematic |
-| 16-bit code at 1.0 and 2.0 pF after the two-point trim, whole circuit with its logic | at most 4 | 0.65918 | % FS | fast | 0.29907 | 0.65918 | met on the schematic |
+| corrected 128-cycle mean against (Cx - 1.5 pF)/1 pF at 1.0, 1.5 and 2.0 pF, no trim | at most 2 | 0.1139 | % FS | tt cx=2.0p | 0.046705 | 0.1139 | met on the schematic |
+| the same mean with fixed-seed mismatch at 1.0 and 2.0 pF, every sample | at most 2 | 0.27036 | % FS | tt cx=1.0p sample 1 | 0.077789 | 0.27036 | met on the schematic |
+| corrected 128-cycle mean at 1.0 and 2.0 pF after the two-point trim, extracted first integrator | at most 4 | 0.66486 | % FS | fast | 0.19653 | 0.66486 | met on the schematic |
+| offset at 1.5 pF before any trim (reported) | no limit | 0.054984 | % FS | tt | -16.464 | 19.872 | measured on the schematic (stretch) |
+| gain error before any trim (reported) | no limit | -0.21038 | % | tt | -11.147 | 12.329 | measured on the schematic (stretch) |
+| 16-bit code against 32768*(Cx - 1.5 pF)/1 pF, whole circuit with its logic, no trim | at most 2 | 0.23498 | % FS | tt cx=2.0p | 0.10681 | 0.23498 | met on the schematic |
+| 16-bit code at 1.0 and 2.0 pF after the two-point trim, whole circuit with its logic | at most 4 | 0.72937 | % FS | fast | 0.23498 | 0.72937 | met on the schematic |
 | data-ready after enable (enable raised just before a clock edge) | at most 261 | 260.06 | us | tt cx=1.0p | 260.06 | 260.06 | met on the schematic |
-| analog supply current 10 us after data-ready | at most 0.5 | 0.0011227 | uA | tt cx=1.5p | 0.0010769 | 0.0011227 | met on the schematic |
-| active analog supply current, mean over the counted cycles | at most 160 | 151.77 | uA | tt cx=2.0p | 151.63 | 151.77 | met on the schematic |
-| powered-down analog supply current at fast, 1.98 V, 85 C | at most 0.5 | 0.015639 | uA | fast | 0.015639 | 0.015639 | met on the schematic |
-| logic leakage from the routed netlist at the kit's hottest fast Liberty corner, ff 1.95 V 100 C (reported) | no limit | 28200 | nW | tt | 28200 | 28200 | measured (stretch) |
-| from enable with all nodes at 0 V: bias currents within 2% of final and integrators reset | at most 4 | 3.365 | us | slow | 2.645 | 3.365 | met on the schematic |
-| stretch: settling within 1.5 us | at most 1.5 | 3.365 | us | slow | 2.645 | 3.365 | missed on the schematic (stretch) |
-| OA1 phase margin with its switched-capacitor load, worse of the two phases | at least 55 | 65.056 | deg | slow | 65.056 | 75.796 | met on the schematic |
+| analog supply current 10 us after data-ready | at most 0.5 | 0.012184 | uA | tt cx=1.0p | 0.011963 | 0.012184 | met on the schematic |
+| active analog supply current, mean over the counted cycles | at most 160 | 146.88 | uA | tt cx=2.0p | 146.77 | 146.88 | met on the schematic |
+| powered-down analog supply current at fast, 1.98 V, 85 C | at most 0.5 | 0.033663 | uA | fast | 0.033663 | 0.033663 | met on the schematic |
+| logic leakage from the routed netlist at the kit's hottest fast Liberty corner, ff 1.95 V 100 C (reported) | no limit | 27400 | nW | tt | 27400 | 27400 | measured (stretch) |
+| from enable with all nodes at 0 V: bias currents within 2% of final and integrators reset | at most 4 | 3.415 | us | slow | 2.535 | 3.415 | met on the schematic |
+| stretch: settling within 1.5 us | at most 1.5 | 3.415 | us | slow | 2.535 | 3.415 | missed on the schematic (stretch) |
+| OA1 phase margin with its switched-capacitor load, worse of the two phases | at least 55 | 67.858 | deg | fast | 67.858 | 82.092 | met on the schematic |
 | OA2 phase margin with its switched-capacitor load, worse of the two phases | at least 55 | 78.744 | deg | fast | 78.744 | 79.195 | met on the schematic |
-| noise per code (model: OA1 .noise and switch kT/C, with quantization and rounding) | at most 40 | 102.16 | aF rms | tt | 98.948 | 102.16 | missed on the schematic |
-| stretch: noise per code | at most 15 | 102.16 | aF rms | tt | 98.948 | 102.16 | missed on the schematic (stretch) |
-| model's corrected mean against the transistors at 1.0, 1.5 and 2.0 pF | at most 1 | 0.5672 | % FS | fast | 0.13567 | 0.5672 | met on the schematic |
+| noise per code (model: OA1 .noise and switch kT/C, with quantization and rounding) | at most 40 | 73.965 | aF rms | slow | 73.158 | 73.965 | missed on the schematic |
+| stretch: noise per code | at most 15 | 73.965 | aF rms | slow | 73.158 | 73.965 | missed on the schematic (stretch) |
+| model's corrected mean against the transistors at 1.0, 1.5 and 2.0 pF | at most 1 | 0.7589 | % FS | fast | 0.14995 | 0.7589 | met on the schematic |
 | self-checking bench around the model and reset test in Icarus | at most 0 | 0 | failures | tt | 0 | 0 | met |
 | routed with the kit's stock OpenROAD flow: DRC and routing violations | at most 0 | 0 | violations | tt | 0 | 0 | met |
-| worst setup slack at the slow and fast corners with a 5% derate | at least 0 | 766.26 | ns | tt | 766.26 | 766.26 | met |
-| worst hold slack at the slow and fast corners with a 5% derate | at least 0 | 0.2229 | ns | tt | 0.2229 | 0.2229 | met |
+| worst setup slack at the slow and fast corners with a 5% derate | at least 0 | 297.85 | ns | tt | 297.85 | 297.85 | met |
+| worst hold slack at the slow and fast corners with a 5% derate | at least 0 | 0.1589 | ns | tt | 0.1589 | 0.1589 | met |
 | S reset and S-to-summing-node switch at vcmi, nfet_01v8 W=4 (finding R8) | at most 1000 | 297.45 | Ohm | slow | 252.19 | 297.45 | met on the schematic |
 | lvt switch at vocm, W=2: int2 sampling (0.5 pF settles to 0.01% within 100 ns) and CMFB refresh (finding R8) | at most 20000 | 13179 | Ohm | slow | 1107.1 | 13179 | met on the schematic |
 | refdrv pulls a 2 pF plate through 1 kOhm to within 0.01% of vref | at most 100 | 47.336 | ns | slow | 32.787 | 47.336 | met on the schematic |
@@ -82,37 +83,41 @@ The last ten rows are the project's own, from the block budgets.
 | smallest gap between the phases | at least 3 | 5.811 | ns | fast | 5.811 | 10.837 | met on the schematic |
 | largest gap between the phases | at most 25 | 15.451 | ns | slow | 8.371 | 15.451 | met on the schematic |
 | bias currents and references within 2% of final from every node at 0 V | at most 2 | 1.3519 | us | slow | 0.76746 | 1.3519 | met on the schematic |
-| OA1's common-mode loop through cmfb1, worse of the two phases | at least 55 | 120.06 | deg | slow | 120.06 | 126.67 | met on the schematic |
+| OA1's common-mode loop through cmfb1, worse of the two phases | at least 55 | 125.96 | deg | slow | 125.96 | 129.19 | met on the schematic |
 | OA2's common-mode loop through cmfb2, worse of the two phases | at least 55 | 77.488 | deg | fast | 77.488 | 79.036 | met on the schematic |
+| analog share of the noise per code with the chopper on (model: OA1 .noise, kT/C of the resets and of the chopper, the chopper's effect from rest runs of the drawn int1), worst of 1.0, 1.5 and 2.0 pF | at most 33 | 47.967 | aF rms | fast | 42.84 | 47.967 | missed on the schematic |
+| fraction of OA1's error charge a cycle that the toggling chopper alternates, from rest runs of the drawn int1 on the mismatch sample of largest offset: 0 for a chopper that never moves, about 0.5 for one that swaps half of OA1; the switches' own charge, which mismatch moves, scatters the estimate by up to about 0.13 | at least 0.75 | 0.87491 |  | slow | 0.87491 | 0.99352 | met on the schematic |
 | clock to output for a 1 mV input of either sign | at most 20 | 3.074 | ns | slow | 1.4468 | 3.074 | met on the schematic |
 
-A row that is not met stands in signoff/pending with its reason. The noise row is missed
-at every corner, at 98.9 to 102.2 aF per code against 40 aF, after three recorded attempts
-on OA1 that reached about 74 aF on the schematic (doc/failures/noise.md). Most of the
-analog share is OA1's sink noise, and the loop's limit cycles alone keep the code's rms
-above 50 aF at this leakage, so meeting the row needs a change of the architecture. The
-trimmed 16-bit codes of row convert_corners come from the trim bench's full conversions,
-and the untrimmed ones of row convert_typ from the convert bench, which runs a whole
-conversion from enable with the logic in d_cosim and reads the code and data-ready from
-its outputs.
+A row that is not met stands in signoff/pending with its reason. The noise row and the
+project's row noise_analog are missed at every corner. OA1 is chopped, so its flicker and
+offset leave the code, but OA1's thermal noise keeps the analog share at 42.8 to 48.0 aF
+per code against 33 aF, and the lone stage's limit cycles keep the code's rms above 50 aF
+for any analog share (doc/noise.md, doc/failures/noise.md). The cascade's second stage of
+the architecture is the planned cure. The trimmed 16-bit codes of row convert_corners come
+from the trim bench's full conversions, and the untrimmed ones of row convert_typ from the
+convert bench, which runs a whole conversion from enable with the logic in d_cosim and
+reads the code and data-ready from its outputs.
 
-The planted faults of this configuration were each caught in the CI run of bd368cd:
+The planted faults of this configuration were each caught in the same CI run (4 of 4, 1162 s):
 oa1_small_miller (OA1's Miller capacitors a tenth of their size) by row oa1_pm,
 bank_plates_on_level (a wiring slip in the offset bank, which moves the transistors' mean
-and not the model's) by row model_agree, and logic_wrap (a code that wraps instead of
-saturating) by row logic_bench. The fault oa1_short_pair, aimed at the noise row, waits
-on the pending list until that row is met.
+and not the model's) by row model_agree, logic_wrap (a code that wraps instead of
+saturating) by row logic_bench, and chopper_held (the chopper block's latch with its gate on
+ground, so that the chopper never moves) by row chopper_alternating, which it drives to 0 at
+every corner. A fault aimed at the noise row waits on the pending list until that row is
+met.
 
-The drawn int1 is judged on its own by `signoff run signoff/int1.toml`. Its figures below come from
-the same CI run:
-zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS match, a
-capacitance extraction with 4167 fF of wiring, and an area of 59,728 um2. Its locked row
-and the project's common-mode row, on the extracted netlist:
+The drawn int1 is judged on its own by `signoff run signoff/int1.toml`. Its figures below
+come from the same CI run: zero DRC errors in the kit's KLayout deck and in Magic's full
+rules, an LVS match of 124 devices and 26 ports, a capacitance extraction with 4168 fF of
+wiring, and an area of 90,963 um2. Its locked row and the project's common-mode row, on
+the extracted netlist:
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| OA1 phase margin with its switched-capacitor load on the drawn and extracted first integrator, worse of the two phases | at least 55 | 62.558 | deg | fast | 62.558 | 72.131 | met |
-| common-mode loop phase margin through cmfb1 on the drawn and extracted first integrator, worse of the two phases | at least 55 | 121.52 | deg | slow | 121.52 | 127.97 | met |
+| OA1 phase margin with its switched-capacitor load on the drawn and extracted first integrator, worse of the two phases | at least 55 | 60.748 | deg | fast | 60.748 | 78.304 | met |
+| common-mode loop phase margin through cmfb1 on the drawn and extracted first integrator, worse of the two phases | at least 55 | 124.46 | deg | fast | 124.46 | 129.28 | met |
 
 The planted layout fault int1_swapped_cint_unit is caught by LVS. The crossings of the
 corners (doc/crossings.md) met all 13 of their rows at all six crossings in the same CI run.
@@ -160,7 +165,7 @@ signoff/pending, which CI prints.
 | Folder | Contents |
 |---|---|
 | xschem/ | leaf cells as xschem schematics: bias, oa1, oa2, cmfb1, cmfb2, cmp, noc, refdrv, trimdac |
-| spice/ | hand-written levels above them: int1 (the drawn block), int2, mod, cdc_a |
+| spice/ | hand-written levels above them: int1 (the drawn block), int2, mod, cdc_a, and the chopper block of kit cells |
 | layout/ | int1 drawn in Magic Tcl, the picture's script, and the step that joins the extracted fingers |
 | rtl/ | the logic (cdc_logic.sv) and its d_cosim wrapper |
 | benches/ | ngspice decks, each run by signoff at every corner, with the measurement code and the drivers of the command benches (trim, model, noise, logic, flow) |
@@ -191,7 +196,17 @@ the same 8-core machine.
 | reltol = 1e-4 and KLU (reference) | slow | 183,203 | 54,846 | 650,273 | 1530 | -0.170922 |
 
 xtrtol = 7 with KLU stays within 0.062% of full scale of the reference at tt and 0.003% at
-slow, inside the 0.1% allowed, at a seventh of the reference's CPU time. The earlier
+slow, inside the 0.1% allowed, at a seventh of the reference's CPU time.
+
+The start-up bench is the exception. Its common-mode band of 10 mV is judged on levels that
+the switches' charge sets, and at xtrtol = 7 the time steps that the logic's chop edges
+leave moved int2's computed common mode in reset by 4 mV: the crossing typical_high_supply
+gave 4.115 us with chop_en high, and 2.855 us both with chop_en low and at the reference
+tolerance with chop_en high. benches/startup.sp therefore runs at `xtrtol=1 reltol=1e-4`,
+about 180 s a run alone against 60 s (failure note "Chopper latches that flipped and raced
+the logic"). Gear integration, which also kept the chopper's latch from flipping in the
+harness's trapezoidal steps, took 1082 s against 607 s for the mean128 deck at tt and
+1.5 pF with the chopper, so the harness keeps the trapezoidal rule. The earlier
 statement that a trtol of 7 moved the 1.5 pF mean by 0.76% of full scale was not
 reproduced. KLU is kept out of the one .noise deck (oa1_noise), where it breaks the
 analysis.
@@ -199,44 +214,46 @@ analysis.
 The drawn int1 is simulated from its extraction with each transistor's fingers joined
 again (layout/merge_fingers.py, `make extracted`), because Magic lists each finger as a
 device of its own and ngspice would then evaluate the 22-finger input pair 22 times. The
-joined netlist holds 70 transistors where Magic's holds 131, and keeps every extracted
+joined netlist holds 83 transistors where Magic's holds 151, and keeps every extracted
 capacitor.
 
-The tables above come from the run of `.ci/run` in a fresh clone of commit bd368cd with an
-empty HOME, on 8 cores with nothing else running beside it. It exited 0 in 2713 s
-(45.2 minutes), against the 30 minutes that CI aims at, so that aim is missed. Its cdc rows
-took 2049 s and the cdc faults 498 s. The table gives each bench's runs in that run, with
-the wall time of one run while the others ran beside it. The trim, model and noise benches
-each run two ngspice processes at a time, so the machine held up to 12 simulations on its 8
-cores, and a run's CPU time under that load came to about twice its time alone (the convert
-bench at 1.0 pF took 526 s of CPU with four other runs beside it and about 1050 s in CI).
+The tables above come from the run of `.ci/run` in a fresh clone of commit aaf8d04 with an
+empty HOME, on 8 cores with nothing else running beside it. It exited 0 in 4926 s (82 minutes): the cdc rows took 3477 s, the cdc faults 1162 s, the crossings 224 s and int1 about a minute. The table
+gives each bench's runs in that run, with the wall time of one run while the others ran
+beside it. The trim, model and noise benches each run two ngspice processes at a time, so
+the machine held up to 12 simulations on its 8 cores, and a run's CPU time under that load
+came to about twice its time alone.
 
 | Configuration | Bench | Runs | Wall time of one run |
 |---|---|---|---|
-| cdc | mean128 (3 capacitances, 4 mismatch samples at 2) | 11 | 286 to 554 s |
-| cdc | trim (units, calibration pair, conversion pair) | 3 | 1440 to 1506 s |
-| cdc | convert (3 capacitances) | 3 | 1144 to 1339 s |
-| cdc | model (block runs, three 32-cycle transistor runs) | 3 | 313 to 350 s |
-| cdc | noise (four block runs, model conversions) | 3 | 109 to 167 s |
-| cdc | flow (the stock OpenROAD flow, once) | 1 | 876 s |
-| cdc | startup | 3 | 69 to 81 s |
-| cdc | noc | 3 | 51 to 57 s |
-| cdc | cmp | 3 | 46 to 65 s |
-| cdc | bias_start, logic, oa1_loop, oa2_loop, sleep, switch_ron | 1 to 3 each | 1 to 26 s |
-| crossings | seven short benches | 6 each | 115 s in all |
-| int1 | DRC, LVS, extraction, int1_loop, the layout fault | 3 loop runs | 53 s in all |
+| cdc | trim (units, calibration pair, conversion pair) | 3 | 1990 to 2251 s |
+| cdc | convert (3 capacitances) | 3 | 1711 to 1929 s |
+| cdc | flow (the stock OpenROAD flow, once) | 1 | 1180 s |
+| cdc | noise (four block runs, twelve rest runs of int1, model conversions) | 3 | 903 to 1057 s |
+| cdc | mean128 (3 capacitances, 4 mismatch samples at 2) | 11 | 628 to 869 s |
+| cdc | model (block runs, three 32-cycle transistor runs) | 3 | 678 to 718 s |
+| cdc | startup (at the reference tolerance) | 3 | 217 to 258 s |
+| cdc | noc | 3 | 57 to 117 s |
+| cdc | cmp | 3 | 67 to 84 s |
+| cdc | bias_start, logic, oa1_loop, oa2_loop, sleep, switch_ron | 1 to 3 each | 2 to 43 s |
+| crossings | seven short benches | 6 each | 224 s in all |
+| int1 | DRC, LVS, extraction, int1_loop, the layout fault | 3 loop runs | about 60 s in all |
 
 Most of the time goes to the whole-circuit transients: the eleven 128-cycle runs of
 mean128, the three conversions of the convert bench and the six trimmed conversions of the
-trim bench, all of which the locked rows need. No run was made on 2 cores. The runs above
-add up to about 15,400 s of wall time under full load, and a run with few others beside it
-takes about half as long, so a 2-core machine should need roughly 70 to 80 minutes,
-inside CI's 120-minute stop.
+trim bench, all of which the locked rows need, and to the noise bench, whose twelve rest
+runs of the chopped int1 take most of its time. The chopper adds about 15% to a
+whole-circuit cycle, and the start-up bench runs at the reference tolerance. This run misses
+the 25 minutes that CI aims at, and cutting cycles or their cost stands on the pending list
+(finding_t12). No run was made on 2 cores. The cdc runs above add up to about 27,600 s of
+wall time under full load, and a run alone takes about half as long, so a 2-core machine
+would need roughly two hours for the cdc rows alone and would likely pass CI's 120-minute
+stop; that was not measured.
 
 ## Design notes
 
 The departures from the published stage are a single-ended sensor on half A of a
-fully differential loop, one comparator and no cascade, OA2 planned at 50 dB of gain
+fully differential loop, one comparator and no cascade, OA1 chopped at fs/2, OA2 planned at 50 dB of gain
 (oa2_loop gives 61 to 69 dB over the corners), OA1 with
 a Miller stage, and trim banks on the sense node. Some details differ from the
 architecture as first reviewed. During reset the integrators short their outputs
@@ -246,14 +263,18 @@ reset from a stiffer vocm (cmfb1's preset switches scaled with its preset capaci
 inside it. doc/failures/ holds the cause of each, and of every other design failure
 met on the way.
 
-OA1 chopped at fs/2 was designed and drawn: switches at its input pair's gates, at the
-folding nodes and at the load drains, so that the pair, the sinks and the loads sit inside
-the chopper, a pair of 100 um2, and a small block of kit cells that moves the logic's chop bit
-into the gap before p1. In its trial the noise bench's analog share fell from 85.1 to 42.9 aF
-per code at tt (model), but the drawn block missed the start-up row at fast, so the chopped
-circuit is not in this version and stands on the pending list with its cause
-(doc/failures/chopper-start-up.md). The logic already has the register bit chop_en and
-toggles its chop output, which the analog part leaves unconnected.
+OA1 is chopped at fs/2, a departure from the published stage that the noise row needs
+(departure D6 of the architecture). Switches at its input pair's gates, at the folding
+nodes and at the load drains put the pair, the sinks and the loads inside the chopper,
+and the pair shrank to 100 um2 at the same gm. The logic toggles chop once a cycle and hands
+it on at the falling clock edge. A small block of kit cells (spice/chopper.sp) takes it
+into one latch that opens only in the gap before p1 and turns it into two break-before-make
+phase pairs, and holds the chopper still through reset. With chop_en low the chopper stays
+straight and the first stage is the published one. The noise bench takes the chopper's
+effect from rest runs of the drawn int1: at tt it alternates 0.99 of OA1's error charge, and
+the analog share per code is 45.3 aF, against 85.1 aF for the earlier, unchopped OA1 (model).
+The project's row noise_analog (at most 33 aF) is still missed, because OA1's thermal noise
+stays near 35 aF per code (signoff/pending).
 
 doc/design_review.rst is the review table of the architecture, with the bench or run
 that covers each finding. doc/model.md describes the model of errors and its bench,

@@ -21,51 +21,51 @@ The leaves are simulated from their schematics. The startup bench simulates the 
 
 The comparator row runs its bench with offset ramps of 8 steps of 0.5 mV (nramp = 8, vramp = 2 mV) instead of 120 steps, because the delay is taken from the first two decisions. At slow_passives_low the delay is 2.7737 ns with either ramp, and the run falls from about 53 s to 7 s.
 
-An earlier whole run, on the netlists before OA1's offset fix, took 6 min 20 s of wall time and 752 s of CPU time at -j 2, on an 8-core machine shared with other runs. In the CI run behind the results below its 42 runs took 709 s in all and 106 s of wall time on 8 cores. noc takes 312 s of the CPU time, startup 253 s, oa2_loop 72 s, oa1_loop 38 s, cmp 38 s, bias_start 33 s and switch_ron 6 s.
+In the CI run behind the results below (commit aaf8d04), the crossings took 224 s of wall time on 8 cores, the start-up bench at the reference tolerance the longest of its runs.
 
 ## Results
 
-Every figure below comes from the run of `signoff run signoff/crossings.toml` in the CI run whose figures the README gives, with OA1's low-offset first stage and cmfb1's scaled preset switches. Every row is met at every crossing.
+Every figure below comes from the run of `signoff run signoff/crossings.toml` in the CI run whose figures the README gives, with OA1 chopped, the drawn int1 of findings T7 to T10 and the start-up bench at the reference tolerance. Every row is met at every crossing.
 
 | Row | Limit | slow_high_supply | fast_low_supply | slow_passives_low | fast_passives_high | typical_low_supply | typical_high_supply |
 |---|---|---|---|---|---|---|---|
-| oa1_pm (deg) | at least 55 | 69.97 | 75.76 | 74.43 | 76.51 | 76.83 | 75.09 |
-| oa1_cm_pm (deg) | at least 55 | 120.38 | 121.79 | 129.58 | 118.37 | 121.77 | 122.29 |
+| oa1_pm (deg) | at least 55 | 81.33 | 79.75 | 80.19 | 85.12 | 82.90 | 81.58 |
+| oa1_cm_pm (deg) | at least 55 | 127.43 | 127.11 | 127.72 | 123.44 | 127.88 | 128.69 |
 | oa2_pm (deg) | at least 55 | 77.73 | 79.90 | 76.65 | 80.79 | 79.27 | 79.09 |
 | oa2_cm_pm (deg) | at least 55 | 77.85 | 79.18 | 75.91 | 80.36 | 78.87 | 78.69 |
 | comparator_delay (ns) | at most 20 | 1.582 | 2.189 | 2.774 | 1.601 | 2.524 | 1.531 |
-| bias_settle (us) | at most 2 | 1.722 | 0.786 | 1.572 | 0.881 | 1.021 | 1.132 |
+| bias_settle (us) | at most 2 | 1.722 | 0.786 | 1.572 | 0.881 | 1.020 | 1.132 |
 | nonoverlap_min (ns) | at least 3 | 6.025 | 8.647 | 10.495 | 5.934 | 9.766 | 6.149 |
 | nonoverlap_max (ns) | at most 25 | 8.516 | 12.487 | 15.176 | 8.486 | 14.082 | 8.792 |
 | switch_s (Ohm) | at most 1000 | 220 | 319 | 297 | 252 | 313 | 240 |
 | switch_vocm (Ohm) | at most 20000 | 1560 | 2118 | 13179 | 1107 | 3600 | 1262 |
 | plate_settle_up (ns) | at most 100 | 47.36 | 32.73 | 47.34 | 32.79 | 35.54 | 35.58 |
 | plate_settle_down (ns) | at most 100 | 20.87 | 21.85 | 21.52 | 21.21 | 21.77 | 21.11 |
-| startup (us) | at most 4 | 2.995 | 2.705 | 3.685 | 2.175 | 3.065 | 2.695 |
-| startup_stretch (us) | at most 1.5 (stretch) | 2.995 | 2.705 | 3.685 | 2.175 | 3.065 | 2.695 |
+| startup (us) | at most 4 | 3.015 | 2.855 | 3.575 | 2.355 | 3.575 | 2.795 |
+| startup_stretch (us) | at most 1.5 (stretch) | 3.015 | 2.855 | 3.575 | 2.355 | 3.575 | 2.795 |
 
 The stretch row startup_stretch (1.5 us) is missed at every crossing, as at the sign-off corners.
 
-The startup figure is the latest of three parts, which the startup bench also prints. Reset is released 4.05 us after enable at every crossing. The last two columns give the largest cycle-mean error of each integrator's output common mode against its level at the end of the run, taken from 3.05 us after enable to one cycle after the release. The bench holds this error to 10 mV through that cycle.
+The startup figure is the latest of three parts, which the startup bench also prints. Reset is released 4.05 us after enable at every crossing. The last two columns give the largest cycle-mean error of each integrator's output common mode against its level at the end of the run (the mean of the last four cycles' means), taken from 3.05 us after enable to one cycle after the release. The bench holds this error to 10 mV through that cycle.
 
 | Crossing | t_bias_us | t_reset_us | t_common_mode_us | int1 error (mV) | int2 error (mV) |
 |---|---|---|---|---|---|
-| slow_high_supply | 1.635 | 1.055 | 2.995 | 7.5 | 4.1 |
-| fast_low_supply | 1.685 | 1.055 | 2.705 | 9.8 | 3.5 |
-| slow_passives_low | 1.675 | 3.575 | 3.685 | 21.7 | 4.2 |
-| fast_passives_high | 1.805 | 1.055 | 2.175 | 5.7 | 6.9 |
-| typical_low_supply | 1.665 | 2.575 | 3.065 | 10.0 | 3.8 |
-| typical_high_supply | 1.675 | 1.055 | 2.695 | 6.3 | 6.6 |
+| slow_high_supply | 1.635 | 1.055 | 3.015 | 8.0 | 4.0 |
+| fast_low_supply | 1.685 | 1.055 | 2.855 | 5.9 | 5.9 |
+| slow_passives_low | 1.545 | 3.575 | 3.515 | 21.8 | 2.0 |
+| fast_passives_high | 1.775 | 1.055 | 2.355 | 9.7 | 6.0 |
+| typical_low_supply | 1.655 | 3.575 | 3.075 | 11.4 | 3.4 |
+| typical_high_supply | 1.675 | 1.055 | 2.795 | 7.9 | 5.7 |
 
 ## Thin margins
 
-At fast_low_supply the first integrator's output common mode is 9.8 mV from its running level at the release of reset, 0.2 mV inside the band. At slow_passives_low it leaves the band for the last time 3.685 us after enable, 0.365 us before the release, and stays within 8.7 mV after it. At typical_low_supply the 10.0 mV of the table falls at the start of the window, 3.065 us after enable, and the error near the release is 5.6 mV.
+At fast_passives_high the first integrator's output common mode comes within 0.3 mV of the band in the first cycle after the release of reset, where it follows X1's first step (failure note "The chopped OA1 missed start-up once drawn"). At slow_passives_low and typical_low_supply the table's largest errors, 21.8 and 11.4 mV, fall early in the window, during reset, and the common mode enters the band for the last time 3.515 and 3.075 us after enable, before the release at 4.05 us.
 
-Before cmfb1's preset switches were scaled with its preset capacitors, the same crossings missed the row at slow_passives_low with 5.055 us, because the output common mode stepped by about 12 mV at the release (see the failure note on OA1's common mode at the release of reset). Earlier runs on other extractions of the first integrator also crossed the band near the release at typical_high_supply, so this row can change with the layout of int1 and the sizes of cmfb1.
+The row has moved with every drawing of int1 and with the chopper block's timing. At the harness's tolerance (xtrtol = 7) the crossing typical_high_supply missed it with 4.115 us, and 2.855 us at the reference tolerance, which the start-up bench now uses (failure note "Chopper latches that flipped and raced the logic").
 
 ## Other figures
 
-These figures are not rows, but they show where a block runs closest to its edge at the crossings.
+These figures are not rows, but they show where a block runs closest to its edge at the crossings. They come from an earlier CI run, before OA1 was chopped, and were not taken again.
 
 | Figure | Least | Greatest | Where the worst is |
 |---|---|---|---|

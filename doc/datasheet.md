@@ -25,18 +25,18 @@ taps) in SystemVerilog form the code from the bitstream.
   |   +--v--+  +-v--------------------------------------+--+
   |   | noc |  | logic: wake 5 cycles, count 256, sinc3 D=86  |
   |   +--+--+  +--+---------+----------------------^---------+
-  |      | phases | en_a    | rst_i                | bit
+  |      | phases | en_a    | rst_i, chop          | bit
   |   +--v--------v--+                             |
   |   |     bias     | ib, vcmi, vocm              |
   |   +--------------+                             |
  drv <-[refdrv]                                    |
- sense -> S -> [ int1: OA1, cmfb1, switches, MIM ] -> [ int2: OA2 ] -> [ cmp ]
+ sense -> S -> [ int1: chopped OA1, cmfb1, MIM ]  -> [ int2: OA2 ] -> [ cmp ]
               Coff, Cref, trim banks on S             DAC2
 ```
 
 | Block | Design |
 |---|---|
-| int1 | OA1, a folded cascode with a pfet_01v8 input pair and a Miller second stage, its dynamic common-mode feedback cmfb1, the sense, reset and join switches and a common-centroid array of 0.5 pF MIM units (Cint 4 pF, Cref 1 pF, Coff 1.5 pF a half). Drawn in Magic and simulated from its extraction. |
+| int1 | OA1, a folded cascode with a pfet_01v8 input pair of 100 um2 and a Miller second stage, chopped at fs/2 by switches at the pair's gates, the folding nodes and the load drains, its dynamic common-mode feedback cmfb1, the sense, reset and join switches and a common-centroid array of 0.5 pF MIM units (Cint 4 pF, Cref 1 pF, Coff 1.5 pF a half). Drawn in Magic and simulated from its extraction. |
 | int2 | OA2, a single-stage folded cascode, with cmfb2, Cint2 = Cs2 = 0.5 pF and Cref2 = 0.25 pF a half |
 | cmp | a regenerative latch without preamplifier, with a set-reset output latch |
 | bias | a beta multiplier on res_high_po with start-up, which also gives vcmi (about 0.25 V) and vocm (about vdd/2) |
@@ -44,6 +44,7 @@ taps) in SystemVerilog form the code from the bitstream.
 | refdrv | the plate drivers, lvt PMOS with their well on vref and NMOS to ground |
 | trimdac | the offset bank (sign and 6 bits) and the gain bank (sign and 4 bits) on the sense node |
 | logic | wake counter, control, the chopper bit and sinc3 decimator with rounding and saturation |
+| chopper | kit cells that take the chopper bit into one latch in the gap before p1 and drive OA1's chopper switches through break-before-make phases |
 
 OA1 as drawn in xschem:
 
@@ -64,13 +65,13 @@ cdc_logic (rtl/cdc_logic.sv), which goes through the stock sky130_fd_sc_hd flow.
 | trim_off[6:0] | cdc_a | input | offset trim, bit 6 the sign, bits 5 to 0 the magnitude |
 | trim_gain[4:0] | cdc_a | input | gain trim, bit 4 the sign, bits 3 to 0 the magnitude |
 | en | cdc_logic | input | starts a conversion while high, from a timer on clk |
-| chop_en | cdc_logic | input | register bit, high by default: the logic toggles chop at every clock edge of a conversion, high first at edge 1 and low from data-ready and in sleep; with chop_en low chop stays low. The code does not depend on it |
+| chop_en | cdc_logic | input | register bit, high by default: OA1 is chopped at fs/2. The logic toggles chop once a cycle through a conversion, high first after edge 1 and low from data-ready and in sleep; with chop_en low chop stays low and the chopper stays straight |
 | code[15:0] | cdc_logic | output | the result, two's complement, held while drdy is high |
 | drdy | cdc_logic | output | data-ready, high from clock edge 261 until en falls |
 | en_a | cdc_logic to cdc_a | internal | powers the analog part |
 | rst_i | cdc_logic to cdc_a | internal | holds both integrators in reset |
 | bit | cdc_a to cdc_logic | internal | the comparator's decision |
-| chop | cdc_logic | internal | the chopper bit for OA1; the analog part of this version has no chopper and leaves it unconnected |
+| chop | cdc_logic to cdc_a | internal | the chopper bit for OA1, handed on at the falling clock edge; the chopper block takes it in the gap before p1 of the next cycle and holds still through reset |
 
 ## Operating conditions
 
@@ -99,32 +100,34 @@ zero unless the row says trimmed, except the linearity, which comes from
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Source | Limit |
 |---|---|---|---|---|---|---|---|
-| Code error against 32768 (Cx - 1.5 pF) / 1 pF | tt, Cx = 1.0, 1.5, 2.0 pF | 0.262 | 0.284 | 0.299 | % FS | extracted | at most 2 |
-| Code error, trimmed | every corner, Cx = 1.0, 2.0 pF | 0.299 | 0.299 | 0.659 (fast) | % FS | extracted | at most 4 |
-| Corrected 128-cycle mean error | tt, Cx = 1.0, 1.5, 2.0 pF | 0.219 | 0.245 | 0.318 | % FS | extracted | at most 2 |
-| Corrected mean error with mismatch | tt, 4 seeds at 1.0 and 2.0 pF | 0.089 | | 0.587 | % FS | extracted | at most 2 |
-| Corrected mean error, trimmed | every corner, Cx = 1.0, 2.0 pF | 0.301 | 0.301 | 1.068 (fast) | % FS | extracted | at most 4 |
-| Offset at 1.5 pF before trim | every corner | -16.25 (slow) | 0.217 | 19.84 (fast) | % FS | extracted | reported |
-| Gain error before trim | every corner | -11.06 (slow) | -0.204 | 12.55 (fast) | % | extracted | reported |
-| Integral nonlinearity, best line | tt, 101 steps from 1.0 to 2.0 pF | | 3.0 | | LSB | model | |
-| Noise per code, rms | every corner, worst of 1.0, 1.5, 2.0 pF | 98.9 (fast) | 102.2 | 102.2 (tt) | aF | model | at most 40, missed |
+| Code error against 32768 (Cx - 1.5 pF) / 1 pF | tt, Cx = 1.0, 1.5, 2.0 pF | 0.107 | 0.107 | 0.235 | % FS | extracted | at most 2 |
+| Code error, trimmed | every corner, Cx = 1.0, 2.0 pF | 0.235 | 0.235 | 0.729 (fast) | % FS | extracted | at most 4 |
+| Corrected 128-cycle mean error | tt, Cx = 1.0, 1.5, 2.0 pF | 0.047 | 0.047 | 0.114 | % FS | extracted | at most 2 |
+| Corrected mean error with mismatch | tt, 4 seeds at 1.0 and 2.0 pF | 0.078 | | 0.270 | % FS | extracted | at most 2 |
+| Corrected mean error, trimmed | every corner, Cx = 1.0, 2.0 pF | 0.197 | 0.197 | 0.665 (fast) | % FS | extracted | at most 4 |
+| Offset at 1.5 pF before trim | every corner | -16.46 (slow) | 0.055 | 19.87 (fast) | % FS | extracted | reported |
+| Gain error before trim | every corner | -11.15 (slow) | -0.210 | 12.33 (fast) | % | extracted | reported |
+| Integral nonlinearity, best line | tt, 101 steps from 1.0 to 2.0 pF | | 2.6 | | LSB | model | |
+| Noise per code, rms | every corner, worst of 1.0, 1.5, 2.0 pF | 73.2 (tt) | 73.2 | 74.0 (slow) | aF | model | at most 40, missed |
+| Analog share of the noise per code, chopped | every corner, worst of 1.0, 1.5, 2.0 pF | 42.8 (slow) | 45.3 | 48.0 (fast) | aF | model | at most 33 (project's row), missed |
+| OA1's error charge that the chopper alternates | every corner, rest runs of the drawn int1 | 0.875 (slow) | 0.994 | 0.994 (tt) | | extracted | at least 0.75 (project's row) |
 | Data-ready after enable | tt, enable 50 ns before a clock edge | | 260.06 | | us | extracted | at most 261 |
-| Start-up, bias within 2% and integrators reset | every corner, every node at 0 V | 2.645 (fast) | 3.045 | 3.365 (slow) | us | extracted | at most 4 |
-| Active analog supply current | tt, over the counted cycles | 151.6 | 151.7 | 151.8 | uA | extracted | at most 160 |
-| Analog supply current 10 us after data-ready | tt | 0.00108 | 0.00112 | 0.00112 | uA | extracted | at most 0.5 |
-| Powered-down analog supply current | fast, 1.98 V, 85 C, enable low | | | 0.0156 | uA | extracted | at most 0.5 |
-| Logic leakage | ff, 1.95 V, 100 C (the kit's hottest fast Liberty corner) | | | 28.2 | uW | routed | reported |
-| Logic leakage | ff, 1.95 V, -40 C | | | 0.018 | uW | routed | |
-| OA1 phase margin, worse phase | every corner | 65.1 (slow) | 75.8 | | deg | schematic | at least 55 |
-| OA1 phase margin on the drawn int1 | every corner | 62.6 (fast) | | | deg | extracted | at least 55 |
+| Start-up, bias within 2% and integrators reset | every corner, every node at 0 V | 2.535 (fast) | 2.945 | 3.415 (slow) | us | extracted | at most 4 |
+| Active analog supply current | tt, over the counted cycles | 146.8 | 146.8 | 146.9 | uA | extracted | at most 160 |
+| Analog supply current 10 us after data-ready | tt | 0.0120 | 0.0120 | 0.0122 | uA | extracted | at most 0.5 |
+| Powered-down analog supply current | fast, 1.98 V, 85 C, enable low | | | 0.0337 | uA | extracted | at most 0.5 |
+| Logic leakage | ff, 1.95 V, 100 C (the kit's hottest fast Liberty corner) | | | 27.4 | uW | routed | reported |
+| Logic leakage | ff, 1.95 V, -40 C | | | 0.0178 | uW | routed | |
+| OA1 phase margin, worse phase | every corner | 67.9 (fast) | 82.1 | | deg | schematic | at least 55 |
+| OA1 phase margin on the drawn int1 | every corner | 60.7 (fast) | | | deg | extracted | at least 55 |
 | OA2 phase margin, worse phase | every corner | 78.7 (fast) | 79.2 | | deg | schematic | at least 55 |
 | Comparator delay, 1 mV of either sign | every corner | | 1.89 | 3.07 (slow) | ns | schematic | at most 20 |
-| Model against transistors, corrected 32-cycle mean | every corner, Cx = 1.0, 1.5, 2.0 pF | 0.136 | 0.219 | 0.567 (fast) | % FS | model and extracted | at most 1 |
-| Logic setup slack, hold slack | slow and fast Liberty corners, 5% derate | 766, 0.223 | | | ns | routed | at least 0 |
+| Model against transistors, corrected 32-cycle mean | every corner, Cx = 1.0, 1.5, 2.0 pF | 0.150 | 0.303 | 0.759 (fast) | % FS | model and extracted | at most 1 |
+| Logic setup slack, hold slack | slow and fast Liberty corners, 5% derate | 298, 0.159 | | | ns | routed | at least 0 |
 
 Powered down, the analog part and the logic are side by side: the analog part draws
-0.0156 uA at fast, 1.98 V and 85 C, while the logic's cells leak 28.2 uW at 1.95 V and
-100 C, about 14.5 uA, and 0.018 uW at -40 C. At the hot end the logic's leakage therefore
+0.0337 uA at fast, 1.98 V and 85 C, while the logic's cells leak 27.4 uW at 1.95 V and
+100 C, about 14 uA, and 0.0178 uW at -40 C. At the hot end the logic's leakage therefore
 sets the IP's sleep current, which the integrator should count with the rest of its
 always-on logic.
 
@@ -201,22 +204,19 @@ int1 rather than inside it. doc/failures/ holds the cause of each.
 
 ## Known limits
 
-The noise per code misses its limit. The noise bench gives about 100 aF rms per code at
-every corner against 40 aF (model, from OA1's .noise and kT/C, since ngspice has no
-periodic noise analysis). Most of the analog share is the flicker and thermal noise of
-OA1's folded-cascode sinks, which enter every cycle through the whole capacitance of the
-sense node, and the loop's limit cycles at simple fractions of full scale add a code
-spread above 50 aF for any analog share. Three attempts on OA1 reached about 74 aF on the
-schematic, and meeting the row needs a change of the architecture (doc/noise.md,
-doc/failures/noise.md). OA1 chopped at fs/2 removed the flicker share in a trial (42.9 aF of
-analog share per code at tt against 85.1 aF, model), but its drawn int1 missed the start-up
-row at fast, so it is not in this version (doc/failures/chopper-start-up.md).
+The noise per code misses its limit. OA1 is chopped at fs/2, which removes its flicker and
+offset from the code, but the noise bench still gives about 73 aF rms per code at tt against
+40 aF (model, from OA1's .noise, kT/C and the chopper's rest runs of the drawn int1, since
+ngspice has no periodic noise analysis). The loop's limit cycles at simple fractions of
+full scale add a code spread above 50 aF for any analog share, which the cascade's second
+stage of the architecture is planned to remove, and OA1's thermal noise keeps the analog
+share near 45 aF per code against the 33 aF planned (doc/noise.md, doc/failures/noise.md).
 
 The offset and gain before trim follow the absolute MIM capacitance, about 16 to 20% of
 full scale and 11 to 13% over the corners, so every part needs the two-point trim.
 
-The model agrees with the transistors within its row, but reads 0.1 to 0.6% of full scale
-below them, most at fast, for a reason not yet found (doc/model.md).
+The model agrees with the transistors within its row, but its corrected mean differs from
+theirs by 0.15 to 0.76% of full scale, most at fast, for a reason not yet found (doc/model.md).
 
 Under the loop benches' numerics (xtrtol 7 and 20 ns steps) the comparator can hold its
 balance point through p1 when X2 lies within a few microvolts of its trip point, and its
@@ -225,6 +225,11 @@ this is a limit of the simulation, but nothing in the comparator bounds when its
 may change within p1. An output window that bounds it missed a crossing corner and was
 taken out (doc/failures/cmp-output-glitch.md).
 
+The start-up row is met with little to spare. In the first cycle after the release of
+reset, X1's common mode comes within 7.8 to 9.7 mV of the 10 mV band that the start-up
+bench holds, at every corner and crossing, because it follows X1's first step while only
+cmfb1's sense capacitors hold OA1's common-mode node in p2.
+
 What was not run: mismatch on OA1's loop, density and antenna rules on int1, and CI on a
-machine with 2 cores. int1 measures 283.9 by 210.4 um, larger than the planned 200 by
+machine with 2 cores. int1 measures 358.7 by 253.6 um, larger than the planned 200 by
 200 um.

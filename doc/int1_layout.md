@@ -8,12 +8,12 @@ doc/int1_layout.png from it with layout/plot.py.
 
 ![int1 as drawn](int1_layout.png)
 
-The block measures 345.5 by 211.2 um, which is 72,966 um2 as signoff reports it
+The block measures 358.7 by 253.6 um, which is 90,963 um2 as signoff reports it
 (figure int1.area_um2). That is larger than the planned 200 by 200 um. The wiring
 discipline below gives every device terminal a slot of its own, so rows of small
-transistors come out wider than their devices. The chopper's twelve switches widen the
-pmos row, and the capacitor row, whose stubs may not pass over the input pair, sets the
-width. Compacting the rows is left open.
+transistors come out wider than their devices. The chopper's twelve switches and the
+sinks' common-centroid group widen the rows, the channel holds 35 tracks, and the array's
+top-plate lines take 10.4 um gaps between its rows. Compacting the block is left open.
 
 ## Floorplan
 
@@ -22,13 +22,13 @@ From the bottom up the block holds these bands.
 | Band | Contents |
 |---|---|
 | vss rail | metal1, joined to the tap ring of every nmos device in the row above |
-| nmos row | OA1's nmos devices, the sense switches and their mirror, the summing-node clamps, the nmos reset short and cmfb1's nmos devices |
-| channel | 28 metal4 tracks, the top ten for the sensitive nets and their vss neighbours, one or more nets on each of the others |
+| nmos row | OA1's nmos devices with its sinks in one common-centroid group, the sense switches and their mirror, the summing-node clamps, the nmos reset short and cmfb1's nmos devices |
+| channel | 35 metal4 tracks, the top sixteen for the sensitive nets and OA1's common-mode node with their vss neighbours, one or more nets on each of the others |
 | pmos row | OA1's pmos devices with the input pair and the chopper's switches at the centre, the pmos reset short, cmfb1's pmos devices and the replica diode |
 | phase lines | a vss shield and the chopper's four phase lines in metal4, above the input pair and its switches |
 | vdd rail | metal1, joined to the tap ring of every pmos device in vdd's well |
 | capacitor row | OA1's Miller capacitors (two units of 27.6 um each, since the kit's generator draws no side above 30 um) and nulling resistors at the ends, cmfb1's sense, refresh and preset capacitors between them |
-| array | 5 rows of 11 units of 0.5 pF with the replica row of 7 units above it |
+| array | 5 rows of 11 units of 0.5 pF, their top-plate lines in the gaps between rows, with the replica row of 7 units above it |
 
 Each device terminal leaves its device on a metal2 bar and drops to the channel on a
 vertical metal3 stub. Stubs sit on a grid of 1.4 um, and the grids of the rows above and
@@ -38,15 +38,20 @@ of the pmos row, none of them over the input pair, and the array reaches it on f
 metal4 trunks at its left edge, in the order suma, sense, vss, mirror and sumb, which turn
 into metal3 feeds through the pmos row.
 
-The channel's top ten lines are fixed. From the top they hold suma, a shield, sense, the
-vss track, mirror, a shield, sumb, a shield, the pair gates gatea and gateb, and a shield,
+The channel's top sixteen lines are fixed. From the top they hold a shield, suma, a
+shield, sense, the vss track, mirror, a shield, sumb, a shield, the pair gates gatea and
+gateb, a shield, then OA1's common-mode node, cmfb_in and cmfb_out, each between shields,
 so that every sensitive track has vss on both sides. Each shield is a vss track that rises
 from the vss rail at the left edge and reaches as far as the nets beside it. The other
 nets take the lines below in the order that layout/int1.tcl lists, outputs last, each on
-the highest line where it overlaps no other net. The build stops if a net finds no free
-track.
+the highest line where it overlaps no other net, and a net never takes a line beside one
+that it is kept apart from. OA1's common-mode node is kept apart from rst, rstbar,
+cmfb1's preset lines, en and OA1's enable line, because the step of any of them at the
+release of reset would leave charge on the node that shifts the output common mode for
+several cycles (failure note "The chopped OA1 missed start-up once drawn"). The build
+stops if a net finds no free track.
 
-Transistors with fingers under 0.9 um wide (OA1's sinks and bias mirror, its output sinks)
+Transistors with fingers under 0.9 um wide (OA1's bias mirror, its output sinks)
 take their gate from the upper pads only, and their drain and gate slots lie right of the
 device, so that two thinner bars fit between the gate pads.
 
@@ -89,11 +94,12 @@ balance on half B, and D for a dummy.
 
 | Row | Units |
 |---|---|
-| 1 | IB IA RB IA OA OB RA IB IA |
-| 2 | IB IA IB OB D OA IB IA IB |
-| 3 | IA IB RA OA OB IA RB IA IB |
+| 1 | IB IB IA IA IA IA IB IB RA |
+| 2 | RB OB OA OA D OB OB OA RB |
+| 3 | RA IA IA IB IB IB IB IA IA |
 
-A ring of 28 dummy units surrounds the interior. Every dummy has both plates on vss.
+A ring of 28 dummy units surrounds the interior. Every dummy has both plates on vss,
+its top plate tied to its bottom plate.
 
 Each unit is drawn at 15.32 by 15.32 um. The kit's model gives it 478.6 fF, and the
 extraction adds 21.4 fF between its plates from the top-plate contact, so a unit holds
@@ -110,26 +116,45 @@ unit size in doc/failures).
 | balance | 3 | mirror | vss |
 | replica | 7 | mirror | vss |
 
-Top plates join on metal5 lines over the units and bottom plates on metal2 lines under
-them, one line for each net in each row. The top plates face the summing nodes and the
-sense node, as the schematic orders the capacitor pins. A metal5 line runs from its trunk
-at the left to its net's last unit in the row, so it passes over other groups' units on
-the way. Routing the lines clear of other groups is left open.
+Bottom plates join on metal2 lines under the units, one line for each net in each row.
+Top plates join on metal5 lines that run in the 10.4 um gaps between the rows, so that no
+top-plate line crosses a unit. Each gap holds one half's lines with a vss shield between
+them: half B's (mirror and sumb) below row 1 and above row 2, half A's (suma and sense)
+above rows 1 and 3. Each unit reaches the line of its net in the gap above or below on a
+short metal4 tab, and only Cref A's two tabs pass under the suma line in their gap. A
+line ends at its net's last unit, and the shields run the full width. A half turn about
+the array's centre takes half A's Cint and Coff units and lines onto half B's Cint and
+balance units and lines, so that the two halves see like neighbours. The top plates face
+the summing nodes and the sense node, as the schematic orders the capacitor pins.
+
+| Pair of nets | Extracted coupling, fF |
+|---|---|
+| suma and sense | 8.55 |
+| sumb and mirror | 8.35 |
+| suma and mirror | 1.14 |
+| sumb and sense | 2.44 |
+| suma and sumb | 5.97 |
+| sense and mirror | 5.15 |
 
 ## Matching
 
-- The centroid of every group lies on the centre of the array. The two-unit groups
-  are pairs about the centre, and Coff and its balance are triangles about it.
-- Units of half A and half B alternate along each row, and the dummy ring gives every
-  active unit the same neighbours.
+- The centroid of every group lies on the centre of the array. Cref's two groups are
+  pairs about the centre, so one of them sits on rows 1 and 3, and Coff and its balance
+  are triangles about it.
+- A half turn about the centre maps half A onto half B, and the dummy ring gives every
+  active unit the same outer neighbours.
 - The replica sits above the ring, outside the matched array.
 - OA1's input pair is one device of 18 fingers of 14 by 0.9 um. Pairs of fingers share
   a drain and follow the order A B B A A B B A, between two dummy fingers tied to the
   tail, so the two halves share one centroid.
-- OA1's pmos cascodes and loads of the two sides stand left and right of the pair and
-  its chopper, and its nmos sinks and cascodes are mirrored about their common centre in
-  the nmos row. Their centroids lie far apart. Interleaving them in common centroid with
-  end dummies is left open.
+- OA1's sinks are one group of ten fingers each, in the order A B B A A B B A A B, with
+  dummy fingers at both ends and two inside, since each sink's five finger pairs need them
+  to share one centre. The group sits in one tap ring, its dummies' gates on the ring.
+  Each finger is 0.68 um wide (W = 6.8 um, L = 6 um), the nearest even split of the
+  earlier 6.75 um on the generator's 10 nm grid.
+- OA1's pmos loads of the two sides still stand left and right of the pair and its
+  chopper. Drawn in common centroid they missed start-up at fast, so they stay open on
+  the pending list (finding_t7).
 - The sense switches, their mirror and the two clamps stand side by side in one group,
   as do the two join switches.
 
@@ -146,15 +171,15 @@ The level above joins returna to outn, returnb to outp and cmfb_out to cmfb_in.
 
 ## Results
 
-All figures below come from the run `signoff run signoff/int1.toml` on the extracted
-layout of commit 20649f6, in build/signoff/int1, with the array units at 15.32 um and the
-chopped OA1 netlist in build/xschem/oa1.spice.
+All figures below come from the run `signoff run signoff/int1.toml` in the CI run of commit aaf8d04, on the
+extracted layout, with the array units at 15.32 um and the chopped OA1 netlist in
+build/xschem/oa1.spice.
 
 | Check | Result |
 |---|---|
 | DRC | no violation in the kit's KLayout deck or in Magic's full rules |
-| LVS | 122 devices and 26 ports match |
-| extraction | capacitance only, 4359 fF of wiring |
+| LVS | 124 devices and 26 ports match |
+| extraction | capacitance only, 4168 fF of wiring |
 | planted fault int1_swapped_cint_unit | caught by LVS |
 
 Density and antenna rules were not run.
@@ -167,27 +192,28 @@ supply and chop_cross and chop_straight_b at 0 V.
 
 | Corner | OA1 margin p1 | OA1 margin p2 | crossing p1 | crossing p2 | common-mode margin p1 | common-mode margin p2 |
 |---|---|---|---|---|---|---|
-| tt | 72.8 deg | 76.2 deg | 6.8 MHz | 2.6 MHz | 126.3 deg | 114.4 deg |
-| slow | 76.9 deg | 85.9 deg | 11.6 MHz | 3.2 MHz | 127.1 deg | 116.8 deg |
-| fast | 59.1 deg | 68.1 deg | 5.8 MHz | 2.5 MHz | 123.5 deg | 112.8 deg |
+| tt | 73.5 deg | 76.1 deg | 7.5 MHz | 2.8 MHz | 139.3 deg | 126.6 deg |
+| slow | 78.3 deg | 85.6 deg | 12.1 MHz | 3.3 MHz | 133.3 deg | 129.3 deg |
+| fast | 60.7 deg | 68.1 deg | 6.3 MHz | 2.6 MHz | 143.1 deg | 124.5 deg |
 
 Row int1_pm (at least 55 deg) and row int1_cm_pm (at least 55 deg) are met at every
-corner. The fast corner leaves the least margin, 4.1 deg above the limit. The operating
-point agrees with a 2 us transient from it within 0.001 mV.
+corner. The fast corner leaves the least margin, 5.7 deg above the limit.
 
 The bench holds rst at vcmi, where the summing-node clamps are just off. Their
 subthreshold current is the summing nodes' only path to a dc level, near 1 GOhm at tt,
 because both nodes are inside the block. Mismatch and the chopper's switching were not
-simulated.
+simulated in this bench. The start-up bench of cdc.toml, whose common-mode band is the
+most sensitive figure to the drawing's capacitances, runs the extracted block with the
+chopper switching.
 
 ## Review findings
 
 Of the layout findings T7 to T10 in the third table of the Design review of the
-architecture, two are done.
+architecture, three are done and one in part.
 
 | Finding | State |
 |---|---|
-| T7, OA1's sinks and loads far apart | open, the sinks are still two devices mirrored about the cascodes and the loads stand on both sides of the pair |
+| T7, OA1's sinks and loads far apart | in part: the sinks are drawn in common centroid in one ring, the loads stay on both sides of the pair (pending, finding_t7) |
 | T8, cmfb1's nets over the input pair | done, every slot over the pair is taken before the capacitor row is drawn |
-| T9, array straps over other groups' units | open |
-| T10, channel order | done, trunks in the order suma, sense, vss, mirror, sumb and vss beside every sensitive track |
+| T9, array straps over other groups' units | done, the top-plate lines run in the gaps between rows |
+| T10, channel order | done, lines in the order suma, sense, vss, mirror, sumb with vss beside every sensitive line |

@@ -23,21 +23,21 @@ Each model bench run writes its parameters to model_parameters.txt in its run fo
 
 | Parameter | Symbol | Source | tt | slow | fast |
 |---|---|---|---|---|---|
-| cref_pf | Cref | benches/model_caps.sp, reference plate to S | 1.0012 | 1.1244 | 0.8855 |
-| coff_pf | Coff | benches/model_caps.sp, offset plate to S | 1.5007 | 1.6855 | 1.3271 |
+| cref_pf | Cref | benches/model_caps.sp, reference plate to S | 1.0003 | 1.1235 | 0.8845 |
+| coff_pf | Coff | benches/model_caps.sp, offset plate to S | 1.5017 | 1.6865 | 1.3281 |
 | cint_pf | Cint | benches/model_caps.sp, half A's Cint | 4.009 | 4.502 | 3.546 |
-| c_sense_pf | C_sense | benches/model_caps.sp, S's common-mode capacitance without pad and sensor | 3.334 | 3.809 | 2.901 |
-| c_mirror_pf | C_M | benches/model_caps.sp, half B's mirror | 6.077 | 6.816 | 5.382 |
-| c_summing_pf | C_sum | benches/model_caps.sp, a summing node besides Cint | 0.232 | 0.262 | 0.230 |
+| c_sense_pf | C_sense | benches/model_caps.sp, S's common-mode capacitance without pad and sensor | 3.398 | 3.873 | 2.965 |
+| c_mirror_pf | C_M | benches/model_caps.sp, half B's mirror | 6.147 | 6.887 | 5.452 |
+| c_summing_pf | C_sum | benches/model_caps.sp, a summing node besides Cint | 0.191 | 0.196 | 0.190 |
 | offset_lsb_ff, gain_lsb_ff | | benches/trim_units.sp | 8.0, 16.0 | 9.79, 19.58 | 6.46, 12.92 |
-| oa1_gain_db | A1 | benches/oa1_loop.sp | 93.8 | 94.0 | 87.5 |
-| oa1_ugf_p1_mhz, oa1_ugf_p2_mhz | f_u1, f_u2 | benches/oa1_loop.sp, loop gain in hold and integrate | 7.06, 2.61 | 12.64, 3.33 | 5.34, 2.34 |
-| oa1_slew_v_per_us | SR | benches/oa1_loop.sp, differential | 4.11 | 4.21 | 4.17 |
+| oa1_gain_db | A1 | benches/oa1_loop.sp | 97.4 | 96.1 | 89.4 |
+| oa1_ugf_p1_mhz, oa1_ugf_p2_mhz | f_u1, f_u2 | benches/oa1_loop.sp, loop gain in hold and integrate | 8.91, 2.80 | 16.40, 3.33 | 7.31, 2.65 |
+| oa1_slew_v_per_us | SR | benches/oa1_loop.sp, differential | 4.53 | 4.41 | 4.77 |
 | oa2_gain_db | A2 | benches/oa2_loop.sp | 65.3 | 68.6 | 61.4 |
 | r_s_ohm | R_s | benches/switch_ron.sp, S switch at vcmi | 267 | 297 | 252 |
 | t_plate_ns | t_plate | benches/switch_ron.sp, slower plate edge to 0.01% | 35.6 | 47.3 | 32.8 |
 | cmp_offset_mv, cmp_hyst_mv | V_cmp, h | benches/cmp.sp with ramps of +-10 mV | 0, 0 | 0, 0 | 0, 0 |
-| charge_at_rest_fc | q_rest | benches/model_rest.sp | 0.927 | 0.874 | 0.987 |
+| charge_at_rest_fc | q_rest | benches/model_rest.sp | 0.065 | 0.040 | 0.091 |
 | vref_v | vref | the corner | 0.9 | 0.9 | 0.9 |
 
 model_caps is an .ac run at 100 kHz of the extracted int1 and the trimdac with both codes at zero, reset held, S held at vcmi by a source, and each plate or node driven in turn. Its Cref and Coff are the capacitance from each plate to S, MIM and wiring together: 44 fF and 65 fF above the kit's MIM value at every corner. Capacitance from a plate to a summing node is left out on purpose, because a plate returns to its level every cycle and such charge does not build up. C_sense and C_M are taken with S, the mirror and both summing nodes moving together, so the coupling between them drops out as it does for the islands' common mode. model_rest clocks the extracted int1 through the noc cell with its plates at rest and Cx = 1.5 pF for 16 cycles after reset, and q_rest = Cint vref times the drift of X1 a cycle, fitted past the first 6 cycles. It holds the charge that the switches inject and feed through, and OA1's offset, none of which the model has separately. The comparator's offset and hysteresis are zero on the schematic at every corner (below 1e-11 mV). The model bench leaves Vos1 at zero and has no noise. OA1's offset from mismatch is covered by row mean_mismatch, and the noise by the noise bench.
@@ -48,25 +48,37 @@ The bench runs 32 counted cycles from reset at each point (the deck of the trim 
 
 | Corner | Cx | Transistors | Model | Difference, % FS | g1 transistors | g1 model |
 |---|---|---|---|---|---|---|
-| tt | 1.0 pF | -0.49683 | -0.49882 | 0.199 | 0.2486 | 0.2471 |
-| tt | 1.5 pF | 0.00163 | -0.00005 | 0.168 | 0.2439 | 0.2421 |
-| tt | 2.0 pF | 0.50099 | 0.49881 | 0.219 | 0.2391 | 0.2367 |
-| slow | 1.0 pF | -0.60743 | -0.60878 | 0.136 | 0.2511 | 0.2498 |
-| slow | 1.5 pF | -0.16309 | -0.16397 | 0.089 | 0.2462 | 0.2451 |
-| slow | 2.0 pF | 0.28021 | 0.27919 | 0.102 | 0.2424 | 0.2414 |
-| fast | 1.0 pF | -0.36505 | -0.36755 | 0.250 | 0.2459 | 0.2438 |
-| fast | 1.5 pF | 0.19968 | 0.19556 | 0.412 | 0.2402 | 0.2391 |
-| fast | 2.0 pF | 0.76308 | 0.75741 | 0.567 | 0.2342 | 0.2321 |
+| tt | 1.0 pF | -0.49885 | -0.50113 | 0.228 | 0.2473 | 0.2470 |
+| tt | 1.5 pF | 0.00035 | -0.00118 | 0.153 | 0.2424 | 0.2420 |
+| tt | 2.0 pF | 0.49998 | 0.49695 | 0.303 | 0.2378 | 0.2370 |
+| slow | 1.0 pF | -0.60949 | -0.61099 | 0.150 | 0.2500 | 0.2497 |
+| slow | 1.5 pF | -0.16439 | -0.16571 | 0.132 | 0.2453 | 0.2452 |
+| slow | 2.0 pF | 0.28030 | 0.27881 | 0.149 | 0.2409 | 0.2409 |
+| fast | 1.0 pF | -0.36479 | -0.37033 | 0.554 | 0.2439 | 0.2436 |
+| fast | 1.5 pF | 0.19778 | 0.19319 | 0.459 | 0.2391 | 0.2386 |
+| fast | 2.0 pF | 0.76372 | 0.75613 | 0.759 | 0.2323 | 0.2321 |
 
-| Corner | agree_pct_fs | Block runs, CPU s | Transistor runs, CPU s | Bench, CPU s | Wall time |
-|---|---|---|---|---|---|
-| tt | 0.219 | 61.5 | 281.2 | 342.8 | 4 min 8 s |
-| slow | 0.136 | 60.3 | 280.9 | 341.2 | 3 min 54 s |
-| fast | 0.567 | 58.2 | 228.2 | 286.5 | 3 min 27 s |
+| Corner | agree_pct_fs | Block runs, CPU s | Transistor runs, CPU s | Bench, CPU s |
+|---|---|---|---|---|
+| tt | 0.303 | 102.0 | 535.8 | 638.1 |
+| slow | 0.150 | 127.0 | 571.3 | 698.5 |
+| fast | 0.759 | 118.7 | 534.5 | 653.3 |
 
-These figures come from `signoff sim signoff/cdc.toml model --corner CORNER --out build/work/model_CORNER -j 1`, with int1 simulated from its extracted layout (capacitance only, fingers joined) and every other block from its schematic. The machine was shared with other runs, so the CPU times are high by up to a fifth. Row model_agree is met at every corner.
+These figures come from the model bench in the CI run that the README names, with int1 simulated from its extracted layout (capacitance only, fingers joined) and every other block from its schematic, OA1 chopped, and the chopper held straight in the rest run. The CPU times were taken under CI's full load. Row model_agree is met at every corner.
 
-The transistors read higher than the model at every point, by 0.1 to 0.2% of full scale at tt and slow and by 0.25 to 0.57% at fast, and their fitted g1 is 0.4 to 1% above the model's. At fast and 2.0 pF, with the transistors' own bits forced on the model, the transistors' step of X1 is 1.2% larger than the model's in each cycle with the largest packet (v = -1), and the difference decays over the following cycles. That points to a common-mode loss about a sixth smaller in the circuit than the measured C_sense - C_M gives. The model does not explain it yet.
+The transistors read higher than the model at every point, by 0.13 to 0.30% of full scale at tt and slow and by 0.46 to 0.76% at fast, and their fitted g1 is up to 0.3% above the model's. An earlier run at fast and 2.0 pF, with the transistors' own bits forced on the model, showed the transistors' step of X1 1.2% larger than the model's in each cycle with the largest packet (v = -1), decaying over the following cycles, which points to a common-mode loss about a sixth smaller in the circuit than the measured C_sense - C_M gives. The model does not explain it yet.
+
+## OA1 in p2
+
+The model bench also reads, from the same 32-cycle transistor runs, the largest step of the summing nodes' differential level in p2 against its level late in p1 (sum_step_max_mv) and X1's steepest differential slope in p2 between neighbouring points of the 20 ns wave (x1_slope_max_v_per_us), and divides the slope by oa1_loop's slew figure (x1_slope_of_slew).
+
+| Corner | sum_step_max_mv | x1_slope_max_v_per_us | oa1_slew_v_per_us | x1_slope_of_slew |
+|---|---|---|---|---|
+| tt | 160.9 | 7.38 | 4.53 | 1.63 |
+| slow | 303.1 | 15.41 | 4.41 | 3.50 |
+| fast | 155.6 | 7.39 | 4.77 | 1.55 |
+
+The summing nodes step by 156 to 303 mV when S joins, and X1's steepest slope is 1.5 to 3.5 times the slew figure, most at slow. Over a 20 ns step of the wave the slope may also hold the part of the summing nodes' step that reaches X1 through Cint before OA1 answers. That part was not separated, so these figures do not show whether OA1 slews, and the check that OA1 stays out of slew in p2 at slow remains open (oa1_slew on the pending list).
 
 ## Records
 

@@ -6,7 +6,7 @@ The noise row is the code's rms over repeated conversions, so it holds quantizat
 
 ## Operation
 
-The bench `noise` is a command bench (`python3 -m benches.noise`) that lists oa1, cmfb1, oa2, cmfb2, cmp, refdrv and trimdac as its cells. At its corner it writes four block decks with the corner's header and the cells' netlist and runs them two at a time, one ngspice thread each.
+The bench `noise` is a command bench (`python3 -m benches.noise`) that lists oa1, cmfb1, oa2, cmfb2, cmp, refdrv and trimdac, the drawn int1, noc and the chopper's kit cells as its cells. At its corner it writes four block decks with the corner's header and the cells' netlist, and the chopper's rest deck, and runs them two at a time, one ngspice thread each.
 
 | Deck | What the model takes from it |
 |---|---|
@@ -14,6 +14,7 @@ The bench `noise` is a command bench (`python3 -m benches.noise`) that lists oa1
 | oa1_loop | OA1's open-loop gain (gain_db), which sets int1's leak |
 | oa2_loop | OA2's open-loop gain (gain_db), which sets int2's leak |
 | cmp | the comparator's offset (offset_mv) and hysteresis (hyst_mv) |
+| chop_rest | the fraction of OA1's error charge that the chopper alternates (chop_alternating), from the drawn int1 |
 
 The deck oa1_noise is a .noise deck of OA1 and cmfb1 with the loads of int1. Its integrate configuration (p2) holds both Cint halves, S with the pad, the sensor and its 1 kOhm, Coff, Cref, the trimdac cell, the mirror and the kit join switches at their gate levels, with the plates on refdrv cells. Its reset configuration (p1) holds the reset switches on S and the mirror and OA1 in hold with int2's sampling load. Each island's charge is the integral of the currents through both of its switches, so the figure is the charge that the island holds when its switch opens. The band below fs/2 is weighted by the exact sinc3 response, and the band above enters as white noise. Integration starts at 1 Hz, which stands for repeated conversions over about a second.
 
@@ -27,11 +28,13 @@ The model (`model.noise`) turns these figures into one share per code for each s
 | worst_cx_pf | the capacitance where code_af was found |
 | code_af_1p0, code_af_1p5, code_af_2p0 | code rms at each capacitance |
 | analog_code_af_1p0, _1p5, _2p0 | analog noise per code injected at each capacitance |
-| analog_code_af | the largest of analog_code_af_1p0, _1p5 and _2p0 |
+| analog_code_af | the largest of analog_code_af_1p0, _1p5 and _2p0 (the project's row noise_analog, at most 33 aF) |
 | code_af_unchopped | code_af over the same seeds with chop_alternating at 0, as with chop_en low |
-| chop_alternating | the alternating fraction of OA1's error charge that the model used, 0 without a chopper run |
+| chop_alternating | the alternating fraction of OA1's error charge that the model used, 0 without a chopper run (the project's row chopper_alternating, at least 0.75) |
 | c_gate_pf | gate capacitance of one input of OA1's pair through its closed chopper switch, pF |
 | chopper_code_af | the chopper's kT/C, 8 kT C_eq a toggle, at the worst capacitance |
+| low_band_left_code_af | OA1's band below fs/2 that the chopper leaves unturned, (1 - chop_alternating) times the unchopped band, the largest over 1.0, 1.5 and 2.0 pF, against the plan's 3 aF for OA1's flicker chopped (reported, since chop_alternating is resolved only to about 0.13) |
+| chop_drift_*, chop_oa1_drift, chop_sample | the rest runs' drifts in vref a cycle, OA1's reversing part and the seed of the sample judged |
 | s_reset_code_af, trim_reset_code_af, mirror_reset_code_af | kT/C of the resets of S (without the bank), the bank and the mirror, at the worst capacitance |
 | join_low_band_code_af, join_high_band_code_af | the join sample below fs/2 (mostly OA1 flicker, weighted for the chopper by chop_alternating) and above it (mostly OA1 thermal), at the worst capacitance |
 | int2_sampling_code_af, oa1_hold_code_af | int2's sampling kT/C and OA1's hold noise, at the worst capacitance |
@@ -39,47 +42,51 @@ The model (`model.noise`) turns these figures into one share per code for each s
 | oa1_gain_db, oa2_gain_db, cmp_offset_mv, cmp_hyst_mv, temperature_c | the block figures used |
 | spice_cpu_s, model_cpu_s | CPU time of the four block runs and of the conversions |
 
-OA1 is not chopped in the product (doc/failures, the note on the chopped OA1's start-up), so the bench runs with no chopper log, chop_alternating is 0, and the chopper's terms add nothing. In the trial of the chopped OA1 on its drawn int1, rest runs of that block held straight, held crossed and toggling, on one fixed mismatch sample beside the nominal circuit, gave chop_alternating 0.976 at tt, and the analog share fell from 85.1 to 42.9 aF per code (model).
+The rest deck (benches/chop_rest.sp) runs the drawn int1 from its extraction with noc, the chopper block and int2's sampling load, the plates at rest and a 1.5 pF sensor, for 16 cycles after the release of reset. It runs three times, with the chopper held straight, held crossed and toggling as the logic toggles it, on each of three fixed mismatch samples (seeds 7, 8 and 9) and on the nominal circuit. X1's drift a cycle, fitted beside an alternating term, gives in each run the error charge that the loop integrates. The held runs split the sample's drift into OA1's part, which reverses with the chopper's state, and the rest. The bench judges the chopper on the sample whose OA1 part reverses most, since a sample with little offset measures nothing, and takes away the drift that toggling adds on the nominal circuit, so that what is left of OA1's part in the toggling run is the part the chopper did not turn. chop_alternating is 1 less that part, held between 0 and 1. A chopper that never toggles gives 0, and one that swaps only some of OA1 gives that share.
 
 `python3 -m model.noise` runs the same model from the four logs of one corner's bench folder, and from a chopper run's log given with `--chop`. The bench takes the same log with `--chop`. The model's conversions can also take a charge per cycle injected beside the input, multiplied by (-1)^n when chopped, for studies of OA1's offset and drift with the chopper. The model command can replace the comparator's offset and hysteresis or the analog noise per code, for studies, and it also prints the charge model of half B's mirror.
 
 ## Results
 
-These are model figures from the schematic block runs `signoff sim signoff/cdc.toml noise --corner CORNER -j 1`, with OA1 as adopted for its offset (sinks W = 27 um, L = 6 um, loads L = 4 um).
+These are model figures from the noise bench in the CI run that the README names, with OA1 chopped, its .noise and block runs from the schematics and the chopper's rest runs from the extracted int1.
 
 | Figure, aF rms per code | tt | slow | fast |
 |---|---|---|---|
-| code_af | 102.2 | 101.4 | 98.9 |
-| at 1.0 pF | 101.6 | 101.4 | 96.4 |
-| at 1.5 pF | 100.0 | 99.8 | 98.9 |
-| at 2.0 pF | 102.2 | 100.5 | 97.1 |
-| analog noise at 2.0 pF | 85.1 | 84.4 | 84.4 |
+| code_af | 73.2 | 74.0 | 73.5 |
+| at 1.0 pF | 73.2 | 72.6 | 73.5 |
+| at 1.5 pF | 72.8 | 71.4 | 72.4 |
+| at 2.0 pF | 72.1 | 74.0 | 71.7 |
+| analog noise at 2.0 pF (analog_code_af) | 45.3 | 42.8 | 48.0 |
+| code_af with chop_en low (code_af_unchopped) | 111.6 | 108.6 | 112.0 |
+| chop_alternating | 0.994 | 0.875 | 0.970 |
+| low_band_left_code_af | 0.6 | 10.8 | 2.7 |
 
-| Share at the worst capacitance, aF per code | tt (2.0 pF) | slow (1.0 pF) | fast (1.5 pF) |
+| Share at 2.0 pF, aF per code | tt | slow | fast |
 |---|---|---|---|
-| S reset (without the bank) | 14.6 | 12.2 | 15.0 |
+| S reset (without the bank) | 13.5 | 13.2 | 14.3 |
 | bank reset | 4.9 | 4.8 | 4.8 |
 | mirror reset | 14.0 | 13.1 | 14.4 |
-| join sample below fs/2 | 71.4 | 66.7 | 67.2 |
-| join sample above fs/2 | 41.2 | 37.6 | 39.9 |
+| join sample below fs/2, chopped | 8.9 | 13.2 | 9.5 |
+| join sample above fs/2 | 35.4 | 35.4 | 37.3 |
+| the chopper's kT/C | 7.5 | 6.0 | 8.1 |
 | int2 sampling | 1.2 | 1.0 | 1.4 |
-| OA1 in hold | 1.2 | 1.2 | 1.4 |
+| OA1 in hold | 1.4 | 1.2 | 1.7 |
 
-The block figures were OA1 93.8, 94.0 and 87.5 dB and OA2 65.3, 68.6 and 61.4 dB at tt, slow and fast, so int1 leaks 0.003 to 0.007% a cycle and int2 0.06 to 0.13%. The comparator's schematic offset and hysteresis are zero at every corner (below 1e-9 mV). A corner costs 75 to 110 s of ngspice CPU and about 60 s of wall time, and the conversions 0.1 s. The noise row (at most 40 aF) and the stretch row (15 aF) are missed at every corner.
+The block figures were OA1 97.4, 96.1 and 89.4 dB and OA2 65.3, 68.6 and 61.4 dB at tt, slow and fast, so int1 leaks 0.002 to 0.006% a cycle and int2 0.06 to 0.13%, and one input of OA1's pair presents 0.23 to 0.24 pF of gate. A corner's runs took 1082 to 1273 s of ngspice CPU under CI's load, most of it in the twelve rest runs. The noise row (at most 40 aF) and the project's row noise_analog (at most 33 aF) are missed at every corner. OA1's thermal noise above fs/2 is the largest share, and the loop's limit cycles, below, keep the code's rms near 72 aF whatever the analog share. The chopper turns OA1's flicker and offset: with chop_en low the same conversions give 109 to 112 aF.
 
-A device summary of the p2 .noise at tt (the same deck with ngspice's per-device contributions, run outside the bench) puts 76% of the band below fs/2 in the flicker noise of OA1's folded-cascode sinks (W = 27 um, L = 6 um, 22.5 uA each), 8% in the nfet cascodes above them and 9% in the input pair. Above fs/2 the sinks give 37%, the output sinks 21%, the input pair 10% and the nulling resistors 7%.
+The alternating fraction at slow, 0.875, is the lowest. The three held runs on that sample reverse OA1's error cleanly (straight and crossed drifts of -0.00202 and +0.00220 vref a cycle), but the toggling run drifts 2.6e-4 vref a cycle below what the nominal circuit's toggling adds, which the estimate books as unturned error. The mismatch sample also moves the chopper switches' own charge, which the runs cannot tell apart from an unturned part of OA1, so the estimate scatters by this much, and the plan's 3 aF for the flicker left is not verified (flicker_budget on the pending list).
 
 ## Limit cycles
 
-The code rms does not fall in step with the analog noise. The same model at the corner's leakage and the comparator's zero offset gives the following worst code rms over 1.0, 1.5 and 2.0 pF for a given analog noise per code (`python3 -m model.noise ... --points row --analog-code-af N`, inputs from the runs above).
+The code rms does not fall in step with the analog noise. The same model at the corner's leakage, chop_alternating and the comparator's zero offset gives the following worst code rms over 1.0, 1.5 and 2.0 pF for a given analog noise per code (`python3 -m model.noise ... --chop ... --points row --analog-code-af N`, inputs from the CI runs above).
 
 | Analog noise, aF per code | 15 | 20 | 25 | 30 | 35 |
 |---|---|---|---|---|---|
-| tt | 57.9 | 61.1 | 63.9 | 66.4 | 72.9 |
-| slow | 58.7 | 61.1 | 63.7 | 69.6 | 72.3 |
-| fast | 53.3 | 55.9 | 59.6 | 64.4 | 66.8 |
+| tt | 59.6 | 61.6 | 64.1 | 67.7 | 69.1 |
+| slow | 60.1 | 61.0 | 64.0 | 68.6 | 70.2 |
+| fast | 53.6 | 55.8 | 60.0 | 64.5 | 66.6 |
 
-Even 15 aF of analog noise, below the 21 aF of kT/C that the resets alone leave, gives more than 50 aF per code. OA2's gain of 61 to 69 dB leaves int2 leaking only 0.06 to 0.13%, where the plan assumed 0.5%, and the comparator's offset, zero in the schematic, does not help at this leakage (5 mV and 11 mV of offset give 57.0 and 58.4 aF at fast for 20 aF of analog noise, against 55.9 aF at zero). With int2 leaking 1% the model reaches 40 aF per code only for about 20 aF of analog noise, and with 2% for about 28 aF. The noise row therefore needs a loop whose limit cycles are broken as well as a quieter OA1.
+Even 15 aF of analog noise, below the 21 aF of kT/C that the resets alone leave, gives more than 50 aF per code. OA2's gain of 61 to 69 dB leaves int2 leaking only 0.06 to 0.13%, where the plan assumed 0.5%, and the comparator's offset, zero in the schematic, does not help at this leakage (in the same study on the unchopped inputs of the earlier version, 5 mV and 11 mV of offset gave 57.0 and 58.4 aF at fast for 20 aF of analog noise, against 55.9 aF at zero). In that study, with int2 leaking 1% the model reaches 40 aF per code only for about 20 aF of analog noise, and with 2% for about 28 aF. The noise row therefore needs a loop whose limit cycles are broken as well as a quieter OA1.
 
 Injecting the flicker band as a random offset per conversion instead of white noise per cycle changes the code rms by less than 5%. That model study, made outside the bench at tt's leakage, split 48 aF of analog noise into 25 aF of offset per conversion and 41 aF of white noise.
 
@@ -87,31 +94,23 @@ Injecting the flicker band as a random offset per conversion instead of white no
 
 The mirror keeps its reset and join switches. A charge model of both summing-node islands (`model.noise.mirror_response`, an ideal OA1 and one packet into half A) shows why. With the mirror switched, the summing nodes' common mode settles within a few cycles and the differential state keeps 96% of the packet after 300 cycles at tt, a gain term that the loop absorbs. With the mirror left joined, island B never changes its charge, so the common-mode charge that S's reset removes from half A comes out of the differential state. int1 then leaks C_S/(2 Cint + C_S + C_mirror) a cycle, 34.2% at tt, against 0.003% from OA1's finite gain. The saving it would buy, 14 aF of mirror reset, cannot be had this way.
 
-## Model fault
+## Planted faults
 
-The planted fault oa1_short_pair cuts the length of OA1's input pair from 2 um to the kit's smallest, 0.15 um, at the same width. Applied to a copy and run through this bench and oa1_loop on the schematic, it moves the figures as follows.
+The planted fault chopper_held (tests/faults/chopper_held.patch) ties the gate of the chopper block's latch to ground instead of the window before p1, a wiring slip that leaves the chopper in its first state. CI applies it to a copy and runs this bench at every corner against row chopper_alternating. In the CI run of commit aaf8d04 it gave chop_alternating 0 at tt, slow and fast against 0.875 to 0.994 without it, and was caught.
 
-| Figure | tt | slow | fast |
-|---|---|---|---|
-| code_af without the fault, aF | 102.2 | 101.4 | 98.9 |
-| code_af with the fault, aF | 131.8 | 123.1 | 144.0 |
-| join sample below fs/2 with the fault, aF | 109.5 | 102.2 | 123.1 |
-| oa1_pm without the fault, deg | 75.8 | 65.1 | 66.9 |
-| oa1_pm with the fault, deg | 90.5 | 62.4 | 83.3 |
-
-The fault raises code_af by 21 to 46% and leaves oa1_pm above 55 degrees. It has no [[fault]] entry, because the noise row it would be aimed at is not met without it.
+The earlier fault oa1_short_pair cut the length of OA1's input pair from 2 um to the kit's smallest, 0.15 um. With the unchopped OA1 it raised code_af from 98.9 to 102.2 aF to 123.1 to 144.0 aF, mostly through OA1's flicker below fs/2, which the chopper now turns. It was taken out, and a fault aimed at row noise waits on the pending list with that row (fault_noise).
 
 ## Not modelled
 
-The noise of vcmi and of the bias currents (ideal sources in the deck), of cmfb1's refresh and of the comparator, flicker below 1 Hz, and any cycle-to-cycle correlation of the flicker noise in the conversions are left out. The figure is an estimate from .noise and kT/C, not a periodic noise analysis, because ngspice has none. OA1 is the schematic, not the extracted int1.
+The noise of vcmi and of the bias currents (ideal sources in the deck), of cmfb1's refresh and of the comparator, flicker below 1 Hz, and any cycle-to-cycle correlation of the flicker noise in the conversions are left out. The figure is an estimate from .noise and kT/C, not a periodic noise analysis, because ngspice has none. OA1's .noise comes from its schematic, not from the extracted int1; only the chopper's rest runs use the drawn block.
 
 ## Record over the input range
 
-`make model-noise` runs the same model from one corner's bench folder (NOISE_RUN, by default CI's tt folder) at five capacitances with 3000 conversions each, outside CI. From the tt run above (`make model-noise NOISE_RUN=build/work/noise_tt/spec/noise/tt`) it gave, in aF rms per code (model):
+`make model-noise` runs the same model from one corner's bench folder (NOISE_RUN, by default CI's tt folder) at five capacitances with 3000 conversions each, outside CI. From the tt folder of the CI run above it gave, in aF rms per code (model):
 
 | Cx | 1.0 pF | 1.25 pF | 1.5 pF | 1.75 pF | 2.0 pF |
 |---|---|---|---|---|---|
-| analog noise | 78.9 | 80.4 | 82.0 | 83.5 | 85.1 |
-| code | 99.9 | 85.0 | 97.0 | 84.9 | 104.4 |
+| analog noise | 42.3 | 43.1 | 43.8 | 44.5 | 45.3 |
+| code | 75.5 | 51.6 | 74.6 | 51.7 | 75.8 |
 
-The simple fractions 1.0, 1.5 and 2.0 pF lie 12 to 20 aF above their neighbours, which is the loop's limit cycles at work. With 3000 conversions the figure at 2.0 pF reads 104.4 aF against 102.2 aF from the bench's 1000, so the bench's figure carries about 2% of sampling spread.
+The simple fractions 1.0, 1.5 and 2.0 pF lie 23 to 24 aF above their neighbours, which is the loop's limit cycles at work. With 3000 conversions the figure at 1.0 pF reads 75.5 aF against 73.2 aF from the bench's 1000, so the bench's figure carries about 3% of sampling spread.

@@ -7,3 +7,5 @@ The noise bench at fast then gave chop_alternating 0.23, where tt had given 0.97
 Clocking both latches from a kit buffer ended the flips in the rest runs, but the start-up bench at tt then showed the capture latch taking the logic's new bit at 3.505 us, as the clock rose. The logic moves chop a few nanoseconds after the rising edge, the moment at which the capture latch closes, so the first stage held a race as well as the numerical fault.
 
 The logic now hands chop on at the falling edge, from a register that takes the bit computed at the rising edge, and the chopper block keeps one latch (sky130_fd_sc_hd__dlxtp_1), open only in the gap before p1. The bit it takes has been steady for half a cycle and stays so for another half, and the latch's gate comes from a kit gate, not from the pin.
+
+The crossing typical_high_supply (tt, 1.98 V) then missed start-up with 4.325 us: int2's common mode in reset sat 11 mV below its running level, against 7 mV with chop_en low. Holding the chopper still through reset (the latch's window now also needs rst low) brought it to 4.115 us. The same deck at the reference tolerance (reltol = 1e-4, no xtrtol) gave 2.855 us with chop_en high and with chop_en low, and the same levels to 0.1 mV. At xtrtol = 7 the logic's chop edges had moved int2's computed common mode in reset by 4 mV through the time steps alone. The start-up bench, 13 cycles long, now runs at the reference tolerance, which takes about 180 s a run instead of 60 s, and every corner and crossing meets the row.

@@ -4,4 +4,4 @@ The first chopper block took the logic's chop bit into a latch open during p1, a
 
 The first latch was changed to take the bit while the clock is low (sky130_fd_sc_hd__dlxtn_1), half a cycle after the logic moved it, closing at the rising edge before the logic's flip-flop can move it again. The second latch opens only while the clock is high, so the two latches are never open together. The same run then alternated at every cycle.
 
-The chopper block is not in the product with the chopped OA1 (the note on the chopped OA1's start-up).
+That block raced the logic in turn and was replaced (the note on chopper latches that flipped and raced the logic).

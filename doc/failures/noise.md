@@ -60,3 +60,8 @@ Each attempt was judged by the noise bench at tt with the whole block on its sch
 | OA1 current at tt, uA | 102.5 | 102.6 | 97.8 | 97.8 |
 
 The second attempt is adopted. The third gains 2.6 aF for OA1 settling about twice as slowly, and it still misses the row by 7 aF. A device summary of the p2 .noise at tt after the second attempt (thermal parts only) puts the sinks at 33% of the join sample's power, the input pair at 20%, the output sinks at 17%, the output pmos at 12% and the loads at 11%. A Miller amplifier's sample scales as kT gamma n_f beta / C_c, but here a third of it comes from the output stage, whose noise reaches the summing node through Cint above the loop's bandwidth, so a larger C_c buys little. Halving what is left needs a larger pair current, whose sinks must then carry more than the tail, and the supply budget leaves about 10 uA for it.
+
+## In the product
+
+The adopted second attempt is in the product with the output sinks back at W = 8.4 um and L = 2 um (the note on OA1's output sinks at high overdrive), the sinks at W = 6.8 um in ten fingers for their common-centroid drawing, and the chopper block that takes the logic's bit in the gap before p1. The noise bench on the drawn int1 in the CI run that the README names gives an analog share of 45.3, 42.8 and 48.0 aF per code at tt, slow and fast against 33 aF, with OA1's join sample above fs/2 at 35.4 aF at tt. The row stays missed after the three attempts above and stands on the pending list.
+
