@@ -1,5 +1,5 @@
 * the IP with its logic, sensor and bench sources; decks set cx, tsupply, ten and ven, and may set
-* trim_offset, trim_gain, tdrop and tagain
+* trim_offset, trim_gain, tedge, tdrop and tagain
 .include $ROOT/spice/int2.sp
 .include $ROOT/spice/chopper.sp
 .include $ROOT/spice/mod.sp
@@ -23,8 +23,10 @@ vreference refsource 0 pwl(0 0 {tsupply+10n} 0 {tsupply+110n} {vref})
 rreference refsource vref 2
 creference vref 0 100n
 
-* clock with real edges, rising at ten + 50 ns and every tclk before and after
-vclock clocksource 0 pulse(0 {vdd} {ten+50n-ceil((ten+50n)/tclk-0.5)*tclk} 2n 2n {tclk/2-2n} {tclk})
+* clock with real edges, rising at ten + tedge and every tclk before and after; a deck may set
+* tedge after including this file
+.param tedge=50n
+vclock clocksource 0 pulse(0 {vdd} {ten+tedge-ceil((ten+tedge)/tclk-0.5)*tclk} 2n 2n {tclk/2-2n} {tclk})
 rclock clocksource clk 100
 * enable may fall at tdrop and rise again at tagain, both past any run unless a deck sets them
 * after including this file

@@ -403,11 +403,18 @@ def startup(folder):
     wave = read_wave(os.path.join(folder, "startup.wave"))
     time = wave["time"]
 
-    enable = crossings(time, wave["v(en)"], vdd / 2, rising=True)
-    release = crossings(time, wave["v(rst_i)"], vdd / 2, rising=False)
+    try:
+        enable = crossings(time, wave["v(en)"], vdd / 2, rising=True)
+        awake = crossings(time, wave["v(en_a)"], vdd / 2, rising=True)
+        release = crossings(time, wave["v(rst_i)"], vdd / 2, rising=False)
+    except KeyError as missing:
+        raise MeasurementError(f"the wave lacks {missing}") from None
     if len(enable) == 0 or len(release) == 0:
         raise MeasurementError("enable never rises or reset is never released")
     enable, release = enable[0], release[0]
+    awake = awake[awake >= enable]
+    if len(awake) == 0:
+        raise MeasurementError("en_a never rises after enable")
     if time[-1] - release < 2e-6:
         raise MeasurementError("the run ends too soon after reset to give final bias values")
 
@@ -443,6 +450,8 @@ def startup(folder):
 
     settled = max(bias_times + reset_times + common_mode_times)
     return {
+        "t_awake_us": 1e6 * (awake[0] - enable),
+        "t_release_us": 1e6 * (release - enable),
         "t_bias_us": 1e6 * (max(bias_times) - enable),
         "t_reset_us": 1e6 * (max(reset_times) - enable),
         "t_common_mode_us": 1e6 * (max(common_mode_times) - enable),

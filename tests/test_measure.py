@@ -140,6 +140,7 @@ def startup_wave(bias_step_at, reset_done_at):
     time = np.arange(0, 12e-6, 10e-9)
     wave = {"time": time}
     wave["v(en)"] = np.where(time > 1e-6, VDD, 0.0)
+    wave["v(en_a)"] = np.where(time > 1.1e-6, VDD, 0.0)
     wave["v(rst_i)"] = np.where((time > 1.1e-6) & (time < 5.1e-6), VDD, 0.0)
     # switching kicks of 3 mV that average out over each clock period
     kick = 3e-3 * np.sign(np.sin(2 * np.pi * time / 1e-6))
@@ -163,6 +164,27 @@ def test_startup_takes_the_later_bias_node(tmp_path, first, second):
     # the later step plus the one-period average that follows it
     assert figures["t_bias_us"] == pytest.approx(3.0, abs=0.05)
     assert figures["t_settle_us"] == pytest.approx(3.0, abs=0.05)
+
+
+def test_startup_times_en_a_and_the_release_from_enable(tmp_path):
+    wave = startup_wave((1.2e-6, 1.2e-6), 1.5e-6)
+    time = wave["time"]
+    wave["v(en_a)"] = np.where(time > 1.3e-6, VDD, 0.0)
+    write_wave(tmp_path / "startup.wave", wave)
+    (tmp_path / "startup.facts").write_text("vref 0.9\nvdd 1.8\ntclk 1e-6\n")
+    figures = measure.startup(tmp_path)
+    assert figures["t_awake_us"] == pytest.approx(0.3, abs=0.01)
+    assert figures["t_release_us"] == pytest.approx(4.1, abs=0.01)
+
+
+@pytest.mark.parametrize("node", ["v(en_a)", "v(rst_i)"])
+def test_startup_without_en_a_or_reset_fails(tmp_path, node):
+    wave = startup_wave((1.2e-6, 1.2e-6), 1.5e-6)
+    del wave[node]
+    write_wave(tmp_path / "startup.wave", wave)
+    (tmp_path / "startup.facts").write_text("vref 0.9\nvdd 1.8\ntclk 1e-6\n")
+    with pytest.raises(measure.MeasurementError):
+        measure.startup(tmp_path)
 
 
 def test_startup_counts_an_integrator_that_resets_late(tmp_path):
