@@ -7,8 +7,9 @@ severity, the fix taken into the architecture or the reason for none, and the be
 run that covers it. Findings R1 to R12 came from that review. Q1 came from a second
 reading of the architecture, and its arithmetic was checked here. M1 came from the
 noise estimate made before int1 was drawn, and M2 from the mismatch runs on the drawn
-block. A finding whose covering bench is not built yet, or whose row is not met, says
-so and stands on the pending list (signoff/pending).
+block. W1 came from start-up runs with enable raised at another phase of the clock. A
+finding whose covering bench is not built yet, or whose row is not met, says so and
+stands on the pending list (signoff/pending).
 
 .. list-table::
    :header-rows: 1
@@ -172,6 +173,12 @@ so and stands on the pending list (signoff/pending).
        has the three attempts).
      - mean128 with 4 fixed mismatch seeds on the extracted int1 (row
        mean_mismatch), int1_loop and oa1_loop (rows int1_pm, oa1_pm).
+   * - W1
+     - high
+     - Enable raised just after a clock edge, as a timer raises it, woke the
+       analog part a period later (4.595 us at slow).
+     - en_a and rst_i follow enable itself.
+     - Row startup_timer, every corner.
 
 A third reading covered the first circuit's netlists and waveforms at tt and slow,
 the revised plan and its budgets, and worked the noise cases by seeded repeated

@@ -88,8 +88,8 @@ def noise_budget(spec, output):
     figure.savefig(output, dpi=110)
 
 
-def startup(spec, corner, output):
-    folder = os.path.join(spec, "startup", corner)
+def startup(spec, bench, corner, output):
+    folder = os.path.join(spec, bench, corner)
     facts = measure.read_facts(os.path.join(folder, "startup.facts"))
     wave = measure.read_wave(os.path.join(folder, "startup.wave"))
     time = 1e6 * wave["time"]
@@ -100,13 +100,14 @@ def startup(spec, corner, output):
 
     figure, axes = plt.subplots(figsize=SIZE)
     axes.plot(time - start, wave["v(en)"], label="en", linewidth=1)
-    axes.plot(time - start, wave["v(rst_i)"], label="rst_i", linewidth=1)
+    axes.plot(time - start, wave["v(en_a)"], label="en_a", linewidth=1)
+    axes.plot(time - start, wave["v(rst_i)"], label="rst_i", linewidth=1, linestyle="--")
     axes.plot(time - start, wave["v(xdut.ib1)"], label="ib1 node", linewidth=1)
     axes.plot(time - start, wave["v(xdut.vcmi)"], label="vcmi", linewidth=1)
     axes.plot(time - start, common, label="int1 output common mode", linewidth=1)
     axes.plot(time - start, x1, label="X1 (of vref)", linewidth=1)
     axes.set_xlim(-1, 8)
-    axes.set_xlabel(f"time from enable, us ({corner} corner, extracted int1)")
+    axes.set_xlabel(f"time from enable, us ({bench} bench, {corner} corner, extracted int1)")
     axes.set_ylabel("V")
     axes.legend(fontsize=7, loc="upper right", ncol=2)
     figure.tight_layout()
@@ -123,7 +124,7 @@ def main(arguments=None):
     options = parser.parse_args(arguments)
     code_error(options.spec, options.sweep, os.path.join(options.out, "code_error.png"))
     noise_budget(options.spec, os.path.join(options.out, "noise_budget.png"))
-    startup(options.spec, "slow", os.path.join(options.out, "startup.png"))
+    startup(options.spec, "startup_timer", "slow", os.path.join(options.out, "startup.png"))
     return 0
 
 

@@ -10,13 +10,12 @@ READY = WAKE + TAPS
 CODE_MAX = 32767
 CODE_MIN = -32768
 
-EN_A_RISE = 1
-RST_I_RISE = 1
+# en_a and rst_i follow en itself until the counter reaches these edges
 RST_I_FALL = WAKE
 EN_A_FALL = READY
 DRDY_RISE = READY
 # chop is high after the odd edges of a conversion, the first being edge 1
-CHOP_RISE = EN_A_RISE
+CHOP_RISE = 1
 
 
 def sinc3_taps(decimation=DECIMATION):
@@ -90,11 +89,26 @@ def expected(en, bits):
             counted.append(bit)
             if edge == READY:
                 result = code(counted)
-        en_a = 1 if EN_A_RISE <= cycle < EN_A_FALL else 0
-        rst_i = 1 if RST_I_RISE <= cycle < RST_I_FALL else 0
+        en_a, rst_i = waking(level, cycle)
         drdy = 1 if cycle >= DRDY_RISE else 0
         rows.append((en_a, rst_i, drdy, result if drdy else None))
     return rows
+
+
+def waking(level, cycle):
+    """en_a and rst_i for an en level and the counter as it stands, at any time in a cycle."""
+    if not level:
+        return 0, 0
+    return (1 if cycle < EN_A_FALL else 0), (1 if cycle < RST_I_FALL else 0)
+
+
+def before_edges(en):
+    """en_a and rst_i once en has its level for each edge, before that edge samples it.
+
+    None before the first edge with en low, which is the reset.
+    """
+    held = [None] + cycles(en)[:-1]
+    return [None if cycle is None else waking(level, cycle) for level, cycle in zip(en, held)]
 
 
 def cycles(en):
@@ -118,7 +132,7 @@ def chop(cycle, chop_en):
     """
     if not 0 <= cycle <= READY:
         raise ValueError(f"the wake counter runs from 0 to {READY}, not {cycle}")
-    if not chop_en or not EN_A_RISE <= cycle < EN_A_FALL:
+    if not chop_en or not CHOP_RISE <= cycle < EN_A_FALL:
         return 0
     return 1 if (cycle - CHOP_RISE) % 2 == 0 else 0
 
@@ -219,9 +233,11 @@ def write_vectors(path, seed=20240):
     """One line per edge, read by the logic bench.
 
     The fields are en, bit, chop_en, en_a, rst_i, drdy, chop, chop with chop_en inverted,
-    outputs known, code valid, and the code as 4 hex digits.
+    outputs known, code valid, the code as 4 hex digits, then en_a and rst_i before the edge
+    and whether those are known.
     """
     en, stream, chop_en, rows, chopped, inverted, _ = vectors(seed)
+    early = before_edges(en)
     with open(path, "w") as handle:
         for index, (en_a, rst_i, drdy, result) in enumerate(rows):
             known = en_a is not None
@@ -231,5 +247,8 @@ def write_vectors(path, seed=20240):
             fields = [en[index], stream[index], chop_en[index]]
             fields += [value if known else 0 for value in outputs]
             fields += [int(known), int(valid)]
-            handle.write(" ".join(str(field) for field in fields) + f" {word:04x}\n")
+            waking_known = early[index] is not None
+            before = early[index] if waking_known else (0, 0)
+            handle.write(" ".join(str(field) for field in fields) + f" {word:04x} "
+                         + f"{before[0]} {before[1]} {int(waking_known)}\n")
     return len(en)

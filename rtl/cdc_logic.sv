@@ -22,6 +22,7 @@ module cdc_logic (
     localparam int SHIFT = 33;
 
     logic [8:0] cycle;
+    logic released;
     logic chop_next;
     logic signed [23:0] stage1, stage2, stage3;
     logic signed [23:0] tap1, tap2;
@@ -36,11 +37,16 @@ module cdc_logic (
     wire signed [23:0] next2 = stage2 + next1;
     wire signed [23:0] next3 = stage3 + next2;
 
+    // Wake the analog part and hold reset from enable itself, not from the edge that samples
+    // it. A timer on clk raises enable just after an edge, and waiting for the next one would
+    // take a whole period from the analog start-up.
+    assign en_a = en && !drdy;
+    assign rst_i = en && !released;
+
     always_ff @(posedge clk) begin
         if (!en) begin
             cycle <= 0;
-            en_a <= 0;
-            rst_i <= 0;
+            released <= 0;
             drdy <= 0;
             chop_next <= 0;
             stage1 <= 0;
@@ -50,15 +56,13 @@ module cdc_logic (
             tap2 <= 0;
         end else if (cycle == 0) begin
             cycle <= 1;
-            en_a <= 1;
-            rst_i <= 1;
             chop_next <= chop_en;
         end else if (cycle < LAST) begin
             cycle <= cycle + 1;
             // take the phase from the count, high after odd edges, so that writing chop_en cannot shift it
             chop_next <= chop_en && !cycle[0];
             if (cycle == WAKE - 1)
-                rst_i <= 0;
+                released <= 1;
             if (counting) begin
                 stage1 <= next1;
                 stage2 <= next2;
@@ -70,7 +74,6 @@ module cdc_logic (
             end
             if (cycle == LAST - 1) begin
                 drdy <= 1;
-                en_a <= 0;
                 chop_next <= 0;
             end
         end

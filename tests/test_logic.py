@@ -121,13 +121,33 @@ def test_unknown_before_reset():
     assert rows[3][:3] == (1, 1, 0)
 
 
+def test_en_a_and_reset_follow_enable_before_its_edge():
+    bits = logic.sigma_delta(0.3, 256)
+    en, stream = logic.conversion(bits, hold=4)
+    en += [0, 0]
+    early = logic.before_edges(en)
+    # en[1] is the first high level, set before edge 1 samples it
+    assert early[0] is None
+    assert early[1] == (1, 1)
+    assert early[5] == (1, 1) and early[6] == (1, 0)
+    assert early[261] == (1, 0) and early[262] == (0, 0)
+    assert early[-2] == (0, 0)
+
+
+def test_en_a_falls_with_enable_before_the_edge():
+    en = [0, 1, 1, 1, 0, 1]
+    assert logic.before_edges(en) == [None, (1, 1), (1, 1), (1, 1), (0, 0), (1, 1)]
+    assert [row[:2] for row in logic.expected(en, [0] * 6)][1:] == [(1, 1), (1, 1), (1, 1),
+                                                                   (0, 0), (1, 1)]
+
+
 def test_vectors(tmp_path):
     path = tmp_path / "vectors.txt"
     count = logic.write_vectors(str(path))
     lines = path.read_text().splitlines()
     assert len(lines) == count
     fields = [line.split() for line in lines]
-    assert {len(row) for row in fields} == {11}
+    assert {len(row) for row in fields} == {14}
     ready = [row for row in fields if row[9] == "1"]
     assert "7fff" in {row[10] for row in ready}
     assert "8000" in {row[10] for row in ready}

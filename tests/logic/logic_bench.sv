@@ -31,7 +31,7 @@ module logic_bench;
 
     int file, status, edges, mismatches, reported;
     int want_en, want_bit, want_chop_en, want_en_a, want_rst_i, want_drdy, want_chop, want_twin_chop;
-    int known, valid;
+    int known, valid, want_early_en_a, want_early_rst_i, early_known;
     logic [15:0] want_code;
     string path;
 
@@ -44,9 +44,9 @@ module logic_bench;
     endtask
 
     function automatic int read_edge();
-        return $fscanf(file, "%d %d %d %d %d %d %d %d %d %d %h\n", want_en, want_bit, want_chop_en,
-                       want_en_a, want_rst_i, want_drdy, want_chop, want_twin_chop, known, valid,
-                       want_code);
+        return $fscanf(file, "%d %d %d %d %d %d %d %d %d %d %h %d %d %d\n", want_en, want_bit,
+                       want_chop_en, want_en_a, want_rst_i, want_drdy, want_chop, want_twin_chop,
+                       known, valid, want_code, want_early_en_a, want_early_rst_i, early_known);
     endfunction
 
     initial begin
@@ -64,10 +64,18 @@ module logic_bench;
         reported = 0;
         status = read_edge();
         @(negedge clk);
-        while (status == 11) begin
+        while (status == 14) begin
             en = want_en[0];
             bitstream = want_bit[0];
             chop_en = want_chop_en[0];
+            // en_a and rst_i follow en at once, before the edge samples it
+            #1;
+            if (early_known) begin
+                if (en_a !== want_early_en_a[0])
+                    miss("en_a before the edge", 16'(en_a), 16'(want_early_en_a));
+                if (rst_i !== want_early_rst_i[0])
+                    miss("rst_i before the edge", 16'(rst_i), 16'(want_early_rst_i));
+            end
             @(posedge clk);
             #1;
             edges++;
