@@ -74,6 +74,12 @@ overload: netlists logic extracted
 	signoff sim signoff/cdc.toml overload_abort --corner tt --out build/overload/abort -j 1
 	signoff sim signoff/cdc.toml convert --corner tt --at cx=0.9p,2.1p --out build/overload/range -j 2
 
+# a whole conversion at the typical corner with enable raised 5 ns after a rising clock edge, as a
+# timer on clk raises it, for the datasheet's conversion table
+.PHONY: timer-conversion
+timer-conversion: netlists logic extracted
+	signoff sim signoff/cdc.toml convert --corner tt --at cx=1.5p --at tedge=995n --out build/timer/convert -j 1
+
 # xschem draws a PNG only on a display, so export an SVG in batch and convert it. ImageMagick's SVG
 # reader fails after a few hundred uses of a style class and ignores the style sheet's font, so write
 # each layer's style inline first and name the font.

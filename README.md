@@ -143,11 +143,13 @@ The short benches at the corners' crossings (also part of `make check`):
     make crossings
 
 The records kept outside CI: the overload cases (doc/overload.md), the model's
-linearity, offset and gain before trim and code noise (doc/model.md, doc/noise.md),
-and the datasheet's plots and OA1's schematic picture:
+linearity, offset and gain before trim and code noise (doc/model.md, doc/noise.md), a
+whole conversion with enable raised just after a rising clock edge (the datasheet's
+conversion table), and the datasheet's plots and OA1's schematic picture:
 
     make overload
     make model-records
+    make timer-conversion
     make plots schematic-images
 
 The project needs these tools on PATH: `signoff` (the sign-off command, which runs the
