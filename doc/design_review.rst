@@ -176,9 +176,10 @@ stands on the pending list (signoff/pending).
    * - W1
      - high
      - Enable raised just after a clock edge, as a timer raises it, woke the
-       analog part a period later (4.595 us at slow).
-     - en_a and rst_i follow enable itself.
-     - Row startup_timer, every corner.
+       analog part a period late (4.595 us at slow).
+     - en_a and rst_i follow enable, cmfb1's preset pfets halved, plates rest
+       in reset.
+     - Row startup_timer.
 
 A third reading covered the first circuit's netlists and waveforms at tt and slow,
 the revised plan and its budgets, and worked the noise cases by seeded repeated

@@ -8,9 +8,13 @@ xquant vdd vss p1 x2p x2n bit bitb cmp
 
 * plate drivers beside the drawn first integrator: drive plate high in p2, offset plate
 * high in p1, reference plate at vref b in p1 and vref (1 - b) in p2
-xdrive vref vss p2b drv refdrv
-xoffset vref vss p2 offplate refdrv
-xselect bit p2 vss vss vdd vdd refsel sky130_fd_sc_hd__xnor2_1
-xreference vref vss refsel refplate refdrv
+* Hold the plates at their p1 levels through reset. Stepped while the summing nodes are
+* clamped, they kicked X1 by about 1% of vref at each start of p2.
 xinvert rst vss vss vdd vdd rstbar sky130_fd_sc_hd__inv_1
+xstep p2 rstbar vss vss vdd vdd step sky130_fd_sc_hd__and2_1
+xstepb p2 rstbar vss vss vdd vdd stepb sky130_fd_sc_hd__nand2_1
+xdrive vref vss stepb drv refdrv
+xoffset vref vss step offplate refdrv
+xselect bit step vss vss vdd vdd refsel sky130_fd_sc_hd__xnor2_1
+xreference vref vss refsel refplate refdrv
 .ends mod

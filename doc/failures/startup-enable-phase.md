@@ -8,16 +8,42 @@ The bench startup_timer, the same run with enable 5 ns after a rising edge, show
 
 The analog part needs about 3 to 3.5 us from en_a at slow, int1's output common mode being the last to settle, and the wait for the sampling edge adds up to one clock period to that. The conversion itself was not harmed, because reset is released at edge 5 in either case.
 
-## Fix
+## Fix in the logic
 
 en_a and rst_i now follow enable itself: en_a is enable and not data-ready, and rst_i is enable and not the register that edge 5 sets. Both registers are cleared at an edge with enable low, so the two outputs are free of glitches as long as enable comes from a timer on clk. The wake counter, the 256 counted cycles and data-ready at edge 261 are as before, and en_a now also falls as soon as enable falls. The logic bench checks en_a and rst_i after each change of enable and before the edge that samples it, and the earlier logic fails it with 94 mismatches.
 
-| Bench, run on its own | tt | slow | fast |
-|---|---|---|---|
-| startup_timer, before the fix | | 4.595 us | |
-| startup_timer | 3.515 us | 2.985 us | 2.825 us |
-| startup | 2.635 us | 3.065 us | 2.415 us |
+With this alone, startup_timer gave 3.515, 2.985 and 2.825 us at tt, slow and fast, but two other faults came to light.
+
+## The common mode at fast_passives_high
+
+The crossing fast_passives_high then missed the row startup (4.075 us in a CI run). In reset, X1's output common mode approaches a level about 10.5 mV under the one it runs at after the release (at 1.5 pF), and the bench holds it to 10 mV of the running level. With reset raised at the edge, the common mode had not quite reached that level at the release (9.74 mV). Reset now starts with enable, whose bench phase falls in p2, and the common mode came 10.27 mV under. The earlier logic with en_a alone moved to enable gave 10.35 mV, so the length of the reset was not the cause. The chopper was not either: the same run with chop_en low gave 10.41 mV.
+
+A probe of vocm, cmfb1's output and ib3 showed them within 0.5 mV of their running levels in reset, so the level that cmfb1's sense capacitors hold differs between the reset, where the preset capacitors join them in each p1, and the running loop. The charge of the preset switches sets it. Runs of the crossing startup deck on netlists with the preset switches resized:
+
+| Preset switches | fast_passives_high, reset level and peak after the release | fast, reset level and peak |
+|---|---|---|
+| as drawn (nfets W = 4, output pfets W = 8) | -10.26, +2.53 mV | -7.81, +7.65 mV |
+| nfets on cmfb1's output W = 1 | -12.17, -1.02 mV | |
+| the same nfets W = 6 | -7.73, +6.18 mV | -4.11, +13.12 mV |
+| the same nfets W = 8 | -5.00, +10.11 mV | |
+| output pfets W = 12 | -11.17, +1.60 mV | -8.88, +6.68 mV |
+| output pfets W = 4 | -9.11, +3.69 mV | -6.16, +9.28 mV |
+
+The running level itself moves with the sensor. With the switches as drawn, X1's reset level at fast_passives_high lay 14.1 mV under the running level at 1.0 pF and 7.4 mV at 2.0 pF, and the row runs at 1.5 pF alone.
+
+Each resizing moves the reset level and the peak after the release together, so the span between them, 12.8 mV at fast_passives_high and 15.4 mV at fast, stays. The output pfets at W = 4 place both corners' spans inside the 10 mV band, and they are drawn so.
 
 ## The reset kick at tt
 
-At tt the figure of startup_timer is set by X1 during reset, not by the common mode. Each start of p2 in reset joins S to the summing node while the plates step, and X1 moves by 1.0 to 1.4% of vref for about 3 ns before the output short pulls it back. The bench judges X1 to 1% on its 10 ns samples, which caught 1.05% at 2.505 us and 1.02% at 3.505 us after enable and 1.00% at 4.505 us. A run of the same deck with 1 ns steps gave 4.51 us, because its samples catch the kick of the last p2 in reset. The startup bench, whose samples fall 15 to 25 ns after the start of p2, reads 0.1% there. The kick is listed on the pending list (startup_kick).
+With the pfets at W = 4, startup_timer at tt gave 4.515 us, set by X1 in reset and not by the common mode. Each start of p2 in reset joined S to the summing node while the plates stepped, and X1 moved by 1.0 to 1.4% of vref for about 3 ns before the output short pulled it back. The bench judges X1 to 1% on its 10 ns samples, so the figure followed where the samples fell: 3.515 us before the resizing and 4.51 us with 1 ns steps. The plate drivers beside int1 now hold the plates at their p1 levels through reset, through a gate of p2 with the inverse of reset. No charge then crosses S in reset, X1 stays within 0.57% of vref there with 1 ns steps, and startup_timer at tt gives 2.549 us with 1 ns steps. The first p2 after the release steps the plates as before.
+
+## Result
+
+Runs of one deck at one corner, on the extracted int1 with the output pfets at W = 4 and the plates held through reset, 10 ns samples:
+
+| Bench | tt | slow | fast |
+|---|---|---|---|
+| startup_timer | 2.545 us | 2.985 us | 2.925 us |
+| startup | 2.735 us | 3.115 us | 2.475 us |
+
+The six crossings of the start-up bench gave 2.055 to 3.155 us, the longest at slow_passives_low, and X1's common mode came within 8.2 mV of its running level at every one of them.
