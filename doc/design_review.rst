@@ -177,8 +177,7 @@ stands on the pending list (signoff/pending).
      - high
      - Enable raised just after a clock edge, as a timer raises it, woke the
        analog part a period late (4.595 us at slow).
-     - en_a and rst_i follow enable, cmfb1's preset pfets halved, plates rest
-       in reset.
+     - en_a and rst_i follow enable, and the plates rest through reset.
      - Row startup_timer.
 
 A third reading covered the first circuit's netlists and waveforms at tt and slow,

@@ -14,8 +14,8 @@ proc cmfb1::rows {vdd vss p1 p2 rst outp outn vocm vbref cmfb} {
         [list mos $pl 0.42 0.35 1 $vdd $rst cm_presetb] \
         [list mos $p 0.42 0.35 1 $vdd cm_presetb cm_preset] \
         [list mos $pl 2 0.35 1 cm_rop cm_p1b $outp] \
-        [list mos $pl 4 0.35 1 $outp cm_presetb cm_pop] \
-        [list mos $pl 4 0.35 1 $outn cm_presetb cm_pon] \
+        [list mos $pl 8 0.35 1 $outp cm_presetb cm_pop] \
+        [list mos $pl 8 0.35 1 $outn cm_presetb cm_pon] \
         [list mos $pl 2 0.35 1 cm_ron cm_p1b $outn]]
     set rowB [list \
         [list mos $nl 0.42 0.15 1 cm_p1b $p1 $vss] \

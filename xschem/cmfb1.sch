@@ -18,9 +18,8 @@ T {pmos passes the upper swing} 1450 -495 0 0 0.2 0.2 {}
 T {lvt passes vocm at slow} 280 -295 0 0 0.2 0.2 {}
 T {lvt passes vocm at slow} 1560 -295 0 0 0.2 0.2 {}
 T {reset preset: p1 and rst join the preset caps to the sense caps} 2300 -1310 0 0 0.3 0.3 {}
-T {preset nfets at four times the refresh ones, as their caps are;
-output pfets at W=4, not 8, because their charge held the reset
-common mode 10 mV under the running one at fast} 2400 -715 0 0 0.2 0.2 {}
+T {preset switches at four times the refresh ones, as their caps are,
+so that preset and refresh settle to one level} 2400 -715 0 0 0.2 0.2 {}
 T {standard pfet: it is off while asleep,
 where an lvt one leaks 0.4 uA at fast} 3320 -1150 0 0 0.2 0.2 {}
 T {four times sense,
@@ -456,7 +455,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2780 -540 2 0 {name=Mpreset_out_pp
 L=0.35
-W=4
+W=8
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -527,7 +526,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 3620 -540 2 1 {name=Mpreset_out_pn
 L=0.35
-W=4
+W=8
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
