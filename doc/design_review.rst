@@ -389,10 +389,10 @@ depend on it stand on the pending list.
      - low
      - CI took 21 to 45 minutes against its 30.
      - Time CI on an idle machine, and cut cycles or their cost where it is over.
-     - CI time in the README: a fresh clone of aaf8d04 took 4926 s on an idle
+     - CI time in the README: a fresh clone of ab67c8d took 1679 s on an idle
        8-core machine with the chopper, its twelve rest runs in the noise bench
-       and the start-up bench at the reference tolerance. Cutting cost waits for
-       the second stage's issue (finding_t12 on the pending list).
+       and both start-up benches at the reference tolerance. Cutting cost waits
+       for the second stage's issue (finding_t12 on the pending list).
    * - T13
      - high
      - Seeded charge injected at the sense node of the whole circuit spread the

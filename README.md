@@ -48,34 +48,35 @@ int1 that measure the chopper. The model's agreement row compares the model, fed
 runs and by the extracted int1's capacitances, with short transistor runs of the whole
 circuit. The logic's rows come from Icarus and from the routed block of the stock flow.
 Worst is the figure nearest to or furthest past its limit over the corners, capacitances
-and mismatch samples, and Least and Greatest give its range. The last twelve rows are the
-project's own, from the block budgets and the plan's noise table.
+and mismatch samples, and Least and Greatest give its range. The last thirteen rows are the
+project's own, from the block budgets, the plan's noise table and the start-up with enable
+raised just after a clock edge, as a timer on clk raises it.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| corrected 128-cycle mean against (Cx - 1.5 pF)/1 pF at 1.0, 1.5 and 2.0 pF, no trim | at most 2 | 0.1139 | % FS | tt cx=2.0p | 0.046705 | 0.1139 | met on the schematic |
-| the same mean with fixed-seed mismatch at 1.0 and 2.0 pF, every sample | at most 2 | 0.27036 | % FS | tt cx=1.0p sample 1 | 0.077789 | 0.27036 | met on the schematic |
-| corrected 128-cycle mean at 1.0 and 2.0 pF after the two-point trim, extracted first integrator | at most 4 | 0.66486 | % FS | fast | 0.19653 | 0.66486 | met on the schematic |
-| offset at 1.5 pF before any trim (reported) | no limit | 0.054984 | % FS | tt | -16.464 | 19.872 | measured on the schematic (stretch) |
-| gain error before any trim (reported) | no limit | -0.21038 | % | tt | -11.147 | 12.329 | measured on the schematic (stretch) |
-| 16-bit code against 32768*(Cx - 1.5 pF)/1 pF, whole circuit with its logic, no trim | at most 2 | 0.23498 | % FS | tt cx=2.0p | 0.10681 | 0.23498 | met on the schematic |
-| 16-bit code at 1.0 and 2.0 pF after the two-point trim, whole circuit with its logic | at most 4 | 0.72937 | % FS | fast | 0.23498 | 0.72937 | met on the schematic |
+| corrected 128-cycle mean against (Cx - 1.5 pF)/1 pF at 1.0, 1.5 and 2.0 pF, no trim | at most 2 | 0.10694 | % FS | tt cx=2.0p | 0.024384 | 0.10694 | met on the schematic |
+| the same mean with fixed-seed mismatch at 1.0 and 2.0 pF, every sample | at most 2 | 0.22263 | % FS | tt cx=1.0p sample 1 | 0.025539 | 0.22263 | met on the schematic |
+| corrected 128-cycle mean at 1.0 and 2.0 pF after the two-point trim, extracted first integrator | at most 4 | 0.44409 | % FS | slow | 0.10665 | 0.44409 | met on the schematic |
+| offset at 1.5 pF before any trim (reported) | no limit | 0.070976 | % FS | tt | -16.442 | 19.741 | measured on the schematic (stretch) |
+| gain error before any trim (reported) | no limit | -0.072834 | % | tt | -11.163 | 12.51 | measured on the schematic (stretch) |
+| 16-bit code against 32768*(Cx - 1.5 pF)/1 pF, whole circuit with its logic, no trim | at most 2 | 0.14954 | % FS | tt cx=2.0p | 0.048828 | 0.14954 | met on the schematic |
+| 16-bit code at 1.0 and 2.0 pF after the two-point trim, whole circuit with its logic | at most 4 | 0.4425 | % FS | slow | 0.091553 | 0.4425 | met on the schematic |
 | data-ready after enable (enable raised just before a clock edge) | at most 261 | 260.06 | us | tt cx=1.0p | 260.06 | 260.06 | met on the schematic |
-| analog supply current 10 us after data-ready | at most 0.5 | 0.012184 | uA | tt cx=1.0p | 0.011963 | 0.012184 | met on the schematic |
-| active analog supply current, mean over the counted cycles | at most 160 | 146.88 | uA | tt cx=2.0p | 146.77 | 146.88 | met on the schematic |
-| powered-down analog supply current at fast, 1.98 V, 85 C | at most 0.5 | 0.033663 | uA | fast | 0.033663 | 0.033663 | met on the schematic |
-| logic leakage from the routed netlist at the kit's hottest fast Liberty corner, ff 1.95 V 100 C (reported) | no limit | 27400 | nW | tt | 27400 | 27400 | measured (stretch) |
-| from enable with all nodes at 0 V: bias currents within 2% of final and integrators reset | at most 4 | 3.415 | us | slow | 2.535 | 3.415 | met on the schematic |
-| stretch: settling within 1.5 us | at most 1.5 | 3.415 | us | slow | 2.535 | 3.415 | missed on the schematic (stretch) |
+| analog supply current 10 us after data-ready | at most 0.5 | 0.01238 | uA | tt cx=1.0p | 0.01197 | 0.01238 | met on the schematic |
+| active analog supply current, mean over the counted cycles | at most 160 | 146.89 | uA | tt cx=2.0p | 146.77 | 146.89 | met on the schematic |
+| powered-down analog supply current at fast, 1.98 V, 85 C | at most 0.5 | 0.033766 | uA | fast | 0.033766 | 0.033766 | met on the schematic |
+| logic leakage from the routed netlist at the kit's hottest fast Liberty corner, ff 1.95 V 100 C (reported) | no limit | 28000 | nW | tt | 28000 | 28000 | measured (stretch) |
+| from enable with all nodes at 0 V: bias currents within 2% of final and integrators reset | at most 4 | 3.085 | us | slow | 2.395 | 3.085 | met on the schematic |
+| stretch: settling within 1.5 us | at most 1.5 | 3.085 | us | slow | 2.395 | 3.085 | missed on the schematic (stretch) |
 | OA1 phase margin with its switched-capacitor load, worse of the two phases | at least 55 | 67.858 | deg | fast | 67.858 | 82.092 | met on the schematic |
 | OA2 phase margin with its switched-capacitor load, worse of the two phases | at least 55 | 78.744 | deg | fast | 78.744 | 79.195 | met on the schematic |
 | noise per code (model: OA1 .noise and switch kT/C, with quantization and rounding) | at most 40 | 73.965 | aF rms | slow | 73.158 | 73.965 | missed on the schematic |
 | stretch: noise per code | at most 15 | 73.965 | aF rms | slow | 73.158 | 73.965 | missed on the schematic (stretch) |
-| model's corrected mean against the transistors at 1.0, 1.5 and 2.0 pF | at most 1 | 0.7589 | % FS | fast | 0.14995 | 0.7589 | met on the schematic |
+| model's corrected mean against the transistors at 1.0, 1.5 and 2.0 pF | at most 1 | 0.40083 | % FS | fast | 0.17576 | 0.40083 | met on the schematic |
 | self-checking bench around the model and reset test in Icarus | at most 0 | 0 | failures | tt | 0 | 0 | met |
 | routed with the kit's stock OpenROAD flow: DRC and routing violations | at most 0 | 0 | violations | tt | 0 | 0 | met |
-| worst setup slack at the slow and fast corners with a 5% derate | at least 0 | 297.85 | ns | tt | 297.85 | 297.85 | met |
-| worst hold slack at the slow and fast corners with a 5% derate | at least 0 | 0.1589 | ns | tt | 0.1589 | 0.1589 | met |
+| worst setup slack at the slow and fast corners with a 5% derate | at least 0 | 297.86 | ns | tt | 297.86 | 297.86 | met |
+| worst hold slack at the slow and fast corners with a 5% derate | at least 0 | 0.2125 | ns | tt | 0.2125 | 0.2125 | met |
 | S reset and S-to-summing-node switch at vcmi, nfet_01v8 W=4 (finding R8) | at most 1000 | 297.45 | Ohm | slow | 252.19 | 297.45 | met on the schematic |
 | lvt switch at vocm, W=2: int2 sampling (0.5 pF settles to 0.01% within 100 ns) and CMFB refresh (finding R8) | at most 20000 | 13179 | Ohm | slow | 1107.1 | 13179 | met on the schematic |
 | refdrv pulls a 2 pF plate through 1 kOhm to within 0.01% of vref | at most 100 | 47.336 | ns | slow | 32.787 | 47.336 | met on the schematic |
@@ -87,6 +88,7 @@ project's own, from the block budgets and the plan's noise table.
 | OA2's common-mode loop through cmfb2, worse of the two phases | at least 55 | 77.488 | deg | fast | 77.488 | 79.036 | met on the schematic |
 | analog share of the noise per code with the chopper on (model: OA1 .noise, kT/C of the resets and of the chopper, the chopper's effect from rest runs of the drawn int1), worst of 1.0, 1.5 and 2.0 pF | at most 33 | 47.967 | aF rms | fast | 42.84 | 47.967 | missed on the schematic |
 | fraction of OA1's error charge a cycle that the toggling chopper alternates, from rest runs of the drawn int1 on the mismatch sample of largest offset: 0 for a chopper that never moves, about 0.5 for one that swaps half of OA1; the switches' own charge, which mismatch moves, scatters the estimate by up to about 0.13 | at least 0.75 | 0.87491 |  | slow | 0.87491 | 0.99352 | met on the schematic |
+| start-up as the row startup, with enable raised 5 ns after a rising clock edge, a whole period before the logic samples it | at most 4 | 2.965 | us | slow | 2.595 | 2.965 | met on the schematic |
 | clock to output for a 1 mV input of either sign | at most 20 | 3.074 | ns | slow | 1.4468 | 3.074 | met on the schematic |
 
 A row that is not met stands in signoff/pending with its reason. The noise row and the
@@ -99,7 +101,7 @@ from the trim bench's full conversions, and the untrimmed ones of row convert_ty
 convert bench, which runs a whole conversion from enable with the logic in d_cosim and
 reads the code and data-ready from its outputs.
 
-The planted faults of this configuration were each caught in the same CI run (4 of 4, 1162 s):
+The planted faults of this configuration were each caught in the same CI run (4 of 4, 433 s):
 oa1_small_miller (OA1's Miller capacitors a tenth of their size) by row oa1_pm,
 bank_plates_on_level (a wiring slip in the offset bank, which moves the transistors' mean
 and not the model's) by row model_agree, logic_wrap (a code that wraps instead of
@@ -204,9 +206,9 @@ The start-up bench is the exception. Its common-mode band of 10 mV is judged on 
 the switches' charge sets, and at xtrtol = 7 the time steps that the logic's chop edges
 leave moved int2's computed common mode in reset by 4 mV: the crossing typical_high_supply
 gave 4.115 us with chop_en high, and 2.855 us both with chop_en low and at the reference
-tolerance with chop_en high. benches/startup.sp therefore runs at `xtrtol=1 reltol=1e-4`,
-about 180 s a run alone against 60 s (failure note "Chopper latches that flipped and raced
-the logic"). Gear integration, which also kept the chopper's latch from flipping in the
+tolerance with chop_en high. The start-up decks therefore share a run
+(benches/startup_run.sp) at `xtrtol=1 reltol=1e-4`, about 45 to 60 s a run alone, several
+times the harness's (failure note "Chopper latches that flipped and raced the logic"). Gear integration, which also kept the chopper's latch from flipping in the
 harness's trapezoidal steps, took 1082 s against 607 s for the mean128 deck at tt and
 1.5 pF with the chopper, so the harness keeps the trapezoidal rule. The earlier
 statement that a trtol of 7 moved the 1.5 pF mean by 0.76% of full scale was not
@@ -219,37 +221,40 @@ device of its own and ngspice would then evaluate the 22-finger input pair 22 ti
 joined netlist holds 83 transistors where Magic's holds 151, and keeps every extracted
 capacitor.
 
-The tables above come from the run of `.ci/run` in a fresh clone of commit aaf8d04 with an
-empty HOME, on 8 cores with nothing else running beside it. It exited 0 in 4926 s (82 minutes): the cdc rows took 3477 s, the cdc faults 1162 s, the crossings 224 s and int1 about a minute. The table
-gives each bench's runs in that run, with the wall time of one run while the others ran
-beside it. The trim, model and noise benches each run two ngspice processes at a time, so
-the machine held up to 12 simulations on its 8 cores, and a run's CPU time under that load
-came to about twice its time alone.
+The tables above come from the run of `.ci/run` in a fresh clone of commit ab67c8d with an
+empty HOME, on 8 cores with nothing else running beside it. It exited 0 in 1679 s (28
+minutes): the cdc rows took 1122 s, the cdc faults 433 s, the crossings 90 s and int1 about
+40 s. The table gives each bench's runs in that run, with the wall time of one run while the
+others ran beside it, taken from the times of its run folder's files. The trim, model and
+noise benches each run two ngspice processes at a time, so the machine held up to 12
+simulations on its 8 cores.
 
 | Configuration | Bench | Runs | Wall time of one run |
 |---|---|---|---|
-| cdc | trim (units, calibration pair, conversion pair) | 3 | 1990 to 2251 s |
-| cdc | convert (3 capacitances) | 3 | 1711 to 1929 s |
-| cdc | flow (the stock OpenROAD flow, once) | 1 | 1180 s |
-| cdc | noise (four block runs, twelve rest runs of int1, model conversions) | 3 | 903 to 1057 s |
-| cdc | mean128 (3 capacitances, 4 mismatch samples at 2) | 11 | 628 to 869 s |
-| cdc | model (block runs, three 32-cycle transistor runs) | 3 | 678 to 718 s |
-| cdc | startup (at the reference tolerance) | 3 | 217 to 258 s |
-| cdc | noc | 3 | 57 to 117 s |
-| cdc | cmp | 3 | 67 to 84 s |
-| cdc | bias_start, logic, oa1_loop, oa2_loop, sleep, switch_ron | 1 to 3 each | 2 to 43 s |
-| crossings | seven short benches | 6 each | 224 s in all |
-| int1 | DRC, LVS, extraction, int1_loop, the layout fault | 3 loop runs | about 60 s in all |
+| cdc | trim (units, calibration pair, conversion pair) | 3 | 664 to 722 s |
+| cdc | convert (3 capacitances) | 3 | 550 to 644 s |
+| cdc | flow (the stock OpenROAD flow, once) | 1 | 561 s |
+| cdc | noise (four block runs, twelve rest runs of int1, model conversions) | 3 | 319 to 353 s |
+| cdc | mean128 (3 capacitances, 4 mismatch samples at 2) | 11 | 156 to 251 s |
+| cdc | model (block runs, three 32-cycle transistor runs) | 3 | 201 to 232 s |
+| cdc | startup (at the reference tolerance) | 3 | 67 to 104 s |
+| cdc | startup_timer (at the reference tolerance) | 3 | 55 to 59 s |
+| cdc | noc | 3 | 28 to 41 s |
+| cdc | cmp | 3 | 30 to 35 s |
+| cdc | bias_start, logic, oa1_loop, oa2_loop, sleep, switch_ron | 1 to 3 each | 1 to 19 s |
+| crossings | seven short benches | 6 each | 90 s in all |
+| int1 | DRC, LVS, extraction, int1_loop, the layout fault | 3 loop runs | about 40 s in all |
 
 Most of the time goes to the whole-circuit transients: the eleven 128-cycle runs of
 mean128, the three conversions of the convert bench and the six trimmed conversions of the
 trim bench, all of which the locked rows need, and to the noise bench, whose twelve rest
 runs of the chopped int1 take most of its time. The chopper adds about 15% to a
 whole-circuit cycle, and the start-up bench runs at the reference tolerance. This run misses
-the 25 minutes that CI aims at, and cutting cycles or their cost stands on the pending list
-(finding_t12). No run was made on 2 cores. The cdc runs above add up to about 27,600 s of
-wall time under full load, and a run alone takes about half as long, so a 2-core machine
-would need roughly two hours for the cdc rows alone and would likely pass CI's 120-minute
+the 25 minutes that CI aims at by 3 minutes, and cutting cycles or their cost stands on the
+pending list (finding_t12). The CI run of aaf8d04, with nearly the same benches, took 82 minutes,
+so the time varies from run to run by more than the benches explain. No run was made on 2 cores. The whole
+run used 11,160 s of CPU (user time) and the cdc runs above add up to about 8,800 s of wall
+time, so a 2-core machine would need at least about 93 minutes, close to CI's 120-minute
 stop; that was not measured.
 
 ## Design notes
@@ -261,9 +266,9 @@ a Miller stage, and trim banks on the sense node. Some details differ from the
 architecture as first reviewed. During reset the integrators short their outputs
 together rather than clamping each to vocm, cmfb1 takes its reference from a replica
 diode fed by the bias block's third output, both common-mode loops are preset during
-reset from a stiffer vocm (cmfb1's preset switches scaled with its preset capacitors), and the plate drivers sit beside the drawn int1 rather than
-inside it. doc/failures/ holds the cause of each, and of every other design failure
-met on the way.
+reset from a stiffer vocm (cmfb1's preset switches scaled with its preset capacitors), the plate drivers sit beside the drawn int1 rather than
+inside it and rest through reset, and the logic raises en_a and rst_i with enable itself.
+doc/failures/ holds the cause of each, and of every other design failure met on the way.
 
 OA1 is chopped at fs/2, a departure from the published stage that the noise row needs
 (departure D6 of the architecture). Switches at its input pair's gates, at the folding

@@ -21,7 +21,7 @@ The leaves are simulated from their schematics. The startup bench simulates the 
 
 The comparator row runs its bench with offset ramps of 8 steps of 0.5 mV (nramp = 8, vramp = 2 mV) instead of 120 steps, because the delay is taken from the first two decisions. At slow_passives_low the delay is 2.7737 ns with either ramp, and the run falls from about 53 s to 7 s.
 
-In the CI run behind the results below (commit aaf8d04), the crossings took 224 s of wall time on 8 cores, the start-up bench at the reference tolerance the longest of its runs.
+In the CI run behind the results below (commit ab67c8d), the crossings took 90 s of wall time on 8 cores, the start-up bench at the reference tolerance the longest of its runs.
 
 ## Results
 
@@ -41,8 +41,8 @@ Every figure below comes from the run of `signoff run signoff/crossings.toml` in
 | switch_vocm (Ohm) | at most 20000 | 1560 | 2118 | 13179 | 1107 | 3600 | 1262 |
 | plate_settle_up (ns) | at most 100 | 47.36 | 32.73 | 47.34 | 32.79 | 35.54 | 35.58 |
 | plate_settle_down (ns) | at most 100 | 20.87 | 21.85 | 21.52 | 21.21 | 21.77 | 21.11 |
-| startup (us) | at most 4 | 3.015 | 2.855 | 3.575 | 2.355 | 3.575 | 2.795 |
-| startup_stretch (us) | at most 1.5 (stretch) | 3.015 | 2.855 | 3.575 | 2.355 | 3.575 | 2.795 |
+| startup (us) | at most 4 | 2.745 | 2.635 | 3.125 | 2.055 | 2.895 | 2.585 |
+| startup_stretch (us) | at most 1.5 (stretch) | 2.745 | 2.635 | 3.125 | 2.055 | 2.895 | 2.585 |
 
 The stretch row startup_stretch (1.5 us) is missed at every crossing, as at the sign-off corners.
 
@@ -50,16 +50,16 @@ The startup figure is the latest of three parts, which the startup bench also pr
 
 | Crossing | t_bias_us | t_reset_us | t_common_mode_us | int1 error (mV) | int2 error (mV) |
 |---|---|---|---|---|---|
-| slow_high_supply | 1.635 | 1.055 | 3.015 | 8.0 | 4.0 |
-| fast_low_supply | 1.685 | 1.055 | 2.855 | 5.9 | 5.9 |
-| slow_passives_low | 1.545 | 3.575 | 3.515 | 21.8 | 2.0 |
-| fast_passives_high | 1.775 | 1.055 | 2.355 | 9.7 | 6.0 |
-| typical_low_supply | 1.655 | 3.575 | 3.075 | 11.4 | 3.4 |
-| typical_high_supply | 1.675 | 1.055 | 2.795 | 7.9 | 5.7 |
+| slow_high_supply | 1.585 | 0.995 | 2.745 | 6.9 | 3.2 |
+| fast_low_supply | 1.625 | 0.995 | 2.635 | 7.1 | 5.7 |
+| slow_passives_low | 1.485 | 2.575 | 3.125 | 12.1 | 2.6 |
+| fast_passives_high | 1.735 | 1.005 | 2.055 | 9.7 | 6.2 |
+| typical_low_supply | 1.595 | 0.995 | 2.895 | 5.2 | 3.2 |
+| typical_high_supply | 1.615 | 1.005 | 2.585 | 7.2 | 5.5 |
 
 ## Thin margins
 
-At fast_passives_high the first integrator's output common mode comes within 0.3 mV of the band in the first cycle after the release of reset, where it follows X1's first step (failure note "The chopped OA1 missed start-up once drawn"). At slow_passives_low and typical_low_supply the table's largest errors, 21.8 and 11.4 mV, fall early in the window, during reset, and the common mode enters the band for the last time 3.515 and 3.075 us after enable, before the release at 4.05 us.
+At fast_passives_high the first integrator's output common mode lies 9.7 mV under its running level at the release of reset, within 0.3 mV of the band, because its level in reset sits that far under the running one (failure note "Start-up that waited for the clock edge after enable"). At slow_passives_low the table's largest error, 12.1 mV, falls early in the window, during reset, and the common mode enters the band for the last time 3.125 us after enable, before the release at 4.05 us.
 
 The row has moved with every drawing of int1 and with the chopper block's timing. At the harness's tolerance (xtrtol = 7) the crossing typical_high_supply missed it with 4.115 us, and 2.855 us at the reference tolerance, which the start-up bench now uses (failure note "Chopper latches that flipped and raced the logic").
 

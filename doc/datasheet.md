@@ -2,7 +2,7 @@
 
 meirin-cap is a capacitance-to-digital front end for humidity and touch sensors in a
 SKY130 microcontroller. A timer raises enable, the IP converts a 1.0 to 2.0 pF sensor
-into a 16-bit two's-complement code, raises data-ready 260 us later and powers its
+into a 16-bit two's-complement code, raises data-ready 261 us later and powers its
 analog part down. The code is
 
     code = round(32768 (Cx - 1.5 pF) / 1 pF), one LSB = 30.5 aF
@@ -68,8 +68,8 @@ cdc_logic (rtl/cdc_logic.sv), which goes through the stock sky130_fd_sc_hd flow.
 | chop_en | cdc_logic | input | register bit, high by default: OA1 is chopped at fs/2. The logic toggles chop once a cycle through a conversion, high first after edge 1 and low from data-ready and in sleep; with chop_en low chop stays low and the chopper stays straight |
 | code[15:0] | cdc_logic | output | the result, two's complement, held while drdy is high |
 | drdy | cdc_logic | output | data-ready, high from clock edge 261 until en falls |
-| en_a | cdc_logic to cdc_a | internal | powers the analog part |
-| rst_i | cdc_logic to cdc_a | internal | holds both integrators in reset |
+| en_a | cdc_logic to cdc_a | internal | powers the analog part, high from the rise of en until data-ready or the fall of en |
+| rst_i | cdc_logic to cdc_a | internal | holds both integrators in reset, high from the rise of en until clock edge 5 |
 | bit | cdc_a to cdc_logic | internal | the comparator's decision |
 | chop | cdc_logic to cdc_a | internal | the chopper bit for OA1, handed on at the falling clock edge; the chopper block takes it in the gap before p1 of the next cycle and holds still through reset |
 
@@ -100,34 +100,35 @@ zero unless the row says trimmed, except the linearity, which comes from
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Source | Limit |
 |---|---|---|---|---|---|---|---|
-| Code error against 32768 (Cx - 1.5 pF) / 1 pF | tt, Cx = 1.0, 1.5, 2.0 pF | 0.107 | 0.107 | 0.235 | % FS | extracted | at most 2 |
-| Code error, trimmed | every corner, Cx = 1.0, 2.0 pF | 0.235 | 0.235 | 0.729 (fast) | % FS | extracted | at most 4 |
-| Corrected 128-cycle mean error | tt, Cx = 1.0, 1.5, 2.0 pF | 0.047 | 0.047 | 0.114 | % FS | extracted | at most 2 |
-| Corrected mean error with mismatch | tt, 4 seeds at 1.0 and 2.0 pF | 0.078 | | 0.270 | % FS | extracted | at most 2 |
-| Corrected mean error, trimmed | every corner, Cx = 1.0, 2.0 pF | 0.197 | 0.197 | 0.665 (fast) | % FS | extracted | at most 4 |
-| Offset at 1.5 pF before trim | every corner | -16.46 (slow) | 0.055 | 19.87 (fast) | % FS | extracted | reported |
-| Gain error before trim | every corner | -11.15 (slow) | -0.210 | 12.33 (fast) | % | extracted | reported |
+| Code error against 32768 (Cx - 1.5 pF) / 1 pF | tt, Cx = 1.0, 1.5, 2.0 pF | 0.049 | 0.049 | 0.150 | % FS | extracted | at most 2 |
+| Code error, trimmed | every corner, Cx = 1.0, 2.0 pF | 0.092 (fast) | 0.150 | 0.443 (slow) | % FS | extracted | at most 4 |
+| Corrected 128-cycle mean error | tt, Cx = 1.0, 1.5, 2.0 pF | 0.024 | 0.024 | 0.107 | % FS | extracted | at most 2 |
+| Corrected mean error with mismatch | tt, 4 seeds at 1.0 and 2.0 pF | 0.026 | | 0.223 | % FS | extracted | at most 2 |
+| Corrected mean error, trimmed | every corner, Cx = 1.0, 2.0 pF | 0.107 (fast) | 0.127 | 0.444 (slow) | % FS | extracted | at most 4 |
+| Offset at 1.5 pF before trim | every corner | -16.44 (slow) | 0.071 | 19.74 (fast) | % FS | extracted | reported |
+| Gain error before trim | every corner | -11.16 (slow) | -0.073 | 12.51 (fast) | % | extracted | reported |
 | Integral nonlinearity, best line | tt, 101 steps from 1.0 to 2.0 pF | | 2.6 | | LSB | model | |
 | Noise per code, rms | every corner, worst of 1.0, 1.5, 2.0 pF | 73.2 (tt) | 73.2 | 74.0 (slow) | aF | model | at most 40, missed |
 | Analog share of the noise per code, chopped | every corner, worst of 1.0, 1.5, 2.0 pF | 42.8 (slow) | 45.3 | 48.0 (fast) | aF | model | at most 33 (project's row), missed |
 | OA1's error charge that the chopper alternates | every corner, rest runs of the drawn int1 | 0.875 (slow) | 0.994 | 0.994 (tt) | | extracted | at least 0.75 (project's row) |
 | Data-ready after enable | tt, enable 50 ns before a clock edge | | 260.06 | | us | extracted | at most 261 |
-| Start-up, bias within 2% and integrators reset | every corner, every node at 0 V | 2.535 (fast) | 2.945 | 3.415 (slow) | us | extracted | at most 4 |
+| Start-up, bias within 2% and integrators reset | every corner, every node at 0 V, enable 50 ns before a rising clock edge | 2.395 (fast) | 2.705 | 3.085 (slow) | us | extracted | at most 4 |
+| Start-up with enable from a timer on clk | every corner, every node at 0 V, enable 5 ns after a rising clock edge | 2.595 (tt) | 2.595 | 2.965 (slow) | us | extracted | at most 4 (project's row) |
 | Active analog supply current | tt, over the counted cycles | 146.8 | 146.8 | 146.9 | uA | extracted | at most 160 |
-| Analog supply current 10 us after data-ready | tt | 0.0120 | 0.0120 | 0.0122 | uA | extracted | at most 0.5 |
-| Powered-down analog supply current | fast, 1.98 V, 85 C, enable low | | | 0.0337 | uA | extracted | at most 0.5 |
-| Logic leakage | ff, 1.95 V, 100 C (the kit's hottest fast Liberty corner) | | | 27.4 | uW | routed | reported |
-| Logic leakage | ff, 1.95 V, -40 C | | | 0.0178 | uW | routed | |
+| Analog supply current 10 us after data-ready | tt | 0.0120 | 0.0120 | 0.0124 | uA | extracted | at most 0.5 |
+| Powered-down analog supply current | fast, 1.98 V, 85 C, enable low | | | 0.0338 | uA | extracted | at most 0.5 |
+| Logic leakage | ff, 1.95 V, 100 C (the kit's hottest fast Liberty corner) | | | 28.0 | uW | routed | reported |
+| Logic leakage | ff, 1.95 V, -40 C | | | 0.0177 | uW | routed | |
 | OA1 phase margin, worse phase | every corner | 67.9 (fast) | 82.1 | | deg | schematic | at least 55 |
 | OA1 phase margin on the drawn int1 | every corner | 60.7 (fast) | | | deg | extracted | at least 55 |
 | OA2 phase margin, worse phase | every corner | 78.7 (fast) | 79.2 | | deg | schematic | at least 55 |
 | Comparator delay, 1 mV of either sign | every corner | | 1.89 | 3.07 (slow) | ns | schematic | at most 20 |
-| Model against transistors, corrected 32-cycle mean | every corner, Cx = 1.0, 1.5, 2.0 pF | 0.150 | 0.303 | 0.759 (fast) | % FS | model and extracted | at most 1 |
-| Logic setup slack, hold slack | slow and fast Liberty corners, 5% derate | 298, 0.159 | | | ns | routed | at least 0 |
+| Model against transistors, corrected 32-cycle mean | every corner, Cx = 1.0, 1.5, 2.0 pF | 0.176 | 0.288 | 0.401 (fast) | % FS | model and extracted | at most 1 |
+| Logic setup slack, hold slack | slow and fast Liberty corners, 5% derate | 298, 0.213 | | | ns | routed | at least 0 |
 
 Powered down, the analog part and the logic are side by side: the analog part draws
-0.0337 uA at fast, 1.98 V and 85 C, while the logic's cells leak 27.4 uW at 1.95 V and
-100 C, about 14 uA, and 0.0178 uW at -40 C. At the hot end the logic's leakage therefore
+0.0338 uA at fast, 1.98 V and 85 C, while the logic's cells leak 28.0 uW at 1.95 V and
+100 C, about 14 uA, and 0.0177 uW at -40 C. At the hot end the logic's leakage therefore
 sets the IP's sleep current, which the integrator should count with the rest of its
 always-on logic.
 
@@ -135,27 +136,35 @@ always-on logic.
 
 ![noise budget per code at each corner](noise_budget.png)
 
-![start-up at slow from every node at 0 V](startup.png)
+![start-up at slow from every node at 0 V, enable raised 5 ns after a rising clock edge](startup.png)
 
 ![int1 as drawn](int1_layout.png)
 
 ## Conversion
 
-Enable is sampled at clock edge 1. Edges 1 to 5 wake the analog part: en_a rises at
-once, the bias starts, and rst_i holds both integrators with their summing nodes at vcmi
-and their outputs shorted together. The logic samples the comparator's bits at edges 6
-to 261 and feeds them to the sinc3 decimator. Data-ready rises at edge 261 with the code, and both hold until enable falls.
-en_a falls with data-ready, so the analog part sleeps once the code is ready, and the
-clock phases stop.
+A timer on clk raises enable just after a rising edge. en_a and rst_i rise with enable
+itself, so the bias starts at once and rst_i holds both integrators with their summing
+nodes at vcmi and their outputs shorted together. The logic samples enable at the next
+rising edge, edge 1, and releases reset at edge 5. It samples the comparator's bits at
+edges 6 to 261 and feeds them to the sinc3 decimator. Data-ready rises at edge 261 with
+the code, and both hold until enable falls. en_a falls with data-ready, or at once when
+enable falls, so the analog part sleeps once the code is ready, and the clock phases stop.
+
+The times below are for enable raised 5 ns after a rising edge at tt. The rise of en_a and
+the release of reset come from the startup_timer bench in the CI run (10 ns samples), and
+data-ready from `make timer-conversion`, a whole conversion at 1.5 pF (20 ns samples).
 
 | Event | Clock edge | Time from enable |
 |---|---|---|
-| enable sampled, en_a and rst_i rise | 1 | 0.05 us (enable raised 50 ns before the edge) |
-| reset released, first counted cycle | 5 | 4.05 us |
-| last counted cycle | 260 | 259.05 us |
-| data-ready and code, en_a falls | 261 | 260.06 us (measured) |
+| en_a and rst_i rise | | 0.00 us |
+| enable sampled | 1 | 0.995 us |
+| reset released, first counted cycle | 5 | 4.99 us |
+| last counted cycle | 260 | 259.995 us |
+| data-ready and code, en_a falls | 261 | 261.0 us |
 
 Enable must come from a timer on the same clock, since the logic has no synchronizer.
+en_a and rst_i follow enable through gates alone, so enable must also be free of
+glitches, as the output of the timer's flip-flop is.
 Enable dropped in the middle of a conversion stops it: data-ready stays low, the analog
 part sleeps, and the next rise of enable starts a whole new conversion
 (doc/overload.md).
@@ -200,7 +209,9 @@ Some details also differ from the architecture as first reviewed. During reset t
 integrators short their outputs together rather than clamping each to vocm. cmfb1 takes
 its reference from a replica diode fed by the bias block's third output. Both common-mode
 loops are preset during reset from a stiffer vocm. The plate drivers sit beside the drawn
-int1 rather than inside it. doc/failures/ holds the cause of each.
+int1 rather than inside it, and hold the plates at their p1 levels through reset. The logic
+raises en_a and rst_i with enable itself rather than at the edge that samples it.
+doc/failures/ holds the cause of each.
 
 ## Known limits
 
@@ -216,7 +227,7 @@ The offset and gain before trim follow the absolute MIM capacitance, about 16 to
 full scale and 11 to 13% over the corners, so every part needs the two-point trim.
 
 The model agrees with the transistors within its row, but its corrected mean differs from
-theirs by 0.15 to 0.76% of full scale, most at fast, for a reason not yet found (doc/model.md).
+theirs by 0.18 to 0.40% of full scale, most at fast, for a reason not yet found (doc/model.md).
 
 Under the loop benches' numerics (xtrtol 7 and 20 ns steps) the comparator can hold its
 balance point through p1 when X2 lies within a few microvolts of its trip point, and its
@@ -225,10 +236,16 @@ this is a limit of the simulation, but nothing in the comparator bounds when its
 may change within p1. An output window that bounds it missed a crossing corner and was
 taken out (doc/failures/cmp-output-glitch.md).
 
-The start-up row is met with little to spare. In the first cycle after the release of
-reset, X1's common mode comes within 7.8 to 9.7 mV of the 10 mV band that the start-up
-bench holds, at every corner and crossing, because it follows X1's first step while only
-cmfb1's sense capacitors hold OA1's common-mode node in p2.
+The start-up rows are met with little to spare. They hold each integrator's output common
+mode to 10 mV of its running level through the first cycle after the release of reset.
+Each reset level lies several mV under the running level, which itself moves with the
+sensor, and X1's common mode rises after the release as it follows X1's first step. From
+1 us before the release to the end of the first cycle after it, X1's common mode kept
+within 9.7 mV (fast_passives_high) and int2's within 9.5 mV (startup_timer at fast) in the
+runs of the failure note "Start-up that waited for the clock edge after enable", at 1.5 pF.
+The rows are judged at 1.5 pF alone. At fast_passives_high X1's reset level lay 14.1 mV
+under its running level at 1.0 pF, and a start-up run there at 1.0 pF gave 4.405 us before
+the plates were held at rest through reset. It was not run again.
 
 What was not run: mismatch on OA1's loop, density and antenna rules on int1, and CI on a
 machine with 2 cores. int1 measures 358.7 by 253.6 um, larger than the planned 200 by

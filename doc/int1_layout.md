@@ -171,7 +171,7 @@ The level above joins returna to outn, returnb to outp and cmfb_out to cmfb_in.
 
 ## Results
 
-All figures below come from the run `signoff run signoff/int1.toml` in the CI run of commit aaf8d04, on the
+All figures below come from the run `signoff run signoff/int1.toml` in the CI run of commit ab67c8d, on the
 extracted layout, with the array units at 15.32 um and the chopped OA1 netlist in
 build/xschem/oa1.spice.
 

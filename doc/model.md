@@ -48,25 +48,25 @@ The bench runs 32 counted cycles from reset at each point (the deck of the trim 
 
 | Corner | Cx | Transistors | Model | Difference, % FS | g1 transistors | g1 model |
 |---|---|---|---|---|---|---|
-| tt | 1.0 pF | -0.49885 | -0.50113 | 0.228 | 0.2473 | 0.2470 |
-| tt | 1.5 pF | 0.00035 | -0.00118 | 0.153 | 0.2424 | 0.2420 |
-| tt | 2.0 pF | 0.49998 | 0.49695 | 0.303 | 0.2378 | 0.2370 |
-| slow | 1.0 pF | -0.60949 | -0.61099 | 0.150 | 0.2500 | 0.2497 |
-| slow | 1.5 pF | -0.16439 | -0.16571 | 0.132 | 0.2453 | 0.2452 |
-| slow | 2.0 pF | 0.28030 | 0.27881 | 0.149 | 0.2409 | 0.2409 |
-| fast | 1.0 pF | -0.36479 | -0.37033 | 0.554 | 0.2439 | 0.2436 |
-| fast | 1.5 pF | 0.19778 | 0.19319 | 0.459 | 0.2391 | 0.2386 |
-| fast | 2.0 pF | 0.76372 | 0.75613 | 0.759 | 0.2323 | 0.2321 |
+| tt | 1.0 pF | -0.49856 | -0.50113 | 0.256 | 0.2473 | 0.2470 |
+| tt | 1.5 pF | 0.00010 | -0.00118 | 0.128 | 0.2425 | 0.2420 |
+| tt | 2.0 pF | 0.49983 | 0.49695 | 0.288 | 0.2373 | 0.2370 |
+| slow | 1.0 pF | -0.60923 | -0.61099 | 0.176 | 0.2501 | 0.2497 |
+| slow | 1.5 pF | -0.16421 | -0.16571 | 0.150 | 0.2453 | 0.2452 |
+| slow | 2.0 pF | 0.27944 | 0.27881 | 0.063 | 0.2416 | 0.2409 |
+| fast | 1.0 pF | -0.36707 | -0.37033 | 0.327 | 0.2429 | 0.2436 |
+| fast | 1.5 pF | 0.19696 | 0.19319 | 0.378 | 0.2388 | 0.2386 |
+| fast | 2.0 pF | 0.76014 | 0.75613 | 0.401 | 0.2326 | 0.2321 |
 
 | Corner | agree_pct_fs | Block runs, CPU s | Transistor runs, CPU s | Bench, CPU s |
 |---|---|---|---|---|
-| tt | 0.303 | 102.0 | 535.8 | 638.1 |
-| slow | 0.150 | 127.0 | 571.3 | 698.5 |
-| fast | 0.759 | 118.7 | 534.5 | 653.3 |
+| tt | 0.288 | 37.7 | 167.3 | 205.0 |
+| slow | 0.176 | 38.9 | 171.6 | 210.5 |
+| fast | 0.401 | 38.8 | 161.2 | 200.1 |
 
 These figures come from the model bench in the CI run that the README names, with int1 simulated from its extracted layout (capacitance only, fingers joined) and every other block from its schematic, OA1 chopped, and the chopper held straight in the rest run. The CPU times were taken under CI's full load. Row model_agree is met at every corner.
 
-The transistors read higher than the model at every point, by 0.13 to 0.30% of full scale at tt and slow and by 0.46 to 0.76% at fast, and their fitted g1 is up to 0.3% above the model's. An earlier run at fast and 2.0 pF, with the transistors' own bits forced on the model, showed the transistors' step of X1 1.2% larger than the model's in each cycle with the largest packet (v = -1), decaying over the following cycles, which points to a common-mode loss about a sixth smaller in the circuit than the measured C_sense - C_M gives. The model does not explain it yet.
+The transistors read higher than the model at every point, by 0.06 to 0.29% of full scale at tt and slow and by 0.33 to 0.40% at fast, and their fitted g1 lies within 0.3% of the model's. An earlier run at fast and 2.0 pF, with the transistors' own bits forced on the model, showed the transistors' step of X1 1.2% larger than the model's in each cycle with the largest packet (v = -1), decaying over the following cycles, which points to a common-mode loss about a sixth smaller in the circuit than the measured C_sense - C_M gives. The model does not explain it yet.
 
 ## OA1 in p2
 
@@ -74,11 +74,11 @@ The model bench also reads, from the same 32-cycle transistor runs, the largest 
 
 | Corner | sum_step_max_mv | x1_slope_max_v_per_us | oa1_slew_v_per_us | x1_slope_of_slew |
 |---|---|---|---|---|
-| tt | 160.9 | 7.38 | 4.53 | 1.63 |
-| slow | 303.1 | 15.41 | 4.41 | 3.50 |
-| fast | 155.6 | 7.39 | 4.77 | 1.55 |
+| tt | 160.6 | 7.35 | 4.53 | 1.62 |
+| slow | 313.0 | 15.97 | 4.41 | 3.63 |
+| fast | 155.7 | 7.44 | 4.77 | 1.56 |
 
-The summing nodes step by 156 to 303 mV when S joins, and X1's steepest slope is 1.5 to 3.5 times the slew figure, most at slow. Over a 20 ns step of the wave the slope may also hold the part of the summing nodes' step that reaches X1 through Cint before OA1 answers. That part was not separated, so these figures do not show whether OA1 slews, and the check that OA1 stays out of slew in p2 at slow remains open (oa1_slew on the pending list).
+The summing nodes step by 156 to 313 mV when S joins, and X1's steepest slope is 1.6 to 3.6 times the slew figure, most at slow. Over a 20 ns step of the wave the slope may also hold the part of the summing nodes' step that reaches X1 through Cint before OA1 answers. That part was not separated, so these figures do not show whether OA1 slews, and the check that OA1 stays out of slew in p2 at slow remains open (oa1_slew on the pending list).
 
 ## Records
 
@@ -107,7 +107,7 @@ The offset and gain record takes the line through corrected means of 1024 cycles
 | slow | -16.41 | -11.07 | -19950 / -5381 / 9191 |
 | fast | 19.65 | 12.91 | -12064 / 6438 / 24941 |
 
-The trim bench in the CI run of the README's results gives an offset of -16.25 to 19.84% and a gain error of -11.06 to 12.55% over the corners on the transistors, 0.217% and -0.204% at tt.
+The trim bench in the CI run of the README's results gives an offset of -16.44 to 19.74% and a gain error of -11.16 to 12.51% over the corners on the transistors, 0.071% and -0.073% at tt.
 
 ## Planted fault
 
