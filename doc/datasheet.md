@@ -176,10 +176,13 @@ and gain before trim move with it (the rows offset_error and gain_error). Two si
 on the sense node correct this. A positive offset code adds offset units to Coff and a
 positive gain code adds gain units to Cref. Each code saturates at its bank's range.
 
-| Bank | Code | Unit at tt | Range at tt |
-|---|---|---|---|
-| offset | trim_off[6] sign, trim_off[5:0] magnitude, 0 to 63 | 8 fF | 0.5 pF either way |
-| gain | trim_gain[4] sign, trim_gain[3:0] magnitude, 0 to 15 | 16 fF | 0.24 pF either way |
+| Bank | Code | Unit at tt | Unit at slow | Unit at fast | Range at tt |
+|---|---|---|---|---|---|
+| offset | trim_off[6] sign, trim_off[5:0] magnitude, 0 to 63 | 8.00 fF | 9.79 fF | 6.46 fF | 0.5 pF either way |
+| gain | trim_gain[4] sign, trim_gain[3:0] magnitude, 0 to 15 | 16.00 fF | 19.58 fF | 12.92 fF | 0.24 pF either way |
+
+The units are the trim bench's figures offset_lsb_ff and gain_lsb_ff in the CI run, taken
+from its run of the banks at each corner.
 
 The trim takes two conversions with known capacitances, 1.25 and 1.75 pF, with both
 codes at zero. Their results m1 and m2, as fractions of full scale, give the effective
@@ -189,11 +192,19 @@ feedback and offset capacitances
     Coff_eff = 1.25 pF - m1 Cref_eff
 
 and the codes are the nearest integers to (1.5 pF - Coff_eff) / offset unit and
-(1 pF - Cref_eff) / gain unit. The trim bench does exactly this at every corner from
-32-cycle corrected means and the units' values at that corner, then converts at 1.0 and
-2.0 pF with the codes it found (rows mean_corners and convert_corners). The codes it
-found in the CI run are 0 and 0 at tt, -19 and -6 at slow, and 27 and 9 at fast
-(offset, gain).
+(1 pF - Cref_eff) / gain unit.
+
+Each unit is a single small MIM unit, and it moves with the absolute MIM capacitance by
+about a fifth either way over the corners, more than the main array. Codes computed with
+the units at tt therefore fail the trimmed rows at slow and fast. A part is trimmed in two
+passes. The two conversions are repeated with the first codes, each unit is taken as the
+change of Coff_eff (offset) or Cref_eff (gain) divided by its code, and the codes are
+computed again from the first pass's Coff_eff and Cref_eff with those units.
+
+The trim bench computes the codes in one pass from 32-cycle corrected means with each
+corner's own units from the table, then converts at 1.0 and 2.0 pF with the codes it found
+(rows mean_corners and convert_corners). The codes it found in the CI run are 0 and 0 at
+tt, -19 and -6 at slow, and 27 and 9 at fast (offset, gain).
 
 ## Departures from the published stage
 
